@@ -1,0 +1,75 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from biglum import rules
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import layouts  # noqa: E402
+
+FOLDER = Path(__file__).parent / "cases" / "layouts"
+
+
+@pytest.fixture(scope="module")
+def cases():
+    return layouts.write_all(FOLDER)
+
+
+@pytest.mark.parametrize("name", sorted(layouts.CASES))
+def test_known_figures(cases, name):
+    _, expected = layouts.CASES[name]
+    figures = rules.measure(cases / f"{name}.gds")
+    for figure, value in expected.items():
+        assert figures[figure] == pytest.approx(value, abs=0.03), figure
+
+
+def test_rows_agree_with_violations(cases):
+    for name, (_, expected) in layouts.CASES.items():
+        figures = rules.measure(cases / f"{name}.gds")
+        clean = figures["lub_violations"] == 0 and figures["wide_space_violations"] == 0
+        assert clean == (expected.get("lub_violations", 0) == 0 and expected.get("wide_space_violations", 0) == 0)
+        assert clean == (figures["lub_worst_um"] <= 20 and figures["wide_space_margin_um"] >= 0), name
+
+
+def test_no_tie_is_infinite(tmp_path):
+    path = tmp_path / "alone.gds"
+    layouts.write(path, layouts.nplus(0, 0))
+    figures = rules.measure(path)
+    assert math.isinf(figures["lub_worst_um"])
+    assert figures["lub_violations"] == 1
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        rules.measure(tmp_path / "none.gds")
+    assert rules.main([str(tmp_path / "none.gds")]) == 1
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream at all" * 10)
+    with pytest.raises(rules.LayoutError):
+        rules.measure(path)
+    assert rules.main([str(path)]) == 1
+
+
+def test_truncated_layout_fails(cases, tmp_path):
+    whole = (cases / "metal1_close_wide_first.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(rules.LayoutError):
+        rules.measure(path)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    with pytest.raises(rules.LayoutError):
+        rules.measure(path)
+
+
+def test_unknown_cell_fails(cases):
+    with pytest.raises(rules.LayoutError):
+        rules.measure(cases / "metal2_clean.gds", cell="core")
