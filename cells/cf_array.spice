@@ -72,13 +72,4 @@ xpass4_n bot trim4_on bottom4 vss sg13_lv_nmos w=1u l=0.13u
 xpass4_p bot trim4_off bottom4 vdd sg13_lv_pmos w=2u l=0.13u
 xground4 bottom4 trim4_off vss vss sg13_lv_nmos w=1u l=0.13u
 
-* wire load estimate
-cw_top top vss 20f
-cw_bot bot vss 20f
-cw_top_bot top bot 2f
-cw_bottom0 bottom0 vss 2f
-cw_bottom1 bottom1 vss 2f
-cw_bottom2 bottom2 vss 3f
-cw_bottom3 bottom3 vss 5f
-cw_bottom4 bottom4 vss 10f
 .ends cf_array

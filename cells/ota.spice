@@ -51,12 +51,4 @@ xmiller3 zero out cap_cmim w=37.5u l=37.5u
 xzero first zero vss rppd w=2u l=8u
 * 1.07 kohm, puts the zero near the pole of the 29 pf load in reset
 
-* wire load estimate
-cw_tail tail vss 15f
-cw_minus_drain minus_drain vss 5f
-cw_plus_drain plus_drain vss 5f
-cw_diode diode vss 10f
-cw_first first vss 20f
-cw_zero zero vss 50f
-cw_out out vss 30f
 .ends ota

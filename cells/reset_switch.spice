@@ -27,10 +27,4 @@ xpmos a gate_pmos b a sg13_lv_pmos w=10u l=0.13u ng=2
 * sized so its gate edge cancels the trailing nmos injection
 * The well sits on a and not on vdd, which removes 35 pa of junction leakage from b at fast_hot.
 
-* wire load estimate
-cw_gate_main gate_main vss 5f
-cw_gate_trail gate_trail vss 3f
-cw_gate_pmos gate_pmos vss 3f
-cw_a a vss 10f
-cw_b b vss 10f
 .ends reset_switch
