@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables clean
+.PHONY: setup run test pytest signoff tables layout layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +20,12 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
+
+layout: setup
+	$(PYTHON) layout/core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png 1000
 
 tables:
 	$(PYTHON) sizing/gmid.py
