@@ -10,7 +10,7 @@ A unit is 2.77 um square, 11.95 fF at typical with the kit's fringe term. The un
 
 Each section has a transmission gate to bot (NMOS 1/0.13, PMOS 2/0.13) and an NMOS 1/0.13 to vss. bot swings from 0.4 V to 0.75 V, where the NMOS has only 0.39 V of drive at slow_cold, so the PMOS half carries the upper part of the swing. The gate is at most 4.6 kohm over that swing at slow_cold, which with the 16-unit section is a 0.9 ns time constant. Two kit inverters per bit drive the switches from the static trim inputs.
 
-The schematic carries wire load estimates of 20 fF on top and on bot, 2 fF to 10 fF on the section bottom plates, and 2 fF of coupling from top to bot.
+The first cut carried wire load estimates of 20 fF on top and on bot, 2 fF to 10 fF on the section bottom plates, and 2 fF of coupling from top to bot. They were removed when the core was drawn. The extracted core has 61 fF from top to bot (doc/notes/layout.rst).
 
 Ports
 -----
@@ -54,4 +54,4 @@ Open points
 No design failure was met on this cell. The first unit size met both Q limits at every corner.
 
 
-The figures are schematic values with estimated wire loads. The array is to be drawn common-centroid with dummy units, and the extracted top plate and bottom plate parasitics then replace the estimates.
+The figures are schematic values with the estimated wire loads of the first cut. The drawn array is common-centroid with a ring of dummy units (doc/notes/layout.rst).

@@ -16,7 +16,7 @@ Each NMOS cascode gate comes from its own branch, one bias unit into a replica o
 
 Cc is four cap_cmim plates of 37.5 um, 8.4 pF, with the bottom plates on out. The zero resistor (rppd 2/8, 1.07 kohm at typ) places the zero near the pole that the 29 pF photodiode and Cf make with the second stage in reset. The loop in reset then crosses at 16 MHz to 19 MHz with 68 to 85 degrees of phase margin. In integration the feedback factor is 1/29 and the loop crosses at 0.6 MHz to 0.7 MHz with 91 degrees.
 
-The schematic carries wire load estimates of 15 fF on the tail, 5 fF on each input drain, 10 fF on the mirror diode, 20 fF on the first-stage output, 50 fF on the zero node and 30 fF on out.
+The first cut carried wire load estimates of 15 fF on the tail, 5 fF on each input drain, 10 fF on the mirror diode, 20 fF on the first-stage output, 50 fF on the zero node and 30 fF on out. They were removed when the core was drawn, and the extracted core now gives the wiring (doc/notes/layout.rst).
 
 Ports
 -----

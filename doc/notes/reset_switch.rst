@@ -14,7 +14,7 @@ The main NMOS gate is driven by two inverters from rst. The delay is a 0.15/4 PM
 
 Integration starts when the trailing NMOS opens. The release delay of 110 ns to 160 ns is therefore part of t0, and it shifts with the corner but not with the photocurrent. Until then the photocurrent flows through the switch into the OTA output.
 
-The schematic carries wire load estimates of 5 fF on the main gate, 3 fF on the trailing and PMOS gates and 10 fF on a and on b.
+The first cut carried wire load estimates of 5 fF on the main gate, 3 fF on the trailing and PMOS gates and 10 fF on a and on b. They were removed when the core was drawn, and the extracted core now gives the wiring (doc/notes/layout.rst).
 
 Ports
 -----
