@@ -18,8 +18,9 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/core.toml -j $(JOBS)
 
 layout: setup
 	$(PYTHON) layout/core.py

@@ -100,22 +100,22 @@ def via(cell, lower, x, y, upper, across=False):
 
 
 def device(pcell, **params):
-    key = pcell + "_" + "_".join(f"{name}{value}" for name, value in sorted(params.items()))
-    key = key.replace(".", "p")
-    requests[key] = {"name": key, "pcell": pcell, "params": {name: (value if name == "ng" else f"{value}u")
-                                                             for name, value in params.items()}}
+    values = {name: format(round(value, 3), "g") for name, value in params.items()}
+    key = (pcell + "_" + "_".join(f"{name}{value}" for name, value in sorted(values.items()))).replace(".", "p")
+    requests[key] = {"name": key, "pcell": pcell,
+                     "params": {name: (params[name] if name == "ng" else f"{value}u") for name, value in values.items()}}
     return key
 
 
 def mos_unit(kind, size, d, g, s, parts=1):
     w, l, ng = size
     fingers = ng // parts
-    return {"kind": kind, "cell": device(kind, w=w / parts, l=l, ng=fingers), "d": d, "g": g, "s": s}
+    return {"cell": device(kind, w=w / parts, l=l, ng=fingers), "d": d, "g": g, "s": s}
 
 
 def dummy(kind, size, net):
     w, l, ng = size
-    return {"kind": kind, "cell": device(kind, w=w / ng, l=l, ng=1), "d": net, "g": net, "s": net}
+    return {"cell": device(kind, w=w / ng, l=l, ng=1), "d": net, "g": net, "s": net}
 
 
 # pcell geometry
@@ -152,9 +152,8 @@ def boxes(cell, layer):
     return sorted({(round(a[0], 3), round(a[1], 3), round(b[0], 3), round(b[1], 3)) for a, b in found})
 
 
+# a placed group with its ports on metal2 (or metal4) at one side
 class Block:
-    """a placed group with its ports on metal2 (or metal4) at one side"""
-
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         library.add(self.cell)
@@ -164,11 +163,11 @@ class Block:
     def terminal(self, net, x, y, across=False):
         self.terminals.append((net, snap(x), snap(y), across))
 
-    def bars(self, bottom, edge, skip=()):
+    def bars(self, bottom, edge):
         # one metal2 bar a net above the devices, metal3 stubs up from every terminal
         nets = []
         for net, _, _, _ in self.terminals:
-            if net not in nets and net not in skip:
+            if net not in nets:
                 nets.append(net)
         for index, net in enumerate(nets):
             y = bottom + 0.9 * index
@@ -188,7 +187,6 @@ def mos_row(name, kind, bulk, units, gap=1.2):
     block = Block(name)
     cell = block.cell
     x = 1.5
-    tap_top = 1.0
     y_act = 2.2
     tops = []
     for unit in units:
@@ -298,34 +296,37 @@ def stack_down(cell, x, y):
     square(cell, VIA3, x, y, 0.19)
 
 
-def cap_block(name, size, count, top_net, bottom_net):
-    # units in a square, top plates joined on topmetal1 and bottom plates on metal5
+def cap_block(name, size, count, columns, top_net, bottom_net):
+    # units in a grid, top plates joined on topmetal1 and bottom plates on one metal5 plate
     block = Block(name)
     cell = block.cell
     unit = load(device("cmim", w=size, l=size))
     pitch = size + 3.0
-    side = 2 if count == 4 else 1
+    rows = -(-count // columns)
+    if rows * columns != count:
+        sys.exit(f"{name}: {count} units do not fill {columns} columns")
     origin = 1.0
     for index in range(count):
-        cell.add(gdstk.Reference(unit, (snap(origin + pitch * (index % side)), snap(origin + pitch * (index // side)))))
-    far = origin + pitch * (side - 1) + size
-    box(cell, METAL5, origin - 0.6, origin - 0.6, far + 0.6, far + 0.6)
-    if side == 2:
-        for row in range(2):
-            y = origin + pitch * row
-            box(cell, TOPMETAL1, origin + size - 1, y + 1, origin + pitch + 1, y + size - 1)
-        box(cell, TOPMETAL1, origin + 1, origin + size - 1, origin + size - 1, origin + pitch + 1)
+        cell.add(gdstk.Reference(unit, (snap(origin + pitch * (index % columns)),
+                                        snap(origin + pitch * (index // columns)))))
+    right = origin + pitch * (columns - 1) + size
+    far = origin + pitch * (rows - 1) + size
+    box(cell, METAL5, origin - 0.6, origin - 0.6, right + 0.6, far + 0.6)
+    for row in range(rows):
+        y = origin + pitch * row
+        box(cell, TOPMETAL1, origin + 1, y + 1, right - 1, y + size - 1)
+    box(cell, TOPMETAL1, origin + 1, origin + 1, origin + size - 1, far - 1)
 
     # top plate through topvia1 to its own metal5 island above
     island = far + 2.75
-    box(cell, TOPMETAL1, far - 6.0, far - 3.0, far - 3.0, far + 3.5)
-    box(cell, METAL5, far - 5.5, far + 2.0, far - 0.5, far + 3.5)
-    square(cell, TOPVIA1, far - 4.5, island, 0.42)
-    stack_down(cell, far - 1.5, island)
-    stack_down(cell, far + 0.3, far + 0.3)
-    edge = far + 2.5
+    box(cell, TOPMETAL1, right - 6.0, far - 3.0, right - 3.0, far + 3.5)
+    box(cell, METAL5, right - 5.5, far + 2.0, right - 0.5, far + 3.5)
+    square(cell, TOPVIA1, right - 4.5, island, 0.42)
+    stack_down(cell, right - 1.5, island)
+    stack_down(cell, right + 0.3, far + 0.3)
+    edge = right + 2.5
     bottom = far + 4.5
-    for index, (net, x, y) in enumerate([(top_net, far - 1.5, island), (bottom_net, far + 0.3, far + 0.3)]):
+    for index, (net, x, y) in enumerate([(top_net, right - 1.5, island), (bottom_net, right + 0.3, far + 0.3)]):
         level = bottom + 0.9 * index
         box(cell, METAL3, x - 0.145, y - 0.145, x + 0.145, level + 0.145)
         square(cell, VIA2, x, level, 0.19)
@@ -402,12 +403,13 @@ def cf_block(name):
         columns = [c for (rr, c), net in plan.items() if rr == r and net != "vss"]
         x0, y = corner(r, min(columns))
         x1, _ = corner(r, max(columns))
-        box(cell, TOPMETAL1, x0 + 0.125, y + 0.125, x1 + UNIT - 0.125, y + UNIT - 0.125)
+        box(cell, TOPMETAL1, x0 + 0.125, y + UNIT / 2 - 0.82, x1 + UNIT - 0.125, y + UNIT / 2 + 0.82)
     spine, _ = corner(0, 7)
-    box(cell, TOPMETAL1, spine + 0.125, corner(1, 7)[1] + 0.125, spine + UNIT - 0.125, corner(9, 7)[1] + UNIT - 0.125)
+    box(cell, TOPMETAL1, spine + UNIT / 2 - 0.82, corner(1, 7)[1] + 0.125, spine + UNIT / 2 + 0.82,
+        corner(9, 7)[1] + UNIT - 0.125)
     _, y5 = corner(5, 0)
     middle = y5 + UNIT / 2
-    box(cell, TOPMETAL1, -4.6, y5 + 0.125, UNIT_PITCH + 0.2, y5 + UNIT - 0.125)
+    box(cell, TOPMETAL1, -4.6, middle - 0.82, UNIT_PITCH + 0.2, middle + 0.82)
     box(cell, METAL5, -4.4, middle - 1.0, -2.0, middle + 1.0)
     square(cell, TOPVIA1, -3.7, middle, 0.42)
     square(cell, VIA4, -2.5, middle, 0.19)
@@ -479,7 +481,7 @@ def ota_blocks():
                                                  (RESISTOR_SECOND, "replica_second", "pmos_cascode"),
                                                  (RESISTOR_TAP, "pmos_cascode", "vss"),
                                                  (ZERO, "first", "zero")]))
-    blocks.append(cap_block("ota_miller", MILLER[0], MILLER[1], "zero", "out"))
+    blocks.append(cap_block("ota_miller", MILLER[0], MILLER[1], 2, "zero", "out"))
     return blocks
 
 
@@ -511,7 +513,7 @@ def switch_blocks():
     for bit in range(5):
         inverters += [(f"trim{bit}", f"trim{bit}_off"), (f"trim{bit}_off", f"trim{bit}_on")]
     blocks.append(inverter_row("trim_drivers", inverters))
-    blocks.append(cap_block("switch_delay", DELAY_CAP, 1, "delay", "vss"))
+    blocks.append(cap_block("switch_delay", DELAY_CAP, 1, 1, "delay", "vss"))
     return blocks
 
 
