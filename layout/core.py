@@ -343,9 +343,13 @@ def centroid_plan():
     active = [(r, c) for r in range(1, 10) for c in range(2, 13)] + [(5, 1), (5, 13)]
     pairs = sorted({tuple(sorted([p, (10 - p[0], 14 - p[1])])) for p in active if p != centre},
                    key=lambda pair: ((pair[0][0] - 5) ** 2 + (pair[0][1] - 7) ** 2, pair))
+    single = [net for net, count in SECTIONS.items() if count == 1]
+    odd = [net for net, count in SECTIONS.items() if count % 2 and count != 1]
+    if len(single) != 1 or odd or sum(SECTIONS.values()) != len(active):
+        sys.exit(f"cf array plan holds {len(active)} units, one of them alone in the centre, not {SECTIONS}")
     need = {net: count // 2 for net, count in SECTIONS.items() if count > 1}
     done = {net: 0 for net in need}
-    plan = {centre: "bottom0"}
+    plan = {centre: single[0]}
     for index, pair in enumerate(pairs):
         net = max(need, key=lambda n: (need[n] * (index + 1) / len(pairs) - done[n], need[n]))
         done[net] += 1
