@@ -29,7 +29,7 @@ xbias bias_supply 0 iin vbp vbn bias
 xdut supply 0 inp vth out vbn comparator
 xctrl vdd 0 fclk out pw rst ctrl
 xpw_load pw_load pw vdd 0 sg13g2_buf_1
-xrst_load vdd 0 vcm vcm rst reset_switch
+xrst_load vdd 0 vcm vcm rst rst_boost reset_switch
 
 * bias units, drains held at the diode voltages
 xprobe_n probe_n vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1

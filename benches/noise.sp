@@ -19,10 +19,11 @@ xmirror vdd 0 iref in_integrate low low ibias mirror
 xbias vdd 0 ibias vbp vbn bias
 
 * integrating copy, switch open, trim code 16
-* rdc only sets the dc point (pole near 160 hz, far below 1/T) and is noiseless.
+* The 1 th inductor closes the loop at dc only (open above 0.2 hz) and has no noise. A 1 gohm resistor in its
+* place left a second operating point with out at the rail.
 xintegrate vdd 0 in_integrate out_integrate vcm low vbp low low low low high core
 cpd_integrate in_integrate 0 {cpd}
-rdc out_integrate in_integrate 1g noisy=0
+lhold out_integrate in_integrate 1t
 ipd in_integrate 0 dc 0 ac 1
 xload_integrate vdd 0 out_integrate vcm trip_integrate vbn comparator
 
@@ -36,6 +37,10 @@ xload_reset vdd 0 out_reset vcm trip_reset vbn comparator
 set num_threads=1
 set wr_singlescale
 save all
+
+* both copies must hold out at vcm
+op
+wrdata operating.txt v(out_integrate) v(in_integrate) v(out_reset) v(in_reset) v(vcm)
 
 * ramp spectrum at out in integration
 noise v(out_integrate) ipd dec 20 10 1g

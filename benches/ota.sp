@@ -25,7 +25,7 @@ xtrim3 trim3 low vbench 0 sg13g2_buf_1
 xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 
 * ota with its integrating load
-xdut vdd 0 inp inn out vbp ota
+xdut vdd 0 inp inn out vbp low ota
 vprobe inn in 0 ac 1
 xcf vbench 0 in out trim0 trim1 trim2 trim3 trim4 cf_array
 cpd in 0 {cpd}

@@ -26,8 +26,8 @@ xtrim3 trim3 low vbench 0 sg13g2_buf_1
 xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 
 * loop: ota, closed switch, photodiode, cf and the comparator on out
-xota vdd 0 inp inn out vbp ota
-xswitch vdd 0 out in rst reset_switch
+xota vdd 0 inp inn out vbp boost ota
+xswitch vdd 0 out in rst boost reset_switch
 xcf vbench 0 in out trim0 trim1 trim2 trim3 trim4 cf_array
 cpd in 0 {cpd}
 xcomparator vbench 0 out vth trip vbn comparator
@@ -63,7 +63,9 @@ meas ac crossing when loop_db=0
 meas ac phase_crossing find loop_phase when loop_db=0
 let ugf_mhz = crossing / 1e6
 let pm_deg = 180 + phase_crossing
-print ugf_mhz pm_deg
+let loop_mag = mag(loop)
+meas ac loop_10mhz find loop_mag at=10e6
+print ugf_mhz pm_deg loop_10mhz
 
 * closed loop from vcm to the photodiode node, peaking as a check of the probe
 alter iprobe acmag=0

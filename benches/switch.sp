@@ -20,13 +20,13 @@ cvth vth 0 10p
 * on resistance, 10 ua through the closed switch with b at vcm
 xron_rst ron_rst low vbench 0 sg13g2_inv_1
 iron vbench ron_a 10u
-xron vdd 0 ron_a ron_b ron_rst reset_switch
+xron vdd 0 ron_a ron_b ron_rst ron_boost reset_switch
 vron_b ron_b vcm_source 0
 
 * off leakage from b, a at vth and b at vcm
 xleak_rst leak_rst vbench vbench 0 sg13g2_inv_1
 rleak_a vth_source leak_a 1k
-xleak vdd 0 leak_a leak_b leak_rst reset_switch
+xleak vdd 0 leak_a leak_b leak_rst leak_boost reset_switch
 vleak_b leak_b vcm_source 0
 
 * release: ota on a, photodiode and cf on b, rst from a kit inverter
@@ -38,8 +38,8 @@ xtrim3 trim3 low vbench 0 sg13g2_buf_1
 xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 vdrive drive 0 pwl(0 0 1u 0 1.002u {vdd})
 xrst rst drive vbench 0 sg13g2_inv_1
-xota vdd 0 vcm in out vbp ota
-xdut vdd 0 out in rst reset_switch
+xota vdd 0 vcm in out vbp boost ota
+xdut vdd 0 out in rst boost reset_switch
 xcf vbench 0 in out trim0 trim1 trim2 trim3 trim4 cf_array
 cpd in 0 {cpd}
 xcomparator vbench 0 out vth trip vbn comparator

@@ -1,4 +1,4 @@
-.subckt reset_switch vdd vss a b rst
+.subckt reset_switch vdd vss a b rst boost
 
 * main nmos driver
 xinvert_n rst_bar rst vss vss sg13_lv_nmos w=1u l=0.13u
@@ -9,14 +9,18 @@ xmain_drive_p gate_main rst_bar vdd vdd sg13_lv_pmos w=4u l=0.13u
 * release delay, starved pull-up into a capacitor
 xdelay_n delay rst vss vss sg13_lv_nmos w=1u l=0.13u
 xdelay_p delay rst vdd vdd sg13_lv_pmos w=0.15u l=4u
-xdelay_cap delay vss cap_cmim w=14u l=14u
-* 110 ns to 160 ns over the corners
+xdelay_cap delay vss cap_cmim w=28u l=28u
+* 430 ns to 620 ns over the corners, six time constants of the boosted reset loop at fast_hot and more elsewhere
 
 * trailing nmos and pmos drivers
 xtrail_drive_n gate_trail delay vss vss sg13_lv_nmos w=1u l=0.13u
 xtrail_drive_p gate_trail delay vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpmos_drive_n gate_pmos gate_trail vss vss sg13_lv_nmos w=1u l=0.13u
 xpmos_drive_p gate_pmos gate_trail vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* boost, falls one inverter after the trailing gate
+xboost_drive_n boost gate_pmos vss vss sg13_lv_nmos w=1u l=0.13u
+xboost_drive_p boost gate_pmos vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * switch
 xmain a gate_main b vss sg13_lv_nmos w=48u l=0.13u ng=8
@@ -31,6 +35,7 @@ xpmos a gate_pmos b a sg13_lv_pmos w=10u l=0.13u ng=2
 cw_gate_main gate_main vss 5f
 cw_gate_trail gate_trail vss 3f
 cw_gate_pmos gate_pmos vss 3f
+cw_boost boost vss 10f
 cw_a a vss 10f
 cw_b b vss 10f
 .ends reset_switch
