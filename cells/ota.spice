@@ -59,7 +59,7 @@ xzero first zero vss rppd w=2u l=8u
 * 1.07 kohm, puts the zero near the pole of the 29 pf load in reset
 
 * boost capacitor, across the compensation while boost is high
-xboost_on first boost boost_plate vss sg13_lv_nmos w=16u l=0.13u ng=4
+xboost_on first boost boost_plate vss sg13_lv_nmos w=12u l=0.13u ng=2
 * about 1/gm2 on at typ, which keeps the boosted loop gain under 0.3 at 10 mhz at every corner
 xboost_off boost_plate boost_bar out vss sg13_lv_nmos w=2u l=0.13u
 * Off, both plates sit on out, so the boost plate never floats and carries no charge into the next reset.
