@@ -8,6 +8,8 @@ Q = 300e-15
 PULSES = {"50": 50e-9, "100": 100e-9, "400": 400e-9}
 POINTS_PER_DECADE = 400
 POINTS_PER_RIPPLE = 32
+OPERATING_NODES = ("out_integrate", "in_integrate", "out_reset", "in_reset")
+OPERATING_TOLERANCE = 0.05
 
 
 def load_spectrum(path, name="density"):
@@ -21,6 +23,24 @@ def load_spectrum(path, name="density"):
     if np.any(value <= 0):
         raise WaveformError(f"{path}: values must be positive")
     return frequency, value
+
+
+def check_operating_point(path):
+    """Both copies must sit at vcm, or their spectra describe another circuit."""
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: operating point missing")
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path}: not a table of numbers ({error})") from None
+    if row.shape != (1, len(OPERATING_NODES) + 2):
+        raise WaveformError(f"{path}: expected one row of {len(OPERATING_NODES) + 2} columns")
+    if not np.all(np.isfinite(row)):
+        raise WaveformError(f"{path}: non-finite values")
+    vcm = row[0, -1]
+    for name, value in zip(OPERATING_NODES, row[0, 1:-1]):
+        if abs(value - vcm) > OPERATING_TOLERANCE:
+            raise WaveformError(f"{path}: {name} sits at {value:.4g} V, not at vcm ({vcm:.4g} V)")
 
 
 def loop_bandwidth(frequency, gain):
@@ -86,6 +106,7 @@ def estimate(ramp, reset, loop, cpd, swing):
 
 def main():
     folder = run_folder()
+    check_operating_point(folder / "operating.txt")
     ramp = load_spectrum(folder / "ramp.txt")
     reset = load_spectrum(folder / "reset.txt")
     loop = load_spectrum(folder / "loop.txt", "gain")
