@@ -45,6 +45,16 @@ cpd in 0 {cpd}
 xcomparator vbench 0 out vth trip vbn comparator
 xtrip_load trip_load trip vbench 0 sg13g2_buf_1
 
+* release at 500 na, the copy that shows the mode change on out
+* The photocurrent stops at 2.4 us, after the measured window, so out never runs into the rail.
+iramp in_ramp 0 pwl(0 500n 2.4u 500n 2.41u 0)
+xota_ramp vdd 0 vcm in_ramp out_ramp vbp boost_ramp ota
+xswitch_ramp vdd 0 out_ramp in_ramp rst boost_ramp reset_switch
+xcf_ramp vbench 0 in_ramp out_ramp trim0 trim1 trim2 trim3 trim4 cf_array
+cpd_ramp in_ramp 0 {cpd}
+xcomparator_ramp vbench 0 out_ramp vth trip_ramp vbn comparator
+xtrip_load_ramp trip_load_ramp trip_ramp vbench 0 sg13g2_buf_1
+
 * cf at this corner, from the current of a second array at 1 mhz
 vmeter meter_bot 0 dc {vcm} ac 1
 vmeter_top meter_top 0 {vcm}
@@ -52,7 +62,7 @@ xcf_meter vbench 0 meter_top meter_bot trim0 trim1 trim2 trim3 trim4 cf_array
 
 .control
 set num_threads=1
-save v(ron_a) v(ron_b) i(vleak_b) i(vmeter_top) v(out) v(in) v(rst) v(xdut.gate_trail)
+save v(ron_a) v(ron_b) i(vleak_b) i(vmeter_top) v(out) v(in) v(rst) v(xdut.gate_trail) v(out_ramp)
 op
 let ron_ohm = (v(ron_a) - v(ron_b)) / 10e-6
 let leak_off_pa = abs(i(vleak_b)) * 1e12
@@ -83,5 +93,22 @@ let q_inject_fc = abs(q_inject_signed_fc)
 let release_delay_ns = release_delay * 1e9
 let out_step_mv = out_step * 1e3
 print q_inject_fc q_inject_signed_fc release_delay_ns out_step_mv
+
+* ramp after release, against the line through out 0.5 us and 0.65 us after the trailing release
+let time_a = release_time + 0.5u
+let time_b = release_time + 0.65u
+let time_from = release_time + 0.3u
+meas tran ramp_before avg v(out_ramp) from=0.9u to=0.99u
+meas tran ramp_a find v(out_ramp) at=$&time_a
+meas tran ramp_b find v(out_ramp) at=$&time_b
+let ramp_slope = (ramp_b - ramp_a) / 0.15u
+let ramp_line = ramp_a + ramp_slope * (time - time_a)
+let ramp_deviation = abs(v(out_ramp) - ramp_line)
+meas tran ramp_deviation_max max ramp_deviation from=$&time_from to=$&time_b
+let ramp_slope_v_us = ramp_slope * 1e-6
+let ramp_lag_ns = 1e9 * (time_a - (ramp_a - ramp_before) / ramp_slope - release_time)
+let ramp_deviation_mv = ramp_deviation_max * 1e3
+print ramp_slope_v_us ramp_lag_ns ramp_deviation_mv
+wrdata release.txt v(out_ramp)
 .endc
 .end
