@@ -85,7 +85,7 @@ The project adds rows of its own for the cases of the design review (doc/design_
 | switch_injection (fC) | at most 3 | 0.09 | 0.14 | 0.18 | switch |
 | decision_noise (mV), estimate | at most 0.8 | 1.80 | 1.66 | 1.97 | noise, unmet and pending |
 
-The run ends SIGNOFF OPEN. signoff/pending lists every row that is not met and every part that is not built (model, calibration logic, flow, the extracted core in the channel benches, d_cosim run, datasheet, crossings and two of the four planted faults), each with its reason. The planted fault tests/faults/zero_resistor_length.patch shortens the OTA zero resistor and is caught by ota_phase_margin. The layout fault tests/faults/miller_plates_swapped.patch draws the Miller capacitor with its plates swapped and is caught by LVS in signoff/core.toml.
+The run ends SIGNOFF OPEN. signoff/pending lists every row that is not met and every part that is not built (model, calibration logic, flow, the extracted core in the channel benches, d_cosim run, datasheet, crossings and two of the four planted faults), each with its reason. The planted fault tests/faults/boost_gate_swap.patch swaps the gates of the OTA's two boost switches and is caught by ota_bandwidth. The layout fault tests/faults/miller_plates_swapped.patch draws the Miller capacitor with its plates swapped and is caught by LVS in signoff/core.toml.
 
 ## Tools
 
