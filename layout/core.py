@@ -10,7 +10,7 @@ STDCELLS = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.ref/sg13g2
 
 # ota sizes, w and l in um
 TAIL = (112, 1, 28)
-INPUT = (48, 0.25, 6)
+INPUT = (128, 0.5, 16)
 PMOS_CASCODE = (80, 0.5, 8)
 MIRROR = (36, 1, 4)
 NMOS_CASCODE = (56, 0.5, 4)
@@ -23,8 +23,15 @@ RESISTOR_FIRST = (0.5, 62)
 RESISTOR_SECOND = (0.5, 56)
 RESISTOR_TAP = (0.5, 24)
 ZERO = (2, 8)
+FILTER = (0.5, 20)
+FILTER_CAP = (37.5, 2)
+QUIET = (37.5, 1)
 MILLER = (37.5, 4)
-BOOST_AREA = (165, 165)
+BOOST = (37.5, 32)
+BOOST_ON = (12, 0.13, 2)
+BOOST_OFF = (2, 0.13, 1)
+BOOST_INVERT_N = (1, 0.13, 1)
+BOOST_INVERT_P = (2, 0.13, 1)
 
 # reset switch sizes
 LOGIC_N = (1, 0.13, 1)
@@ -33,7 +40,9 @@ MAIN_DRIVE_N = (2, 0.13, 1)
 MAIN_DRIVE_P = (4, 0.13, 1)
 DELAY_N = (1, 0.13, 1)
 DELAY_P = (0.15, 4, 1)
-DELAY_CAP = 14
+DELAY_CAP = 28
+BOOST_DRIVE_N = (1, 0.13, 1)
+BOOST_DRIVE_P = (2, 0.13, 1)
 MAIN = (48, 0.13, 8)
 TRAIL = (8, 0.13, 2)
 CANCEL = (10, 0.13, 2)
@@ -56,9 +65,9 @@ VIA_STACK = {METAL1: (VIA1, METAL2), METAL2: (VIA2, METAL3), METAL3: (VIA3, META
 PORTS = "vdd vss in out vcm rst vbp trim0 trim1 trim2 trim3 trim4".split()
 
 # channel order, in between quiet lines
-TRUNKS = """vss in vcm vbp vdd out zero first diode minus_drain plus_drain tail pmos_cascode diode_low copy_low
+TRUNKS = """vss in vcm vbp vbp_quiet vdd out zero boost_plate first diode minus_drain plus_drain tail pmos_cascode diode_low copy_low
 cascode_first replica_first driver_low cascode_second replica_second rst rst_bar gate_main delay gate_trail
-gate_pmos bottom0 bottom1 bottom2 bottom3 bottom4 trim0 trim0_off trim0_on trim1 trim1_off trim1_on
+gate_pmos boost boost_bar bottom0 bottom1 bottom2 bottom3 bottom4 trim0 trim0_off trim0_on trim1 trim1_off trim1_on
 trim2 trim2_off trim2_on trim3 trim3_off trim3_on trim4 trim4_off trim4_on""".split()
 WIDE = {"vss": 1.2, "vdd": 1.2, "out": 1.2, "tail": 0.9, "in": 0.9}
 
@@ -236,14 +245,14 @@ def mos_row(name, kind, bulk, units, gap=1.2):
 
 
 def resistor_row(name, resistors):
-    # rppd bodies laid horizontally, one above the other
+    # resistor bodies laid horizontally, one above the other
     block = Block(name)
     y = 0.8
     width = 0
-    for index, (size, plus, minus) in enumerate(resistors):
+    for index, (size, plus, minus, *kind) in enumerate(resistors):
         start = 0.9 + 1.0 * index
         w, l = size
-        body = load(device("rppd", w=w, l=l))
+        body = load(device(kind[0] if kind else "rppd", w=w, l=l))
         ends = [b for b in boxes(body, METAL1)]
         block.cell.add(gdstk.Reference(body, (start, snap(y + w)), rotation=-1.5707963267948966))
         for end, net in zip(sorted(ends, key=lambda b: b[1]), (plus, minus)):
@@ -442,12 +451,13 @@ def cf_block(name):
 def ota_blocks():
     blocks = []
     sources = [dummy("pmos", BIAS, "vdd"),
-               mos_unit("pmos", BIAS, "cascode_first", "vbp", "vdd"),
-               mos_unit("pmos", LOAD, "out", "vbp", "vdd", parts=2),
-               mos_unit("pmos", TAIL, "tail", "vbp", "vdd"),
-               mos_unit("pmos", LOAD, "out", "vbp", "vdd", parts=2),
-               mos_unit("pmos", BIAS, "cascode_second", "vbp", "vdd"),
-               dummy("pmos", BIAS, "vdd")]
+               mos_unit("pmos", BIAS, "cascode_first", "vbp_quiet", "vdd"),
+               mos_unit("pmos", LOAD, "out", "vbp_quiet", "vdd", parts=2),
+               mos_unit("pmos", TAIL, "tail", "vbp_quiet", "vdd"),
+               mos_unit("pmos", LOAD, "out", "vbp_quiet", "vdd", parts=2),
+               mos_unit("pmos", BIAS, "cascode_second", "vbp_quiet", "vdd"),
+               dummy("pmos", BIAS, "vdd"),
+               mos_unit("pmos", BOOST_INVERT_P, "boost_bar", "boost", "vdd")]
     blocks.append(mos_row("ota_sources", "pmos", "vdd", sources))
 
     # input pair interdigitated as minus plus plus minus, one finger a unit
@@ -478,15 +488,27 @@ def ota_blocks():
     blocks.append(mos_row("ota_nmos_cascodes", "nmos", "vss", cascodes))
 
     second = [mos_unit("nmos", DRIVER, "driver_low", "first", "vss"),
-              mos_unit("nmos", DRIVER_CASCODE, "out", "cascode_second", "driver_low")]
+              mos_unit("nmos", DRIVER_CASCODE, "out", "cascode_second", "driver_low"),
+              mos_unit("nmos", BOOST_ON, "first", "boost", "boost_plate"),
+              mos_unit("nmos", BOOST_OFF, "boost_plate", "boost_bar", "out"),
+              mos_unit("nmos", BOOST_INVERT_N, "boost_bar", "boost", "vss")]
     blocks.append(mos_row("ota_second", "nmos", "vss", second))
 
     blocks.append(resistor_row("ota_resistors", [(RESISTOR_FIRST, "replica_first", "vss"),
                                                  (RESISTOR_SECOND, "replica_second", "pmos_cascode"),
                                                  (RESISTOR_TAP, "pmos_cascode", "vss"),
-                                                 (ZERO, "first", "zero")]))
-    blocks.append(cap_block("ota_miller", MILLER[0], MILLER[1], 2, "zero", "out"))
+                                                 (ZERO, "first", "zero"),
+                                                 (FILTER, "vbp", "vbp_quiet", "rhigh")]))
     return blocks
+
+
+def ota_capacitors():
+    # the smaller capacitors stand left of the device rows and reach the channel in metal5
+    beside = [cap_block("ota_miller", MILLER[0], MILLER[1], 2, "zero", "out"),
+              cap_block("ota_filter", FILTER_CAP[0], FILTER_CAP[1], 2, "vbp_quiet", "vdd"),
+              cap_block("ota_quiet", QUIET[0], QUIET[1], 1, "cascode_second", "vss")]
+    below = cap_block("ota_boost", BOOST[0], BOOST[1], 8, "boost_plate", "out")
+    return beside, below
 
 
 def switch_blocks():
@@ -495,7 +517,8 @@ def switch_blocks():
                mos_unit("pmos", MAIN_DRIVE_P, "gate_main", "rst_bar", "vdd"),
                mos_unit("pmos", DELAY_P, "delay", "rst", "vdd"),
                mos_unit("pmos", LOGIC_P, "gate_trail", "delay", "vdd"),
-               mos_unit("pmos", LOGIC_P, "gate_pmos", "gate_trail", "vdd")]
+               mos_unit("pmos", LOGIC_P, "gate_pmos", "gate_trail", "vdd"),
+               mos_unit("pmos", BOOST_DRIVE_P, "boost", "gate_pmos", "vdd")]
     logic_p += [mos_unit("pmos", PASS_P, "out", f"trim{bit}_off", f"bottom{bit}") for bit in range(5)]
     blocks.append(mos_row("switch_logic_p", "pmos", "vdd", logic_p))
 
@@ -503,7 +526,8 @@ def switch_blocks():
                mos_unit("nmos", MAIN_DRIVE_N, "gate_main", "rst_bar", "vss"),
                mos_unit("nmos", DELAY_N, "delay", "rst", "vss"),
                mos_unit("nmos", LOGIC_N, "gate_trail", "delay", "vss"),
-               mos_unit("nmos", LOGIC_N, "gate_pmos", "gate_trail", "vss")]
+               mos_unit("nmos", LOGIC_N, "gate_pmos", "gate_trail", "vss"),
+               mos_unit("nmos", BOOST_DRIVE_N, "boost", "gate_pmos", "vss")]
     logic_n += [mos_unit("nmos", PASS_N, "out", f"trim{bit}_on", f"bottom{bit}") for bit in range(5)]
     logic_n += [mos_unit("nmos", GROUND, f"bottom{bit}", f"trim{bit}_off", "vss") for bit in range(5)]
     blocks.append(mos_row("switch_logic_n", "nmos", "vss", logic_n))
@@ -526,6 +550,7 @@ def main():
     core = gdstk.Cell("core")
     library.add(core)
     left = ota_blocks()
+    beside, below = ota_capacitors()
     right = switch_blocks()
     array = cf_block("cf_array")
     connections = []
@@ -538,11 +563,28 @@ def main():
         core.add(gdstk.Reference(block.cell, (snap(-width), snap(y))))
         connections += [(net, y + level, "left") for net, level in block.ports]
         y -= 3.0
-    left_bottom = y
+    bottom = y
+
+    # capacitors beside the rows, ports on metal2 at x = far
+    far = snap(-max(block.size[0] for block in left) - 4.0)
+    y = 0.0
+    for block in beside:
+        width, height = block.size
+        y -= height
+        core.add(gdstk.Reference(block.cell, (snap(far - width), snap(y))))
+        connections += [(net, y + level, "far") for net, level in block.ports]
+        y -= 3.0
+    bottom = min(bottom, y)
+
+    # boost capacitor under both
+    width, height = below.size
+    y = bottom - height
+    core.add(gdstk.Reference(below.cell, (snap(-width), snap(y))))
+    connections += [(net, y + level, "left") for net, level in below.ports]
 
     # channel
     nets = []
-    for block in left + right + [array]:
+    for block in left + beside + [below] + right + [array]:
         nets += [net for net, _ in block.ports if net not in nets]
     order = TRUNKS + [net for net in nets if net not in TRUNKS]
     x = 1.0
@@ -568,6 +610,12 @@ def main():
     connections += [(net, y - array.bottom + level, "metal4") for net, level in array.ports]
 
     # trunks and the jumps to them
+    crossings = [(level, trunk_x[net][0]) for net, level, side in connections if side == "far"]
+    for net, level, side in connections:
+        if side in ("right", "metal4"):
+            for far_level, far_x in crossings:
+                if abs(far_level - level) < 0.8 and far_x > trunk_x[net][0] - 1.0:
+                    sys.exit(f"metal4 jump of {net} at {level:.2f} runs into a metal5 landing at {far_x:.2f}")
     span = {}
     for net, level, side in connections:
         tx, width = trunk_x[net]
@@ -578,6 +626,13 @@ def main():
             box(core, METAL2, 0, level - 0.25, tx + width / 2, level + 0.25)
             for cx in cuts:
                 square(core, VIA2, cx, level, 0.19)
+        elif side == "far":
+            via(core, METAL2, far - 0.3, level, METAL5, across=True)
+            box(core, METAL5, far - 0.445, level - 0.25, tx + width / 2, level + 0.25)
+            for cx in cuts:
+                square(core, VIA4, cx, level, 0.19)
+                pad(core, METAL4, cx, level)
+                square(core, VIA3, cx, level, 0.19)
         else:
             if side == "right":
                 square(core, VIA2, right_edge + 0.3, level, 0.19)
