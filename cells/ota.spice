@@ -4,7 +4,7 @@
 xfilter vbp vbp_quiet vdd rhigh w=0.5u l=20u
 xfilter_cap0 vbp_quiet vdd cap_cmim w=37.5u l=37.5u
 xfilter_cap1 vbp_quiet vdd cap_cmim w=37.5u l=37.5u
-* about 50 kohm and 4.2 pf, a corner near 0.6 mhz that keeps the bias cell's noise out of the reset loop
+* 65 kohm into 4.2 pf and the gates, a corner near 0.3 mhz that keeps the bias cell's noise out of the reset loop
 
 * tail, 28 bias units
 xtail tail vbp_quiet vdd vdd sg13_lv_pmos w=112u l=1u ng=28
@@ -13,7 +13,7 @@ xtail tail vbp_quiet vdd vdd sg13_lv_pmos w=112u l=1u ng=28
 * input pair
 xinput_minus minus_drain inn tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 xinput_plus plus_drain inp tail tail sg13_lv_pmos w=128u l=0.5u ng=16
-* gm/id 19 at l 0.5, 70 ua a side
+* gm/id 18 at l 0.5, 70 ua a side
 * Four times the first cut's gate area cuts its flicker noise, which dominates, about threefold in power. The
 * width is held to 128 um because the gate current of inn grows with it.
 
@@ -54,7 +54,7 @@ xmiller0 zero out cap_cmim w=37.5u l=37.5u
 xmiller1 zero out cap_cmim w=37.5u l=37.5u
 xmiller2 zero out cap_cmim w=37.5u l=37.5u
 xmiller3 zero out cap_cmim w=37.5u l=37.5u
-* 8.4 pf sets 19 mhz with the input pair
+* 8.4 pf sets 22 mhz with the input pair
 xzero first zero vss rppd w=2u l=8u
 * 1.07 kohm, puts the zero near the pole of the 29 pf load in reset
 
