@@ -1,120 +1,153 @@
 Integrator OTA
 ==============
 
-The OTA is the amplifier of the integrator. Its inp is held at vcm, inn is the input node, and out drives the reset switch, the bottom plates of the Cf array and the comparator. It is a Miller two-stage amplifier with a PMOS input pair, an NMOS mirror load and an NMOS common-source second stage, compensated by a cap_cmim capacitor in series with an rppd zero resistor. Every current source is a copy of the bias cell's PMOS unit (4/1 at 5 uA) on vbp.
+The OTA is the amplifier of the integrator. Its inp is held at vcm, inn is the input node, and out drives the reset switch, the bottom plates of the Cf array and the comparator. It is a Miller two-stage amplifier with a PMOS input pair, an NMOS mirror load and an NMOS common-source second stage, compensated by a cap_cmim capacitor in series with an rppd zero resistor. While the reset switch holds, a boost capacitor is added to the compensation, so the loop that release samples is slow and quiet, and the integrating loop keeps its full bandwidth. Every current source is a copy of the bias cell's PMOS unit (4/1 at 5 uA) on vbp.
 
 Design
 ------
 
 The NMOS devices of the kit have an intrinsic gain of only 20 to 40 at the drain voltages available here (0.2 V to 0.4 V), so a plain two-stage amplifier gives 59 dB. Both stages are therefore cascoded on their NMOS side, and the input pair has PMOS cascodes. The first stage reaches a gain of about 150 to 350 and the second about 80 to 120.
 
-The tail is 28 units (140 uA). The input pair is 48/0.25 a side at 70 uA, gm/ID 15 at typical. Its width is set by gate tunnelling. The PSP models put about 1 pA per um of width on the source overlap at fast_hot, so inn leaks 78 pA at fast_hot with this width. A longer or wider pair lowers the noise but exceeds 0.1 nA.
+The tail is 28 units (140 uA). The input pair is 128/0.5 a side at 70 uA, gm/ID 18 at typical. Its gate area is four times the first cut's 48/0.25, because the pair's flicker noise dominated the .noise contributions (88 % of the output noise at 10 kHz, against 11 % for the mirror load). The input noise at 1 kHz fell from 326 to 166 nV/sqrt(Hz) at typ, a 3.9-fold cut in power. The width is limited by gate tunnelling, which the PSP models place mostly on the overlaps, so it grows with width more than with length. inn leaks 191 pA at fast_hot, and the input node as a whole 225 pA against the 300 pA row.
 
 The PMOS cascodes (80/0.5) take their gates from a tap at about 0.06 V on the bias resistor of the second stage. This places the input drains about 0.3 V below the tail at every corner. The mirror load is 36/1 at gm/ID 15 with 56/0.5 cascodes in a low-voltage arrangement. The second stage is a 60/0.25 driver at 265 uA (gm/ID 16) with a 208/0.5 cascode and a load of 52 units (260 uA).
 
-Each NMOS cascode gate comes from its own branch, one bias unit into a replica of the cascode (4/0.5, the same current density) over an rppd resistor. The resistors set the drain of the mirror devices to about 0.16 V and the drain of the driver to about 0.2 V. Every device is saturated at typical and slow_cold. At fast_hot the second-stage gate voltage, and with it the first-stage output, is lowest (0.30 V), and the mirror devices and their cascodes run 10 mV to 60 mV below their saturation voltage. The gain there is still 84 dB.
+Each NMOS cascode gate comes from its own branch, one bias unit into a replica of the cascode (4/0.5, the same current density) over an rppd resistor. The resistors set the drain of the mirror devices to about 0.16 V and the drain of the driver to about 0.2 V. At fast_hot the second-stage gate voltage, and with it the first-stage output, is lowest (0.30 V), and the mirror devices and their cascodes run 10 mV to 60 mV below their saturation voltage. The gain there is still 85.7 dB.
 
-Cc is four cap_cmim plates of 37.5 um, 8.4 pF, with the bottom plates on out. The zero resistor (rppd 2/8, 1.07 kohm at typ) places the zero near the pole that the 29 pF photodiode and Cf make with the second stage in reset. The loop in reset then crosses at 16 MHz to 19 MHz with 68 to 85 degrees of phase margin. In integration the feedback factor is 1/29 and the loop crosses at 0.6 MHz to 0.7 MHz with 91 degrees.
+Cc is four cap_cmim plates of 37.5 um, 8.4 pF, with the bottom plates on out. The zero resistor (rppd 2/8, 1.07 kohm at typ) places the zero near the pole that the 29 pF photodiode and Cf make with the second stage. In integration the feedback factor is 1/29 and the loop crosses at 0.70 MHz to 0.83 MHz with 91 degrees.
+
+Tapered reset
+~~~~~~~~~~~~~
+
+What the release freezes on the 28 pF photodiode appears 28 times larger at out, so the reset loop must be quiet when the trailing switch device opens. While boost is high a boost capacitor Cb of 32 plates (67 pF, eight times Cc) lies across the compensation, and the reset loop crosses at 2.4 MHz to 2.5 MHz instead of 16 MHz to 19 MHz. Cb is taken from the first-stage output through its own 12/0.13 NMOS switch, whose on resistance is about 1/gm2 at typ, and does not share the zero resistor. The boosted loop gain at 10 MHz is then 0.26 to 0.29.
+
+When boost is low a 2/0.13 NMOS ties the switched plate to out, so both plates of Cb sit on out. A floating plate left the operating point of the ota bench unsolvable with out at 0.75 V, and tying it to out keeps Cb free of charge, so it takes none into the next reset. When boost rises at a trip, the plate moves from out to the first-stage output, which kicks the first stage. This happens while the reset switch is already closed and settles within the reset phase.
+
+The reset switch makes boost from its delayed release signal. Boost falls one inverter after the trailing gate, so Cb leaves after the trailing devices have opened, and the trailing release lies at least six time constants of the boosted loop after the main NMOS (430 ns against 387 ns at fast_hot).
+
+Bias noise
+~~~~~~~~~~
+
+With the boost in place, the noise of the bias cell on vbp became the largest part of the sampled noise (47 % of its power at typ), and once vbp was filtered the bias unit of the driver cascode came next (21 %). vbp reaches the OTA through a 65 kohm rhigh resistor into two cap_cmim plates (4.2 pF) to vdd, a corner near 0.3 MHz, and the gate of the driver cascode has a 2.1 pF cap_cmim to vss. Every vbp device of the OTA is on the filtered line.
 
 The schematic carries wire load estimates of 15 fF on the tail, 5 fF on each input drain, 10 fF on the mirror diode, 20 fF on the first-stage output, 50 fF on the zero node and 30 fF on out.
 
 Ports
 -----
 
-===== ========= ==============================================================
+===== ========= ================================================================
 port  direction function
-===== ========= ==============================================================
+===== ========= ================================================================
 vdd   supply    1.14 V to 1.32 V
 vss   supply    ground
 inp   in        non-inverting input, vcm
 inn   in        inverting input, the input node
 out   out       output, 0.4 V to 0.75 V
 vbp   in        gate of the bias cell's PMOS unit, 5 uA a unit
-===== ========= ==============================================================
+boost in        high adds the boost capacitor to the compensation, from the reset switch
+===== ========= ================================================================
 
 Results
 -------
 
-The bench ota runs the OTA in the integrating configuration with the bias cell fed by a 100 nA sink, the Cf array at code 16 between out and the input node, 28 pF from the input node to ground and the comparator on out. A 1 TH inductor from out to the input node fixes the operating point only. The open-loop gain is out over the voltage of a probe source in series with inn, and the integrating loop gain is the input node over the same probe. gbw_mhz is the gain magnitude at 1 MHz times 1 MHz, because the unity crossing of the open-loop gain is masked by the feedforward through Cf. A second operating point moves out to 0.75 V with inn still at 0.4 V, and gain_db is the lower of the two gains. The supply current excludes the bias cell and the comparator. The noise density is referred to the probe source.
+The bench ota runs the OTA in the integrating configuration with boost low, the bias cell fed by a 100 nA sink, the Cf array at code 16 between out and the input node, 28 pF from the input node to ground and the comparator on out. A 1 TH inductor from out to the input node fixes the operating point only. The open-loop gain is out over the voltage of a probe source in series with inn, and the integrating loop gain is the input node over the same probe. gbw_mhz is the gain magnitude at 1 MHz times 1 MHz, because the unity crossing of the open-loop gain is masked by the feedforward through Cf. A second operating point moves out to 0.75 V with inn still at 0.4 V, and gain_db is the lower of the two gains. The supply current excludes the bias cell and the comparator. The noise density is referred to the probe source.
 
-The bench ota_pm closes the loop in reset through the real reset switch (rst high from a kit inverter), with the Cf array at code 16, 28 pF and the comparator on out. A Tian probe at inn, a zero volt source with a current source beside it, gives the loop gain from two AC runs. peak_db is the closed-loop peaking from vcm to the input node, as a check of the probe, and reset_noise_out_mv is the integrated noise on the input node from 10 kHz to 1 GHz times Cpd/Cf = 28.
+The bench ota_pm closes the loop in reset through the real reset switch (rst high from a kit inverter), whose boost output drives the OTA, with the Cf array at code 16, 28 pF and the comparator on out. A Tian probe at inn, a zero volt source with a current source beside it, gives the loop gain from two AC runs. loop_10mhz is its magnitude at 10 MHz. peak_db is the closed-loop peaking from vcm to the input node, as a check of the probe, and reset_noise_out_mv is the integrated noise on the input node from 10 kHz to 1 GHz times Cpd/Cf = 28.
+
+The bench noise gives the noise at out at the decision. It is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The reset copy has the switch closed and boost high, and its input node spectrum is what release freezes. The integrating copy has the switch open, and its out spectrum is 29 times the OTA input noise up to the integrating loop's bandwidth. The 1 kohm vcm source resistor stays noisy in both, because its noise enters exactly as the OTA input noise. The post biglum.noise measures the integrating loop's 3 dB bandwidth from vcm to out (loop_bandwidth_khz) and forms two terms for each pulse. The reset term is the frozen spectrum high-passed at that bandwidth, times 28. Below it the same noise is present at the start and the end of the ramp and cancels. The ramp term is the out spectrum weighted by 2 (1 - cos 2 pi f T) for a ramp of T = 300 fC / I (6 us at 50 nA, 3 us at 100 nA and 0.75 us at 400 nA). total_mv is the worse of the 100 nA and 400 nA pulses, and jitter_pct is the 50 nA total over the 0.3 V swing. Both copies must hold out and the input node within 50 mV of vcm, or the post fails.
 
 All figures are from the schematic with estimated wire loads, from ``signoff sim signoff/biglum.toml BENCH --corner CORNER``.
 
 =================== ====== ======= ========= ======== =============================
 figure              bench  typ     slow_cold fast_hot required
 =================== ====== ======= ========= ======== =============================
-idd_ua              ota    411.5   399.7     421.6    about 420 at typ
-ig_inn_pa           ota    23.0    7.1       78.0     under 100 at fast_hot
+idd_ua              ota    412.2   401.4     421.8    about 420 at typ
+ig_inn_pa           ota    58.4    18.9      190.9
 gm2_ms              ota    4.21    4.65      3.74
-tail_margin_mv      ota    159     51        342      above 0 at slow_cold
-gain_low_db         ota    91.8    93.9      84.7
-gain_high_db        ota    89.8    90.7      84.2
-gain_db             ota    89.8    90.7      84.2     at least 80
-gbw_mhz             ota    19.0    18.5      19.5     at least 15
-ugf_int_khz         ota    672     713       623
-pm_int_deg          ota    91.3    91.9      90.8
-en_1khz_nv          ota    326     308       345
-en_1mhz_nv          ota    13.1    12.1      14.2
-pm_deg              ota_pm 77.9    84.9      67.9     at least 55 (specification)
-ugf_mhz             ota_pm 17.4    18.8      15.9
-peak_db             ota_pm -0.002  -0.002    0.074
-reset_noise_out_mv  ota_pm 1.63    1.50      1.78     under 1 (aim)
+tail_margin_mv      ota    200     92        381      above 0 at slow_cold
+gain_low_db         ota    93.8    96.1      86.2
+gain_high_db        ota    91.8    92.9      85.7
+gain_db             ota    91.8    92.9      85.7     at least 80
+gbw_mhz             ota    21.9    21.6      22.1     at least 15
+ugf_int_khz         ota    771     832       705
+pm_int_deg          ota    91.8    92.6      91.2
+en_1khz_nv          ota    166     156       176
+en_1mhz_nv          ota    9.0     8.2       10.0
+pm_deg              ota_pm 73.1    91.9      68.1     at least 55 (specification)
+ugf_mhz             ota_pm 2.44    2.44      2.48
+loop_10mhz          ota_pm 0.256   0.274     0.290    under 0.3
+peak_db             ota_pm -0.002  -0.002    -0.002
+reset_noise_out_mv  ota_pm 0.84    0.71      1.01
+loop_bandwidth_khz  noise  759     808       707
+reset_mv            noise  0.796   0.646     0.996
+ramp_100_mv         noise  0.590   0.542     0.658
+ramp_400_mv         noise  0.530   0.494     0.584
+total_mv            noise  0.991   0.843     1.193    at most 0.8, not met
+jitter_pct          noise  0.335   0.286     0.403    stretch, at most 0.3
 =================== ====== ======= ========= ======== =============================
 
-tail_margin_mv is the tail's drain-source voltage minus its saturation voltage with both inputs at 0.4 V. The CPU time of one corner is 2 s for ota and 3 s for ota_pm.
+tail_margin_mv is the tail's drain-source voltage minus its saturation voltage with both inputs at 0.4 V. The CPU time of one corner is 3 s for ota, 3 s for ota_pm and 6 s to 11 s for noise.
 
-Crossings and reset switch resistance
--------------------------------------
-
-The three benches were run once on copies of the generated decks with the corner libraries or the supply exchanged. Fast transistors against wcs capacitors are the worst case for the bandwidth, because hot input devices meet a large Miller capacitor.
+The crossings below (fast_hot at 1.14 V, slow_cold with bcs passives, fast_hot with wcs passives) and the runs with the switch resistance raised by 30 % were made on the first cut, before the tapered reset, and have not been run again.
 
 ============================= ======== ======= ======= ====== ==================
-case                          gbw_mhz  gain_db ig_pa   pm_deg reset_noise_out_mv
+first cut, case               gbw_mhz  gain_db ig_pa   pm_deg reset_noise_out_mv
 ============================= ======== ======= ======= ====== ==================
 fast_hot at 1.14 V            19.2     81.4    77.1    66.9   1.77
 slow_cold with bcs passives   22.7     90.1    7.1     71.9   1.52
 fast_hot with wcs passives    15.8     82.6    79.3    81.2   1.73
 ============================= ======== ======= ======= ====== ==================
 
-ota_pm was run with the switch resistance raised by 30 % or more, on a copy of the reset switch whose NMOS widths were divided by 1.3 (main 36.9 um, trailing 6.15 um). The on resistance measured by the switch bench on that copy was 40.1, 75.2 and 25.4 ohm.
+The first cut's ota_pm with the switch NMOS widths divided by 1.3 (75.2 ohm at slow_cold) gave 77.1, 83.2 and 67.5 degrees, and with the main NMOS removed 66.0, 65.4 and 61.0 degrees. A mismatch run of the first cut (``signoff sim signoff/biglum.toml ota --samples 3``) gave an offset of 0.4 mV to 1.3 mV and a supply current of 379 uA to 466 uA.
 
-===================== ======= ========= ========
-figure                typ     slow_cold fast_hot
-===================== ======= ========= ========
-pm_deg, Ron + 30 %    77.1    83.2      67.5
-ugf_mhz, Ron + 30 %   17.2    18.2      15.8
-===================== ======= ========= ========
+Noise at the decision
+---------------------
 
-While the main NMOS of the switch has opened and the trailing NMOS still conducts (110 ns to 160 ns after release), the loop runs through 130 ohm to 390 ohm. ota_pm with the main NMOS removed gave 66.0, 65.4 and 61.0 degrees.
+decision_noise (at most 0.8 mV at every corner) is not met. The attempts below were each made by ``signoff sim signoff/biglum.toml noise --corner CORNER`` on the cell as described, with the two-term estimate above. The first cut read 1.80 mV at typ with the earlier single-term estimate.
 
-A mismatch run (``signoff sim signoff/biglum.toml ota --samples 3``) gave out at 0.4004 V to 0.4013 V with inp at 0.4 V, an offset of 0.4 mV to 1.3 mV, and a supply current of 379 uA to 466 uA. The spread of the current follows vbp from the bias cell.
+=================================================================== ======= ======= ========= ========
+cell                                                                reset   total   total     total
+                                                                    typ     typ     slow_cold fast_hot
+=================================================================== ======= ======= ========= ========
+first cut                                                           1.536   1.757
+boost 42 pF (20 plates), 8 um boost switch, input pair 128/0.5      1.102   1.247
+boost 67 pF (32 plates), 32 um boost switch                         1.237   1.368
+as above, vbp filter                                                0.964   1.126
+as above, 2 pF on the driver cascode gate                           0.838   1.026
+as above, 16 um boost switch                                        0.803   0.998
+boost 42 pF with the 16 um switch                                   0.872   1.054
+67 pF, 8 um boost switch, loop gain 0.45 at 10 MHz at slow_cold     0.749   0.955
+67 pF, 12 um boost switch (the cell)                                0.796   0.991   0.843     1.193
+the cell with the mirror load at 36/2                               0.783   0.957             1.152
+=================================================================== ======= ======= ========= ========
+
+The reset term of the cell at fast_hot splits into the second stage (driver and load, 30 % of its power), the input pair (26 %), the vcm source (11 %), the mirror load (11 %), the vbp filter resistor (4 %) and the boost switch (3 %). The second stage's share is noise that the 2.5 MHz loop cannot hold down, which the output impedance of about 1/gm2 spreads over some 10 MHz on the photodiode. A larger Cb lowers only the input-referred part, and 32 plates read the same reset term as 20 before the bias noise was filtered. The ramp term at 100 nA is 0.54 mV to 0.66 mV on its own, so even a reset term of zero leaves little of the 0.8 mV. The mirror load at 36/2 saves 0.04 mV and costs 3 dB of gain at fast_hot, so it was not taken.
+
+Sampling the ramp start, with what release froze cancelled on a coupling capacitor, was weighed on the same bench. The cell with the boost switch held off (``xboost_on`` gate on vss) reads a reset term of 1.43, 1.33 and 1.56 mV and a ramp term at 100 nA of 0.59, 0.54 and 0.66 mV at typ, slow_cold and fast_hot. If 0.35 of the frozen term remains at a sample time of 0.4 us, the totals would be 0.77, 0.71 and 0.86 mV, and with 0.15 at 0.6 us 0.63, 0.58 and 0.70 mV. These are estimates from the spectra and a residual factor, not simulations of a sampling circuit.
 
 Design notes
 ------------
 
-The failures below were met while the cell was sized. The first four came from a scratch open-loop deck run with ``ngspice -b`` at the corner named, before the bench existed, and the last from the crossing runs above.
+The failures below were met while the cell was sized. The first four came from a scratch open-loop deck run with ``ngspice -b`` at the corner named, before the bench existed.
 
 A first cut with a plain NMOS mirror load and an uncascoded second stage gave 59 dB at typ. The NMOS gm/gds of 20 to 40 limits both stages, so both NMOS sides were cascoded.
 
 With one cascode bias for both stages the gain was 70.6 dB at fast_hot, because the mirror cascode fell into triode where the first-stage output is lowest. The mirror and driver cascodes got separate bias branches and the input pair got PMOS cascodes, which gave 83.6 dB.
 
-With an 80/0.5 input pair under the PMOS cascodes, inn leaked 145 pA at fast_hot. The cascodes hold the input drains 0.17 V above the gate, which adds drain overlap tunnelling to the source overlap current. The pair was narrowed to 48/0.25, which leaks 78 pA.
+With an 80/0.5 input pair under the PMOS cascodes, inn leaked 145 pA at fast_hot. The cascodes hold the input drains 0.17 V above the gate, which adds drain overlap tunnelling to the source overlap current. The first cut was narrowed to 48/0.25, which leaks 78 pA, and the noise cut later took the pair to 128/0.5 (191 pA) inside the 300 pA row for the whole input node.
 
-The unity crossing of the open-loop gain read 34 MHz at typ where the gain at 1 MHz gave 16 MHz. Feedforward through Cf flattens the gain magnitude near 1, so gbw_mhz is now the gain magnitude at 1 MHz times 1 MHz.
+The unity crossing of the open-loop gain read 34 MHz at typ where the gain at 1 MHz gave 16 MHz. Feedforward through Cf flattens the gain magnitude near 1, so gbw_mhz is the gain magnitude at 1 MHz times 1 MHz.
 
-With Cc at 9.6 pF, gbw_mhz was 13.9 at fast_hot with wcs passives. Cc was reduced to 8.4 pF, which gives 15.8 MHz there and 18.5 MHz to 19.5 MHz at the three corners.
+With Cc at 9.6 pF, gbw_mhz was 13.9 at fast_hot with wcs passives. Cc was reduced to 8.4 pF.
 
-The sampled reset noise stays above the 1 mV aim. Its square scales with (1 + gm3/gm1)/Cc, and Cc is fixed by gm1 and the bandwidth, so only a larger gm1 lowers it. gm1 is limited by the supply current and by the gate current of inn. The first two attempts below ran on a scratch copy of the reset loop at typ with a 5 uA bench source in place of the bias cell, a 1 pF cap_cmim as Cf and 5 fF on out. The last is the ota_pm bench.
+For the flicker cut, 48/1 a side (four times the area by length) gave only 244 nV/sqrt(Hz) at 1 kHz and 226 pA at fast_hot, and 24/2 lost the tail's headroom (-70 mV at typ) and gave 6 MHz. 96/0.5 gave 189 nV/sqrt(Hz) and 162 pA, and 128/0.5 gave 166 nV/sqrt(Hz) and 191 pA (``signoff sim signoff/biglum.toml ota``, typ and fast_hot).
 
-============================================================ ================== ========
-attempt                                                      reset_noise_out_mv gbw_mhz
-============================================================ ================== ========
-tail 100 uA, second stage 300 uA, pair 60/0.25, Cc 8.5 pF    1.58               16.2
-tail 140 uA, second stage 260 uA, pair 48/0.25, Cc 10.6 pF   1.55               15.1
-tail 140 uA, second stage 260 uA, pair 48/0.25, Cc 8.4 pF    1.63               19.0
-============================================================ ================== ========
+With the boost plate left floating while boost is low, the ota bench's operating point with out at 0.75 V failed gmin and source stepping and the transient fallback stopped with "timestep too small". A 1 Gohm test resistor from the plate to the first-stage output converged, which showed the cause. The plate is now tied to out by its own switch while boost is low.
 
-The second attempt leaves no bandwidth margin (14.9 MHz at slow_cold), so the final cell trades 5 % of noise for the margin that the crossing with wcs passives needs.
+The noise bench's integrating copy, held by a 1 Gohm or a 100 Mohm resistor from out to the input node, found a second operating point with out at 1.2 V and the input node at 0.14 V once the boost was in, and the estimate read 0.25 mV. A nodeset did not prevent it. The copy is now held by a 1 TH inductor, as the ota bench is, and the post rejects any copy whose out or input node is more than 50 mV from vcm.
+
+Decoupling the PMOS cascode tap (4 pF) and the mirror cascode gate (2 pF) as well as the driver cascode gate raised the reset term slightly (1.247 against 1.237 mV at typ), so only the driver cascode gate is decoupled.
+
+The first cut's planted fault, the zero resistor typed 0.8 um long, is no longer caught by ota_phase_margin, because Cb sets the reset loop (72.3, 90.9 and 67.5 degrees with the fault). The planted fault is now the gates of the two boost switches swapped, which leaves Cb in the integrating loop and takes gbw_mhz to 2.4 MHz, caught by ota_bandwidth.
 
 The rppd models can warn during the first Newton iterations of an operating point that a voltage exceeds vmax. At the converged operating point no rppd in the OTA has more than 0.2 V across it or more than 0.5 V to its substrate terminal.
