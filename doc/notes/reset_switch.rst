@@ -1,20 +1,22 @@
 Reset switch
 ============
 
-The reset switch shorts the OTA output (a) to the input node (b) while rst is high, which holds out at vcm and clears Cf. It opens at the start of each integration and closes when the comparator trips. Both ends sit at 0.4 V when it opens, where only an NMOS conducts. The switch is an NMOS in two parts and a small PMOS in parallel, each with its own gate driver from rst.
+The reset switch shorts the OTA output (a) to the input node (b) while rst is high, which holds out at vcm and clears Cf. It opens at the start of each integration and closes when the comparator trips. Both ends sit at 0.4 V when it opens, where only an NMOS conducts. The switch is an NMOS in two parts and a small PMOS in parallel, each with its own gate driver from rst. The cell also makes boost, which holds the OTA's boost capacitor in the compensation until the trailing devices have opened.
 
 Design
 ------
 
-The main NMOS (48/0.13) and the trailing NMOS (8/0.13) give 55 ohm together at slow_cold. On release the main NMOS opens first, within a nanosecond of rst falling. Its channel and overlap charge goes onto b, and the OTA takes it back through the trailing NMOS, which still conducts with 130 ohm to 390 ohm. The loop has 61 to 66 degrees of phase margin in that state. The trailing NMOS opens 110 ns to 160 ns later, and only its own charge, a seventh of the total, stays on b.
+The main NMOS (48/0.13) and the trailing NMOS (8/0.13) give 55 ohm together at slow_cold. On release the main NMOS opens first, within a nanosecond of rst falling. Its channel and overlap charge goes onto b, and the boosted OTA loop takes it back through the trailing NMOS, which still conducts with 130 ohm to 390 ohm. The loop crosses at 2.4 MHz to 2.5 MHz with 66 to 84 degrees of phase margin in that state (ota_pm with the main NMOS removed). The trailing NMOS opens 430 ns to 620 ns later, at least six time constants of that loop (387 ns at fast_hot), and only its own charge, a seventh of the total, stays on b.
 
 The PMOS (10/0.13) opens after the trailing NMOS. Its gate driver is an inverter from the trailing gate, so the PMOS gate rises once the trailing gate has fallen through mid-supply. The positive charge of its rising gate cancels the negative charge of the trailing NMOS. The net charge changes by about 0.5 fC per um of PMOS width. The PMOS well is tied to a, which is never below b by more than the OTA offset. A well on vdd puts 0.92 V across the b-side junction at fast_hot and adds about 35 pA of leakage onto b.
 
-The main NMOS gate is driven by two inverters from rst. The delay is a 0.15/4 PMOS pull-up into a 294 fF cap_cmim (14 um square), followed by an inverter to the trailing gate. On closing, a 1/0.13 NMOS discharges the delay node at once, so all three devices turn on within a nanosecond of rst rising.
+The main NMOS gate is driven by two inverters from rst. The delay is a 0.15/4 PMOS pull-up into a 1.18 pF cap_cmim (28 um square), followed by an inverter to the trailing gate. On closing, a 1/0.13 NMOS discharges the delay node at once, so all three devices turn on within a nanosecond of rst rising.
 
-Integration starts when the trailing NMOS opens. The release delay of 110 ns to 160 ns is therefore part of t0, and it shifts with the corner but not with the photocurrent. Until then the photocurrent flows through the switch into the OTA output.
+boost is one more inverter from the PMOS gate, so it falls after the trailing gate has fallen and the OTA's boost capacitor leaves after the trailing devices have opened. It rises with the other gates when rst rises.
 
-The schematic carries wire load estimates of 5 fF on the main gate, 3 fF on the trailing and PMOS gates and 10 fF on a and on b.
+Integration starts when the trailing NMOS opens. The release delay of 430 ns to 620 ns is therefore part of t0, and it shifts with the corner but not with the photocurrent. Until then the photocurrent flows through the switch into the OTA output. t0 rose from 0.37 us to 0.64 us to 0.79 us (linearity bench), against the 1 us row.
+
+The schematic carries wire load estimates of 5 fF on the main gate, 3 fF on the trailing and PMOS gates and 10 fF on a, on b and on boost.
 
 Ports
 -----
@@ -27,14 +29,17 @@ vss   supply    ground
 a     inout     OTA output
 b     inout     input node
 rst   in        logic level from a kit standard cell, high closes the switch
+boost out       high while the trailing devices conduct, to the OTA's boost input
 ===== ========= =================================================================
 
 Results
 -------
 
-The bench switch holds three copies of the cell. The first carries 10 uA with b at vcm and rst high, and ron_ohm is the voltage across it over the current. The second has rst low, a at vth through 1 kohm and b at vcm, and leak_off_pa is the magnitude of the current that flows through b. The third is the release. The real OTA drives a, and b carries 28 pF, the Cf array at code 16 to out and the comparator on out, with the bias cell fed by a 100 nA sink. rst comes from a kit inverter and falls at 1 us from the DC operating point.
+The bench switch holds four copies of the cell. The first carries 10 uA with b at vcm and rst high, and ron_ohm is the voltage across it over the current. The second has rst low, a at vth through 1 kohm and b at vcm, and leak_off_pa is the magnitude of the current that flows through b. The third is the release. The real OTA drives a and takes boost from the cell, and b carries 28 pF, the Cf array at code 16 to out and the comparator on out, with the bias cell fed by a 100 nA sink. rst comes from a kit inverter and falls at 1 us from the DC operating point. The fourth repeats the third with 500 nA drawn from b, and shows the ramp of out through the release.
 
 The release charge follows from charge conservation on the input node. out and in settle within 1.5 us of release, and the leakage currents then ramp them slowly, so a line through 2.5 us and 4 us is extrapolated back to the release instant. q_inject_signed_fc is Cpd times the step of in plus Cf times the step of in minus the step of out, positive for positive charge onto b. Cf is read from a second Cf array at code 16 by its current at 1 MHz (cf_pf). q_inject_fc is the magnitude.
+
+In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A first-order lag of the integrating loop (0.21 us at typ) alone leaves about 10 mV at 0.3 us and a slope a few percent under I/Cf at 0.5 us. Out steps by about 3 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then ramps without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
 
 All figures are from the schematic with estimated wire loads, from ``signoff sim signoff/biglum.toml switch --corner CORNER``.
 
@@ -42,26 +47,29 @@ All figures are from the schematic with estimated wire loads, from ``signoff sim
 figure               typ     slow_cold fast_hot required
 ==================== ======= ========= ======== ===========================
 ron_ohm              29.7    54.6      19.2     at most 75 at slow_cold
-q_inject_fc          0.093   0.135     0.179    under 3
-q_inject_signed_fc   -0.093  -0.135    0.179
+q_inject_fc          0.170   0.020     0.532    under 3
+q_inject_signed_fc   0.170   0.020     0.532
 leak_off_pa          2.27    0.39      34.2     part of the 300 pA budget
-release_delay_ns     135     161       112
+release_delay_ns     520     620       430      six boosted loop time constants
 cf_pf                1.030   1.129     0.931
+ramp_slope_v_us      0.454   0.420     0.492
+ramp_lag_ns          146     133       162
+ramp_deviation_mv    7.6     6.1       9.7
 ==================== ======= ========= ======== ===========================
 
-release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 36 s to 41 s of CPU at one corner.
+release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 59 s to 64 s of CPU at one corner.
 
-The bench was also run once on copies of the generated deck with the supply or the passive corners exchanged.
+The first cut (release delay 112 ns to 161 ns, no boost) was also run once on copies of the generated deck with the supply or the passive corners exchanged. These crossings have not been run again.
 
 ============================= ======== =========== ===========
-case                          ron_ohm  q_inject_fc leak_off_pa
+first cut, case               ron_ohm  q_inject_fc leak_off_pa
 ============================= ======== =========== ===========
 fast_hot at 1.14 V            30.5     0.447       27.3
 slow_cold with bcs passives   54.6     0.072       0.39
 fast_hot with wcs passives    19.2     0.291       34.2
 ============================= ======== =========== ===========
 
-A copy with both NMOS widths divided by 1.3 measured 40.1, 75.2 and 25.4 ohm and a release charge of 1.10, 1.01 and 1.50 fC. Its phase margin in reset is recorded with the OTA.
+A first-cut copy with both NMOS widths divided by 1.3 measured 40.1, 75.2 and 25.4 ohm and a release charge of 1.10, 1.01 and 1.50 fC. Its phase margin in reset is recorded with the OTA.
 
 Design notes
 ------------
@@ -79,3 +87,5 @@ The split NMOS with the PMOS well on vdd leaked 69.6 pA at fast_hot in a scratch
 The integral of the current into b gave 1.18 fC at fast_hot with a 0.2 ns maximum step and 0.60 fC with 0.05 ns, while the node voltages agreed to the microvolt. The large charge that flows in and out during the main NMOS release is not integrated exactly under gear integration. The bench now takes the charge from the settled voltage steps.
 
 The switch has three devices where one NMOS and one PMOS were planned. The ports and the function are unchanged.
+
+With the boost capacitor in the reset loop and the first cut's release delay (112 ns at fast_hot against a boosted loop time constant of 64 ns), the main NMOS's charge would not be taken back before the trailing device opens. The delay capacitor was made four times larger (28 um square), which gives 430 ns at fast_hot. The release charge stays under 0.6 fC at the three corners, and t0 grows by the added delay (0.79 us at slow_cold).
