@@ -11,7 +11,7 @@ With ``reltol=1e-4 method=gear`` alone, linearity stopped at 176.6 us at typ and
 Noise operating point
 ---------------------
 
-The first noise bench held the integrating copy at its operating point with a 1e15 ohm resistor from out to the input node. At typ and slow_cold the operating point failed gmin and source stepping and was found by ngspice's transient fallback, and the integration term read 0.055 mV against 0.58 mV at fast_hot, where the operating point had converged. A 1e12 ohm resistor failed the same way. With 1 Gohm (noiseless, a pole at 160 Hz, far below the 80 kHz lower bound of the integration) every corner converges directly, and the integration term reads 0.52, 0.47 and 0.59 mV.
+The first noise bench held the integrating copy at its operating point with a 1e15 ohm resistor from out to the input node. At typ and slow_cold the operating point failed gmin and source stepping and was found by ngspice's transient fallback, and the integration term read 0.055 mV against 0.58 mV at fast_hot, where the operating point had converged. A 1e12 ohm resistor failed the same way. With 1 Gohm (noiseless, a pole at 160 Hz, far below the 80 kHz lower bound of the integration) every corner converges directly, and the integration term reads 0.52, 0.47 and 0.59 mV. Once the OTA had its boost capacitor, the 1 Gohm copy converged to a second operating point with out at 1.2 V and the input node at 0.14 V, where the estimate reads 0.25 mV. The integrating copy is now held by a 1 TH inductor from out to the input node, which is a short at DC and open above 0.2 Hz, and the post biglum.noise fails any run whose copies sit more than 50 mV from vcm.
 
 Measures in the channel deck
 ----------------------------
