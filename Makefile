@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables clean
+.PHONY: setup run test pytest signoff tables layout layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,8 +18,15 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/core.toml -j $(JOBS)
+
+layout: setup
+	$(PYTHON) layout/core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png 1000
 
 tables:
 	$(PYTHON) sizing/gmid.py
