@@ -14,8 +14,8 @@ xtail tail vbp_quiet vdd vdd sg13_lv_pmos w=112u l=1u ng=28
 xinput_minus minus_drain inn tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 xinput_plus plus_drain inp tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 * gm/id 18 at l 0.5, 70 ua a side
-* Four times the first cut's gate area cuts its flicker noise, which dominates, about threefold in power. The
-* width is held to 128 um because the gate current of inn grows with it.
+* Five times the first cut's gate area cuts the flicker noise, which the pair dominates, almost fourfold in
+* power. The area stops at 128 um because the gate current of inn grows with it (191 pa at fast_hot).
 
 * pmos cascodes
 xcascode_minus diode pmos_cascode minus_drain tail sg13_lv_pmos w=80u l=0.5u ng=8
