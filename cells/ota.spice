@@ -1,10 +1,10 @@
 .subckt ota vdd vss inp inn out vbp boost
 
 * bias line filter
-xfilter vbp vbp_quiet vdd rhigh w=0.5u l=5u
+xfilter vbp vbp_quiet vdd rhigh w=0.5u l=40u
 xfilter_cap0 vbp_quiet vdd cap_cmim w=37.5u l=37.5u
 xfilter_cap1 vbp_quiet vdd cap_cmim w=37.5u l=37.5u
-* 16.5 kohm into 4.2 pf and the gates, a corner near 1.2 mhz that keeps the bias cell's noise out of the reset loop
+* 130 kohm into 4.2 pf and the gates, a corner near 0.15 mhz that keeps the bias cell's noise out of the reset loop
 
 * tail, 28 bias units
 xtail tail vbp_quiet vdd vdd sg13_lv_pmos w=112u l=1u ng=28
