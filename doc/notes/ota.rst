@@ -28,7 +28,7 @@ The reset switch makes boost from its delayed release signal. Boost falls one in
 Bias noise
 ~~~~~~~~~~
 
-With the boost in place, the noise of the bias cell on vbp became the largest part of the sampled noise (47 % of its power at typ), and once vbp was filtered the bias unit of the driver cascode came next (21 %). vbp reaches the OTA through a 16.5 kohm rhigh resistor into two cap_cmim plates (4.2 pF) to vdd, a corner near 1.2 MHz, and the gate of the driver cascode has a 2.1 pF cap_cmim to vss. Every vbp device of the OTA is on the filtered line. A 65 kohm filter was 0.06 mV to 0.1 mV quieter but stopped the trim bench at slow_cold (see the design notes).
+With the boost in place, the noise of the bias cell on vbp became the largest part of the sampled noise (47 % of its power at typ), and once vbp was filtered the bias unit of the driver cascode came next (21 %). vbp reaches the OTA through a 130 kohm rhigh resistor into two cap_cmim plates (4.2 pF) to vdd, a corner near 0.15 MHz, and the gate of the driver cascode has a 2.1 pF cap_cmim to vss. Every vbp device of the OTA is on the filtered line. Shorter filter resistors stopped the trim or the cal bench at slow_cold (see the design notes).
 
 The schematic carries wire load estimates of 15 fF on the tail, 5 fF on each input drain, 10 fF on the mirror diode, 20 fF on the first-stage output, 50 fF on the zero node and 30 fF on out.
 
@@ -61,32 +61,32 @@ All figures are from the schematic with estimated wire loads, from ``signoff sim
 =================== ====== ======= ========= ======== =============================
 figure              bench  typ     slow_cold fast_hot required
 =================== ====== ======= ========= ======== =============================
-idd_ua              ota    412.2   401.4     421.8    about 420 at typ
-ig_inn_pa           ota    58.4    18.9      190.9
+idd_ua              ota    412.1   401.3     421.6    about 420 at typ
+ig_inn_pa           ota    58.4    18.9      190.8
 gm2_ms              ota    4.21    4.65      3.74
 tail_margin_mv      ota    200     92        381      above 0 at slow_cold
 gain_low_db         ota    93.8    96.1      86.2
 gain_high_db        ota    91.8    92.9      85.7
 gain_db             ota    91.8    92.9      85.7     at least 80
-gbw_mhz             ota    21.9    21.6      22.1     at least 15
-ugf_int_khz         ota    771     832       705
-pm_int_deg          ota    91.8    92.6      91.2
+gbw_mhz             ota    21.9    21.6      22.0     at least 15
+ugf_int_khz         ota    770     831       703
+pm_int_deg          ota    91.9    92.6      91.3
 en_1khz_nv          ota    166     156       176
 en_1mhz_nv          ota    9.0     8.2       10.0
-pm_deg              ota_pm 73.1    91.9      68.1     at least 55 (specification)
+pm_deg              ota_pm 73.1    91.9      68.2     at least 55 (specification)
 ugf_mhz             ota_pm 2.44    2.44      2.48
 loop_10mhz          ota_pm 0.256   0.274     0.290    under 0.3
 peak_db             ota_pm -0.002  -0.002    -0.002
-reset_noise_out_mv  ota_pm 0.84    0.71      1.01
-loop_bandwidth_khz  noise  759     808       707
-reset_mv            noise  0.796   0.646     0.996
-ramp_100_mv         noise  0.590   0.542     0.658
+reset_noise_out_mv  ota_pm 0.82    0.70      0.98
+loop_bandwidth_khz  noise  759     806       710
+reset_mv            noise  0.774   0.637     0.952
+ramp_100_mv         noise  0.590   0.542     0.657
 ramp_400_mv         noise  0.530   0.494     0.584
-total_mv            noise  0.991   0.843     1.193    at most 0.8, not met
-jitter_pct          noise  0.335   0.286     0.403    stretch, at most 0.3
+total_mv            noise  0.974   0.837     1.157    at most 0.8, not met
+jitter_pct          noise  0.330   0.283     0.391    stretch, at most 0.3
 =================== ====== ======= ========= ======== =============================
 
-tail_margin_mv is the tail's drain-source voltage minus its saturation voltage with both inputs at 0.4 V. The CPU time of one corner is 3 s for ota, 3 s for ota_pm and 6 s to 11 s for noise.
+tail_margin_mv is the tail's drain-source voltage minus its saturation voltage with both inputs at 0.4 V. The CPU time of one corner is 2 s to 3 s for ota, 3 s to 4 s for ota_pm and 5 s to 8 s for noise.
 
 The crossings below (fast_hot at 1.14 V, slow_cold with bcs passives, fast_hot with wcs passives) and the runs with the switch resistance raised by 30 % were made on the first cut, before the tapered reset, and have not been run again.
 
@@ -117,13 +117,16 @@ as above, 2 pF on the driver cascode gate                           0.838   1.02
 as above, 16 um boost switch                                        0.803   0.998
 boost 42 pF with the 16 um switch                                   0.872   1.054
 67 pF, 8 um boost switch, loop gain 0.45 at 10 MHz at slow_cold     0.749   0.955
-67 pF, 12 um boost switch (the cell)                                0.796   0.991   0.843     1.193
-the cell with the mirror load at 36/2                               0.783   0.957             1.152
+67 pF, 12 um boost switch, 65 kohm filter                           0.796   0.991   0.843     1.193
+as above, mirror load at 36/2                                       0.783   0.957             1.152
+as above, Cc 10.5 pF (gbw_mhz 17.5)                                 0.800   0.976             1.171
+16.5 kohm filter                                                    0.868   1.051   0.870     1.290
+130 kohm filter (the cell)                                          0.774   0.974   0.837     1.157
 =================================================================== ======= ======= ========= ========
 
-The reset term of the cell at fast_hot splits into the second stage (driver and load, 30 % of its power), the input pair (26 %), the vcm source (11 %), the mirror load (11 %), the vbp filter resistor (4 %) and the boost switch (3 %). The second stage's share is noise that the 2.5 MHz loop cannot hold down, which the output impedance of about 1/gm2 spreads over some 10 MHz on the photodiode. A larger Cb lowers only the input-referred part, and 32 plates read the same reset term as 20 before the bias noise was filtered. The ramp term at 100 nA is 0.54 mV to 0.66 mV on its own, so even a reset term of zero leaves little of the 0.8 mV. The mirror load at 36/2 saves 0.04 mV and costs 3 dB of gain at fast_hot, so it was not taken.
+The reset term at fast_hot, with the 65 kohm filter, splits into the second stage (driver and load, 30 % of its power), the input pair (26 %), the vcm source (11 %), the mirror load (11 %), the vbp filter resistor (4 %) and the boost switch (3 %). The second stage's share is noise that the 2.5 MHz loop cannot hold down, which the output impedance of about 1/gm2 spreads over some 10 MHz on the photodiode. A larger Cb lowers only the input-referred part, and 32 plates read the same reset term as 20 before the bias noise was filtered. The ramp term at 100 nA is 0.54 mV to 0.66 mV on its own, so even a reset term of zero leaves little of the 0.8 mV. The mirror load at 36/2 saves 0.04 mV and costs 3 dB of gain at fast_hot, and a larger Cc saves 0.02 mV for 4 MHz of bandwidth, so neither was taken.
 
-Sampling the ramp start, with what release froze cancelled on a coupling capacitor, was weighed on the same bench. The cell with the boost switch held off (``xboost_on`` gate on vss) reads a reset term of 1.43, 1.33 and 1.56 mV and a ramp term at 100 nA of 0.59, 0.54 and 0.66 mV at typ, slow_cold and fast_hot. If 0.35 of the frozen term remains at a sample time of 0.4 us, the totals would be 0.77, 0.71 and 0.86 mV, and with 0.15 at 0.6 us 0.63, 0.58 and 0.70 mV. These are estimates from the spectra and a residual factor, not simulations of a sampling circuit.
+Sampling the ramp start, with what release froze cancelled on a coupling capacitor, was weighed on the same bench. The cell with the boost held off (``xboost_on`` gate on vss, ``xboost_off`` gate on vdd) reads a reset term of 1.43, 1.32 and 1.56 mV and a ramp term at 100 nA of 0.59, 0.54 and 0.66 mV at typ, slow_cold and fast_hot. If 0.35 of the frozen term remains at a sample time of 0.4 us, the totals would be 0.77, 0.71 and 0.86 mV, and with 0.15 at 0.6 us 0.63, 0.58 and 0.70 mV. With the boost kept as well, the same factors on the cell's reset term give 0.65, 0.59 and 0.74 mV, and 0.60, 0.55 and 0.67 mV. These are estimates from the spectra and a residual factor, not simulations of a sampling circuit.
 
 Design notes
 ------------
@@ -150,22 +153,26 @@ Decoupling the PMOS cascode tap (4 pF) and the mirror cascode gate (2 pF) as wel
 
 The first cut's planted fault, the zero resistor typed 0.8 um long, is no longer caught by ota_phase_margin, because Cb sets the reset loop (72.3, 90.9 and 67.5 degrees with the fault). The planted fault is now the gates of the two boost switches swapped, which leaves Cb in the integrating loop and takes gbw_mhz to 2.4 MHz, caught by ota_bandwidth.
 
-With the vbp filter at 65 kohm, or with the driver cascode gate decoupled, the trim bench at slow_cold stopped with "Timestep too small ... trouble with node vcm" within a few nanoseconds of a steering or frame edge, while typ and fast_hot passed. Nothing in the circuit moves at that instant. The cell without the filter and the decoupling passes, as the first cut does. A copy of the stopped deck passed with trtol=7, with chgtol=1e-16 or with a 2 ns maximum step, so the stop comes from the truncation-error control at the bench's breakpoints and not from a circuit event. It is the stop that the design review found in the trim deck under mismatch, and which variant stops follows no design trend, as the runs below show (``signoff sim signoff/biglum.toml trim --corner slow_cold`` on each variant). The cell keeps the 16.5 kohm filter with the decoupling, which passes every bench at the three corners. The cause at node vcm is not found.
+With the vbp filter at 65 kohm, or with the driver cascode gate decoupled, the trim bench at slow_cold stopped with "Timestep too small ... trouble with node vcm" within a few nanoseconds of a steering or frame edge, while typ and fast_hot passed. Nothing in the circuit moves at that instant. The cell without the filter and the decoupling passes, as the first cut does. Which variant stops follows no design trend, as the runs below show (``signoff sim signoff/biglum.toml trim --corner slow_cold`` and ``cal`` on each variant).
 
-=============================================================== ==================
-variant                                                         trim at slow_cold
-=============================================================== ==================
-input pair, boost and release delay, no filter, no decoupling   passes
-as above with the 65 kohm filter                                stops at 65.0 us
-65 kohm filter and decoupling                                   stops at 105.0 us
-as above, boost switch held off                                 stops at 105.0 us
-as above, input pair at 48/0.25                                 stops at 54.2 us
-as above, first cut release delay                               stops at 25.0 us
-decoupling without the filter                                   stops at 94.7 us
-65 kohm filter with its plates on vss, and decoupling           stops at 85.0 us
-65 kohm filter and decoupling as ideal capacitors               stops at 25.0 us
-16.5 kohm filter without decoupling                             stops at 65.0 us
-16.5 kohm filter and decoupling (the cell)                      passes
-=============================================================== ==================
+============================================================= ================== ==================
+variant                                                       trim at slow_cold  cal at slow_cold
+============================================================= ================== ==================
+input pair, boost and release delay, no filter, no decoupling passes
+as above with the 65 kohm filter                              stops at 65.0 us
+65 kohm filter and decoupling                                 stops at 105.0 us  passes
+as above, boost switch held off                               stops at 105.0 us
+as above, input pair at 48/0.25                               stops at 54.2 us
+as above, first cut release delay                             stops at 25.0 us
+decoupling without the filter                                 stops at 94.7 us
+65 kohm filter with its plates on vss, and decoupling         stops at 85.0 us
+65 kohm filter and decoupling as ideal capacitors             stops at 25.0 us
+16.5 kohm filter without decoupling                           stops at 65.0 us
+16.5 kohm filter and decoupling                               passes             stops at 25.0 us
+33 kohm filter and decoupling                                 stops at 25.0 us   stops at 25.0 us
+130 kohm filter and decoupling (the cell)                     passes             passes
+============================================================= ================== ==================
+
+Copies of the stopped cal deck, cut at 26 us, located the stop. It passed with the bench's 10 pF vcm capacitor removed, and it passed with the OTA's inp gate moved off node vcm onto its own 0.4 V source. It also passed with trtol=7, with chgtol=1e-16 or with a 2 ns maximum step. The stop is therefore the truncation-error control on the 10 pF capacitor, fed through 1 kohm, with the large input gate on the same node, at a breakpoint of the bench's sources. The design review found the same stop in the trim deck under mismatch. The cell keeps the 130 kohm filter, with which every bench ran at the three corners, but the stop is a property of the bench network and the simulator options and can return with any change to the OTA or under mismatch.
 
 The rppd models can warn during the first Newton iterations of an operating point that a voltage exceeds vmax. At the converged operating point no rppd in the OTA has more than 0.2 V across it or more than 0.5 V to its substrate terminal.

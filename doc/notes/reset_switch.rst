@@ -47,17 +47,17 @@ All figures are from the schematic with estimated wire loads, from ``signoff sim
 figure               typ     slow_cold fast_hot required
 ==================== ======= ========= ======== ===========================
 ron_ohm              29.7    54.6      19.2     at most 75 at slow_cold
-q_inject_fc          0.170   0.020     0.532    under 3
-q_inject_signed_fc   0.170   0.020     0.532
+q_inject_fc          0.233   0.040     0.651    under 3
+q_inject_signed_fc   0.233   0.040     0.651
 leak_off_pa          2.27    0.39      34.2     part of the 300 pA budget
 release_delay_ns     520     620       430      six boosted loop time constants
 cf_pf                1.030   1.129     0.931
-ramp_slope_v_us      0.454   0.420     0.492
+ramp_slope_v_us      0.453   0.420     0.491
 ramp_lag_ns          146     133       162
 ramp_deviation_mv    7.6     6.1       9.7
 ==================== ======= ========= ======== ===========================
 
-release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 59 s to 64 s of CPU at one corner.
+release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 62 s to 65 s of CPU at one corner.
 
 The first cut (release delay 112 ns to 161 ns, no boost) was also run once on copies of the generated deck with the supply or the passive corners exchanged. These crossings have not been run again.
 
@@ -88,4 +88,4 @@ The integral of the current into b gave 1.18 fC at fast_hot with a 0.2 ns maximu
 
 The switch has three devices where one NMOS and one PMOS were planned. The ports and the function are unchanged.
 
-With the boost capacitor in the reset loop and the first cut's release delay (112 ns at fast_hot against a boosted loop time constant of 64 ns), the main NMOS's charge would not be taken back before the trailing device opens. The delay capacitor was made four times larger (28 um square), which gives 430 ns at fast_hot. The release charge stays under 0.6 fC at the three corners, and t0 grows by the added delay (0.79 us at slow_cold).
+With the boost capacitor in the reset loop and the first cut's release delay (112 ns at fast_hot against a boosted loop time constant of 64 ns), the main NMOS's charge would not be taken back before the trailing device opens. The delay capacitor was made four times larger (28 um square), which gives 430 ns at fast_hot. The release charge stays under 0.7 fC at the three corners, and t0 grows by the added delay (0.79 us at slow_cold).
