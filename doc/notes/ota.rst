@@ -88,15 +88,17 @@ jitter_pct          noise  0.330   0.283     0.391    stretch, at most 0.3
 
 tail_margin_mv is the tail's drain-source voltage minus its saturation voltage with both inputs at 0.4 V. The CPU time of one corner is 2 s to 3 s for ota, 3 s to 4 s for ota_pm and 5 s to 8 s for noise.
 
-The crossings below (fast_hot at 1.14 V, slow_cold with bcs passives, fast_hot with wcs passives) and the runs with the switch resistance raised by 30 % were made on the first cut, before the tapered reset, and have not been run again.
+The three benches were run once at the crossings, fast_hot at 1.14 V with ``--at vdd=1.14``, and the other two on copies of the generated decks with the passive corners exchanged. Fast transistors against wcs capacitors are the worst case for the bandwidth, because hot input devices meet a large Miller capacitor.
 
-============================= ======== ======= ======= ====== ==================
-first cut, case               gbw_mhz  gain_db ig_pa   pm_deg reset_noise_out_mv
-============================= ======== ======= ======= ====== ==================
-fast_hot at 1.14 V            19.2     81.4    77.1    66.9   1.77
-slow_cold with bcs passives   22.7     90.1    7.1     71.9   1.52
-fast_hot with wcs passives    15.8     82.6    79.3    81.2   1.73
-============================= ======== ======= ======= ====== ==================
+============================= ======== ======= ======= ====== ======= ========== ========
+case                          gbw_mhz  gain_db ig_pa   pm_deg ugf_mhz loop_10mhz total_mv
+============================= ======== ======= ======= ====== ======= ========== ========
+fast_hot at 1.14 V            21.7     82.8    188.6   69.4   2.43    0.270      1.128
+slow_cold with bcs passives   26.4     92.4    18.7    90.4   2.98    0.325      0.903
+fast_hot with wcs passives    17.9     84.0    194.1   70.3   2.03    0.259      1.052
+============================= ======== ======= ======= ====== ======= ========== ========
+
+The boosted loop gain at 10 MHz exceeds 0.3 only with bcs passives at slow_cold, where the smaller Cb moves the crossing to 3 MHz.
 
 The first cut's ota_pm with the switch NMOS widths divided by 1.3 (75.2 ohm at slow_cold) gave 77.1, 83.2 and 67.5 degrees, and with the main NMOS removed 66.0, 65.4 and 61.0 degrees. A mismatch run of the first cut (``signoff sim signoff/biglum.toml ota --samples 3``) gave an offset of 0.4 mV to 1.3 mV and a supply current of 379 uA to 466 uA.
 
