@@ -59,15 +59,15 @@ ramp_deviation_mv    7.6     6.1       9.7
 
 release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 62 s to 65 s of CPU at one corner.
 
-The first cut (release delay 112 ns to 161 ns, no boost) was also run once on copies of the generated deck with the supply or the passive corners exchanged. These crossings have not been run again.
+The bench was also run once at the crossings, fast_hot at 1.14 V with ``--at vdd=1.14``, and the other two on copies of the generated deck with the passive corners exchanged. The release delay stays above six time constants of the boosted loop in each case (393 ns, 320 ns and 470 ns from the crossings recorded with the OTA).
 
-============================= ======== =========== ===========
-first cut, case               ron_ohm  q_inject_fc leak_off_pa
-============================= ======== =========== ===========
-fast_hot at 1.14 V            30.5     0.447       27.3
-slow_cold with bcs passives   54.6     0.072       0.39
-fast_hot with wcs passives    19.2     0.291       34.2
-============================= ======== =========== ===========
+============================= ======== =========== =========== ================ =================
+case                          ron_ohm  q_inject_fc leak_off_pa release_delay_ns ramp_deviation_mv
+============================= ======== =========== =========== ================ =================
+fast_hot at 1.14 V            30.5     0.786       27.3        514              9.7
+slow_cold with bcs passives   54.5     0.043       0.39        509              7.1
+fast_hot with wcs passives    19.2     0.891       34.2        524              8.1
+============================= ======== =========== =========== ================ =================
 
 A first-cut copy with both NMOS widths divided by 1.3 measured 40.1, 75.2 and 25.4 ohm and a release charge of 1.10, 1.01 and 1.50 fC. Its phase margin in reset is recorded with the OTA.
 
