@@ -65,6 +65,7 @@ xboost_off boost_plate boost_bar out vss sg13_lv_nmos w=2u l=0.13u
 * Off, both plates sit on out, so the boost plate never floats and carries no charge into the next reset.
 xboost_invert_n boost_bar boost vss vss sg13_lv_nmos w=1u l=0.13u
 xboost_invert_p boost_bar boost vdd vdd sg13_lv_pmos w=2u l=0.13u
+* minimum inverter, it drives one 2 um gate
 xboost0 boost_plate out cap_cmim w=37.5u l=37.5u
 xboost1 boost_plate out cap_cmim w=37.5u l=37.5u
 xboost2 boost_plate out cap_cmim w=37.5u l=37.5u

@@ -21,6 +21,7 @@ xpmos_drive_p gate_pmos gate_trail vdd vdd sg13_lv_pmos w=2u l=0.13u
 * boost, falls one inverter after the trailing gate
 xboost_drive_n boost gate_pmos vss vss sg13_lv_nmos w=1u l=0.13u
 xboost_drive_p boost gate_pmos vdd vdd sg13_lv_pmos w=2u l=0.13u
+* as the other drivers, it drives the 12 um boost switch and an inverter
 
 * switch
 xmain a gate_main b vss sg13_lv_nmos w=48u l=0.13u ng=8
