@@ -1,10 +1,10 @@
 .subckt ota vdd vss inp inn out vbp boost
 
 * bias line filter
-xfilter vbp vbp_quiet vdd rhigh w=0.5u l=20u
+xfilter vbp vbp_quiet vdd rhigh w=0.5u l=40u
 xfilter_cap0 vbp_quiet vdd cap_cmim w=37.5u l=37.5u
 xfilter_cap1 vbp_quiet vdd cap_cmim w=37.5u l=37.5u
-* 65 kohm into 4.2 pf and the gates, a corner near 0.3 mhz that keeps the bias cell's noise out of the reset loop
+* 130 kohm into 4.2 pf and the gates, a corner near 0.15 mhz that keeps the bias cell's noise out of the reset loop
 
 * tail, 28 bias units
 xtail tail vbp_quiet vdd vdd sg13_lv_pmos w=112u l=1u ng=28
@@ -14,8 +14,8 @@ xtail tail vbp_quiet vdd vdd sg13_lv_pmos w=112u l=1u ng=28
 xinput_minus minus_drain inn tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 xinput_plus plus_drain inp tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 * gm/id 18 at l 0.5, 70 ua a side
-* Four times the first cut's gate area cuts its flicker noise, which dominates, about threefold in power. The
-* width is held to 128 um because the gate current of inn grows with it.
+* Five times the first cut's gate area cuts the flicker noise, which the pair dominates, almost fourfold in
+* power. The area stops at 128 um because the gate current of inn grows with it (191 pa at fast_hot).
 
 * pmos cascodes
 xcascode_minus diode pmos_cascode minus_drain tail sg13_lv_pmos w=80u l=0.5u ng=8
@@ -65,6 +65,7 @@ xboost_off boost_plate boost_bar out vss sg13_lv_nmos w=2u l=0.13u
 * Off, both plates sit on out, so the boost plate never floats and carries no charge into the next reset.
 xboost_invert_n boost_bar boost vss vss sg13_lv_nmos w=1u l=0.13u
 xboost_invert_p boost_bar boost vdd vdd sg13_lv_pmos w=2u l=0.13u
+* minimum inverter, it drives one 2 um gate
 xboost0 boost_plate out cap_cmim w=37.5u l=37.5u
 xboost1 boost_plate out cap_cmim w=37.5u l=37.5u
 xboost2 boost_plate out cap_cmim w=37.5u l=37.5u
