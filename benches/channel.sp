@@ -1,5 +1,4 @@
 biglum channel at 250 na, trim code 16, three frames
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/biglum.spice
 .include $ROOT/benches/frame.inc
 

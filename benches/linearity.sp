@@ -1,5 +1,4 @@
 biglum linearity, 50 na to 500 na and the first current again, one frame each
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/biglum.spice
 .include $ROOT/benches/frame.inc
 

@@ -1,5 +1,4 @@
 biglum noise at the decision, an estimate from .noise
-.include $ROOT/cells/core.spice
 
 * ngspice has no periodic noise analysis, so the estimate comes from two .noise runs around fixed operating
 * points, one with the switch closed and one in integration. biglum.noise weights and integrates the spectra.

@@ -1,4 +1,4 @@
-ota loop in reset, tian probe at the ota input
+ota loop in reset, from the closed loop of the drawn core and from a tian probe on the leaves
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,8 +11,8 @@ isink iin 0 {iref}
 
 * references through their source impedance
 vcm_source vcm_source 0 {vcm} ac 0
-rvcm vcm_source inp 1k noisy=0
-cvcm inp 0 10p
+rvcm vcm_source vcm 1k noisy=0
+cvcm vcm 0 10p
 vth_source vth_source 0 {vth}
 rvth vth_source vth 1k
 cvth vth 0 10p
@@ -25,60 +25,64 @@ xtrim2 trim2 low vbench 0 sg13g2_buf_1
 xtrim3 trim3 low vbench 0 sg13g2_buf_1
 xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 
-* loop: ota, closed switch, photodiode, cf and the comparator on out
-xota vdd 0 inp inn out vbp boost ota
-xswitch vdd 0 out in rst boost reset_switch
-xcf vbench 0 in out trim0 trim1 trim2 trim3 trim4 cf_array
+* drawn core in reset, photodiode and comparator on its ports
+* The core's vcm port is the ota's inp and its in port the ota's inn, so in/vcm is the follower's
+* closed loop l/(1 + l) and gives the loop gain without a probe inside the extracted netlist.
+xcore vdd 0 in out vcm rst vbp trim0 trim1 trim2 trim3 trim4 core
 cpd in 0 {cpd}
 xcomparator vbench 0 out vth trip vbn comparator
 xtrip_load trip_load trip vbench 0 sg13g2_buf_1
 
-* probe, zero at dc
-vprobe inn in 0 ac 1
-iprobe 0 in 0 ac 0
+* the same loop from the leaf schematics, tian probe at the ota input
+xleaf_ota vdd 0 vcm leaf_inn leaf_out vbp leaf_boost ota
+xleaf_switch vdd 0 leaf_out leaf_in rst leaf_boost reset_switch
+xleaf_cf vbench 0 leaf_in leaf_out trim0 trim1 trim2 trim3 trim4 cf_array
+cleaf_pd leaf_in 0 {cpd}
+xleaf_comparator vbench 0 leaf_out vth leaf_trip vbn comparator
+vprobe leaf_inn leaf_in 0 ac 0
+iprobe 0 leaf_in 0 ac 0
 
 .control
 set num_threads=1
-save v(in) v(inn) v(inp) i(vprobe)
+save v(in) v(vcm) v(leaf_in) v(leaf_inn) i(vprobe)
 op
 
-* voltage injection
+* closed loop of the core
+alter vcm_source acmag=1
 ac dec 40 1k 1g
-let voltage_return = v(in)
-let voltage_forward = v(inn)
+let follower = v(in) / v(vcm)
+let loop = follower / (1 - follower)
+let loop_db = db(loop)
+let loop_phase = 180 * cph(loop) / pi
+let loop_mag = mag(loop)
+meas ac crossing when loop_db=0
+meas ac phase_crossing find loop_phase when loop_db=0
+meas ac loop_10mhz find loop_mag at=10e6
+let closed_db = db(follower)
+meas ac peak_db max closed_db
+let ugf_mhz = crossing / 1e6
+let pm_deg = 180 + phase_crossing
+print ugf_mhz pm_deg loop_10mhz peak_db
 
-* current injection
+* tian probe on the leaves, voltage then current injection
+alter vcm_source acmag=0
+alter vprobe acmag=1
+ac dec 40 1k 1g
+let voltage_return = v(leaf_in)
+let voltage_forward = v(leaf_inn)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1k 1g
 let current_forward = -i(vprobe)
-
-* tian combination, loop = (tv ti - 1) / (tv + ti + 2)
-let tv = -ac1.voltage_return / ac1.voltage_forward
+let tv = -ac2.voltage_return / ac2.voltage_forward
 let ti = (1 - current_forward) / current_forward
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180 * cph(loop) / pi
-meas ac crossing when loop_db=0
-meas ac phase_crossing find loop_phase when loop_db=0
-let ugf_mhz = crossing / 1e6
-let pm_deg = 180 + phase_crossing
-let loop_mag = mag(loop)
-meas ac loop_10mhz find loop_mag at=10e6
-print ugf_mhz pm_deg loop_10mhz
-
-* closed loop from vcm to the photodiode node, peaking as a check of the probe
-alter iprobe acmag=0
-alter vcm_source acmag=1
-ac dec 40 1k 1g
-let closed_db = db(v(in) / v(inp))
-meas ac peak_db max closed_db
-
-* reset noise on the photodiode, times cpd/cf = 28 at out after release
-alter vcm_source acmag=0
-save all
-noise v(in) vcm_source dec 20 10k 1g
-let reset_noise_out_mv = onoise_total * 28e3
-print reset_noise_out_mv
+let leaf_loop = (tv * ti - 1) / (tv + ti + 2)
+let leaf_db = db(leaf_loop)
+let leaf_phase = 180 * cph(leaf_loop) / pi
+meas ac leaf_crossing when leaf_db=0
+meas ac leaf_phase_crossing find leaf_phase when leaf_db=0
+let leaf_ugf_mhz = leaf_crossing / 1e6
+let leaf_pm_deg = 180 + leaf_phase_crossing
+print leaf_ugf_mhz leaf_pm_deg
 .endc
 .end

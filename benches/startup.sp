@@ -1,5 +1,4 @@
 biglum start-up from a supply ramp, channel held in reset
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/biglum.spice
 
 * supply and reference ramp together over 10 us, as a bandgap reference would follow the supply

@@ -1,5 +1,4 @@
 biglum trim range, pulse pairs at codes 0, 16 and 31 steered from the mirror
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/biglum.spice
 .include $ROOT/benches/frame.inc
 

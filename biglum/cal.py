@@ -39,7 +39,6 @@ def pair_deck(codes, vdd, period_us):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {STDCELLS}",
              f".option {spice_options()}",
-             f".include {ROOT}/cells/core.spice",
              f".include {ROOT}/cells/biglum.spice",
              f".include {ROOT}/benches/frame.inc",
              "ipd pd_sense 0 0"]

@@ -160,8 +160,38 @@ def extent(polygon, edge):
     return max(along) - min(along)
 
 
-def measure(path, cell=None):
+def subcircuit_ports(netlist, name):
+    """The ports of a subcircuit in a SPICE netlist, continuation lines joined."""
+    netlist = Path(netlist)
+    if not netlist.exists():
+        raise FileNotFoundError(f"{netlist}: netlist missing")
+    lines = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"{netlist}: no subcircuit {name}")
+
+
+def labels(layout, top):
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            found.add(shape.text_string)
+    return found
+
+
+def measure(path, cell=None, netlist=None):
     layout, top = load(path, cell)
+    if netlist is not None:
+        missing = [port for port in subcircuit_ports(netlist, top.name) if port not in labels(layout, top)]
+        if missing:
+            raise LayoutError(f"{path}: ports of {top.name} in {netlist} with no label in the top cell: {missing}")
     worst, far = tie_reach(layout, top)
     figures = {"lub_worst_um": worst, "lub_violations": far}
     margin = math.inf
@@ -181,9 +211,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="a netlist whose subcircuit of the cell's name must match the labels")
     options = parser.parse_args(arguments)
     try:
-        figures = measure(options.gds, options.cell)
+        figures = measure(options.gds, options.cell, options.netlist)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

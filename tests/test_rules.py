@@ -73,3 +73,30 @@ def test_empty_file_fails(tmp_path):
 def test_unknown_cell_fails(cases):
     with pytest.raises(rules.LayoutError):
         rules.measure(cases / "metal2_clean.gds", cell="core")
+
+
+def labelled(path, names):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    metal = layout.layer(8, 0)
+    label = layout.layer(8, 25)
+    for k, name in enumerate(names):
+        top.shapes(metal).insert(db.DBox(k, 0, k + 0.5, 0.5))
+        top.shapes(label).insert(db.DText(name, k + 0.25, 0.25))
+    layout.write(str(path))
+
+
+def test_ports_match_the_netlist(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* extracted\n.subckt core vdd vss in\n+ out\nx1 in out vss vss sg13_lv_nmos w=1u l=1u\n.ends\n")
+    labelled(tmp_path / "whole.gds", ["vdd", "vss", "in", "out"])
+    assert rules.measure(tmp_path / "whole.gds", "core", netlist)["lub_violations"] == 0
+    labelled(tmp_path / "short.gds", ["vdd", "vss", "in"])
+    with pytest.raises(rules.LayoutError, match="out"):
+        rules.measure(tmp_path / "short.gds", "core", netlist)
+    with pytest.raises(rules.LayoutError):
+        rules.subcircuit_ports(netlist, "other")
+    with pytest.raises(FileNotFoundError):
+        rules.measure(tmp_path / "whole.gds", "core", tmp_path / "none.spice")
