@@ -96,6 +96,8 @@ def fit_q_t0(currents, widths):
     widths = np.asarray(widths, dtype=float)
     if currents.shape != widths.shape or currents.ndim != 1:
         raise ValueError("currents and widths must be two lists of one length")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(widths))):
+        raise ValueError(f"currents and widths must be finite, got {currents.tolist()} and {widths.tolist()}")
     if len(np.unique(np.round(currents, 12))) < 2:
         raise ValueError("the fit needs at least two different currents")
     if np.any(currents <= 0) or np.any(widths <= 0):
@@ -108,6 +110,8 @@ def fit_q_t0(currents, widths):
 
 def q_from_pair(current_a, width_a, current_b, width_b):
     """Q and t0 from two pulses at unequal currents; t0 cancels in the difference."""
+    if not np.all(np.isfinite([current_a, width_a, current_b, width_b])):
+        raise ValueError(f"currents and widths must be finite, got {current_a}, {width_a}, {current_b} and {width_b}")
     if current_a <= 0 or current_b <= 0 or width_a <= 0 or width_b <= 0:
         raise ValueError("currents and widths must be positive")
     if np.isclose(current_a, current_b, rtol=1e-6):

@@ -92,3 +92,29 @@ def test_garbled_file_fails(tmp_path, text):
 def test_fit_rejects_bad_input(currents, widths):
     with pytest.raises(ValueError):
         fit_q_t0(currents, widths)
+
+
+NAN = float("nan")
+INF = float("inf")
+
+
+@pytest.mark.parametrize("currents, widths", [
+    ([1e-7, 4e-7], [NAN, 1.35e-6]),
+    ([1e-7, 4e-7], [3.7e-6, INF]),
+    ([NAN, 4e-7], [3.7e-6, 1.35e-6]),
+    ([1e-7, INF], [3.7e-6, 1.35e-6]),
+])
+def test_fit_refuses_non_finite_input(currents, widths):
+    with pytest.raises(ValueError, match="finite"):
+        fit_q_t0(currents, widths)
+
+
+@pytest.mark.parametrize("pair", [
+    (1e-7, NAN, 4e-7, 1.35e-6),
+    (1e-7, 3.7e-6, 4e-7, INF),
+    (NAN, 3.7e-6, 4e-7, 1.35e-6),
+    (1e-7, 3.7e-6, INF, 1.35e-6),
+])
+def test_pair_refuses_non_finite_input(pair):
+    with pytest.raises(ValueError, match="finite"):
+        q_from_pair(*pair)
