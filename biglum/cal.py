@@ -28,7 +28,7 @@ def step_source(name, levels, period_us, vdd):
     for frame in range(1, len(levels)):
         if levels[frame] != levels[frame - 1]:
             at = frame * period_us + SETTLE_US
-            points.append(f"{at:g}u {levels[frame - 1] * vdd:g} {at + 0.01:g}u {levels[frame] * vdd:g}")
+            points.append(f"{at:g}u {levels[frame - 1] * vdd:g} {at + 0.0001:.4f}u {levels[frame] * vdd:g}")
     return f"v{name} {name}_source 0 pwl({' '.join(points)})"
 
 

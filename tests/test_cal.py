@@ -19,5 +19,5 @@ def test_line_code_refuses_a_falling_line():
 
 
 def test_step_source_moves_in_the_low_half():
-    assert step_source("cal1", [1, 0, 1], 20, 1.2) == "vcal1 cal1_source 0 pwl(0 1.2 25u 1.2 25.01u 0 45u 0 45.01u 1.2)"
-    assert step_source("trim4", [0, 0, 1, 1], 20, 1.2) == "vtrim4 trim4_source 0 pwl(0 0 45u 0 45.01u 1.2)"
+    assert step_source("cal1", [1, 0, 1], 20, 1.2) == "vcal1 cal1_source 0 pwl(0 1.2 25u 1.2 25.0001u 0 45u 0 45.0001u 1.2)"
+    assert step_source("trim4", [0, 0, 1, 1], 20, 1.2) == "vtrim4 trim4_source 0 pwl(0 0 45u 0 45.0001u 1.2)"
