@@ -32,7 +32,7 @@ xpw_load pw_load pw vdd 0 sg13g2_buf_1
 xrst_load vdd 0 vcm vcm rst reset_switch
 
 * bias units, drains held at the diode voltages
-xprobe_n probe_n vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xprobe_n probe_n vbn 0 0 sg13_lv_nmos w=8u l=8u ng=1
 eprobe_n probe_n_drive 0 vbn 0 1
 vprobe_n probe_n_drive probe_n 0
 xprobe_p probe_p vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
@@ -43,7 +43,7 @@ vprobe_p probe_p probe_p_drive 0
 vramp_supply ramp_supply 0 pwl(0 0 1u {vdd})
 iramp_bias ramp_iin 0 {iref}
 xramp_bias ramp_supply 0 ramp_iin ramp_vbp ramp_vbn bias
-xramp_n ramp_n ramp_vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xramp_n ramp_n ramp_vbn 0 0 sg13_lv_nmos w=8u l=8u ng=1
 vramp_n ramp_supply ramp_n 0
 
 .control

@@ -11,15 +11,15 @@ xload first mirror vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
 * gm/id 8 at l 0.5, 20 ua a side
 
 * tail
-xtail tail vbn vss vss sg13_lv_nmos w=8u l=1u ng=8
-* eight units, 40 ua
+xtail tail vbn vss vss sg13_lv_nmos w=64u l=8u ng=8
+* eight 8/8 units, 40 ua, 512 um2 for 0.18 %
 
 * second stage
 xdrive out first vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
 * eight mirror fingers, 32 ua
 * The drive is 1.6 mirrors against 1.5 for the load current, which centres the static trip on inn across the corners.
-xsink out vbn vss vss sg13_lv_nmos w=6u l=1u ng=6
-* six units, 30 ua
+xsink out vbn vss vss sg13_lv_nmos w=48u l=8u ng=6
+* six 8/8 units, 30 ua, 384 um2 for 0.21 %
 
 * wire load estimate
 cw_first first vss 3f
