@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,8 +20,13 @@ pytest:
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
 
-tables:
+tables: gmid_tables delay_tables
+
+gmid_tables:
 	$(PYTHON) sizing/gmid.py
+
+delay_tables:
+	$(PYTHON) sizing/delay.py --jobs 2
 
 clean:
 	rm -rf build

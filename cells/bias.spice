@@ -32,7 +32,7 @@ xpunit vbp vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xcascode_sink vbp cascode replica vss sg13_lv_nmos w=80u l=1u ng=16
 xsink replica quiet vss vss sg13_lv_nmos w=64u l=8u ng=8
 xfilter vbn quiet vss rhigh w=0.5u l=150u
-* about 480 kohm, a low-pass of about 2 us with the sink's gate
+* 486 kohm with the sink's 3.6 pf of gate, a 1.7 us low-pass
 * The comparator's 8/8 sink kicks vbn by 18 mv when it trips. Passed on to vbp, the kick moved the ota's currents just before the trip and read Q 1.3 % low.
 * The second cascode repeats the first at eight times the width, so the sink sees the drain voltage of the nmos unit. A bare sink would change 0.3 per volt with vbp and read up to 15 % high at fast_hot.
 
