@@ -17,3 +17,40 @@ Measures in the channel deck
 ----------------------------
 
 ``.meas tran ... param=`` lines that combined two measures with a parameter failed with "insertnumber: fails" when the analysis ran from a .control block. The channel deck now measures in the .control block, takes vdd from the supply vector, and prints the figures with ``print``.
+
+Timestep too small at the steering edges under mismatch
+-------------------------------------------------------
+
+With the steering and trim sources ramping over 10 ns, ``signoff sim signoff/biglum.toml trim --corner typ --samples 8`` stopped in draws 2 and 5 at 105.003 us with "Timestep too small ... trouble with node vcm", on the last steering edge. The nominal run and the other six draws passed.
+
+The node name does not point at the cause. vcm is the first node of the deck that no source fixes, and after the stop every transistor reported nan for its current and voltages, so the solution itself had gone to nan. The stiffer vcm networks tried in the section above were chasing that name. Draw 2, rerun alone from its deck with every node saved from 104.99 us, showed no node of the channel moving before the stop. In the last accepted step, 3.3 ns after the ramp began, the kit buffer that the bench puts on cal4 started to conduct, and vbench began to source 1.6 uA. The step after it had to carry that buffer, the mirror's steering inverters and the ten steering switches through their whole transition at once. It failed, and no shorter step recovered. Moving the edge by 0.5 us let the same draw pass, and every earlier steering edge of the run had passed, although the state before each of them was the same to 0.1 mV. The stop therefore depends on where the time steps fall against the buffer's threshold, not on the state of the circuit.
+
+A reset-only copy of the deck, which swaps cal1 and cal4 every microsecond for 40 edges at code 31, made the stop frequent enough to test changes. Each stop came while a rising source (cal1 or cal4) passed 0.36 V to 0.41 V, the threshold of the buffer's input stage.
+
+=============================================== ================== ===========================================
+reset-only deck, 40 edges                        draws (seeds)      result
+=============================================== ================== ===========================================
+as the trim bench, 10 ns ramps                   1 and 3 to 9       6 of 8 stopped (all but 6 and 8)
+nominal models                                   none               ran
+steering switches without mismatch               1, 4, 7 and 3, 9   1, 4, 7 ran, 3 and 9 stopped
+steering switches 0.3 um wide                    1, 4, 7            1 ran, 4 and 7 stopped
+ramps of 100 ns                                  4, 7               stopped, at the same input level
+edges of 0.1 ns                                  1, 3, 4, 5, 7, 9   ran, 31 s to 40 s of CPU (45 s and 52 s for 6 and 8 with ramps)
+=============================================== ================== ===========================================
+
+The trim bench and the cal command now drive cal1, cal4 and trim0 to trim4 with edges of 0.1 ns, as the calibration logic's flops will. The kit buffers then switch within the short steps that follow each source breakpoint. The 10 ns ramp was no real edge, because it held each buffer at its threshold for several nanoseconds. With the first bias cell, the nominal Q did not move (254.56, 310.65 and 364.12 fC at codes 0, 16 and 31 at typ, as before the change). trtol=1 stays in the options.
+
+The project rows q_lowest_code_mismatch, q_highest_code_mismatch and q_untrimmed_spread run the trim bench in 10 seeded draws at each corner (``signoff sim signoff/biglum.toml trim --corner CORNER --samples 10 -j 2``), so a draw that stops fails. Every draw simulated:
+
+============================== ================== ================== ==================
+figure, 10 draws               typ                slow_cold          fast_hot
+============================== ================== ================== ==================
+q_code0_fc, at most 285        251.65 to 258.56   275.14 to 282.85   229.01 to 235.15
+q_code31_fc, at least 315      359.76 to 369.76   394.50 to 405.65   325.63 to 334.53
+q_code16_fc, sigma/mean        0.79 %             0.79 %             0.79 %
+CPU of the 11 runs             670 s              632 s              696 s
+============================== ================== ================== ==================
+
+The nominal figures of that run are 254.40, 310.37 and 363.72 fC at typ, 278.17, 340.13 and 398.85 fC at slow_cold and 231.57, 281.44 and 329.28 fC at fast_hot. The closest draw is 282.85 fC at code 0 at slow_cold, 2.2 fC inside the limit, with 2.2 fC of sigma at that code, so a larger set of draws would be expected to cross 285 fC now and then. The CPU time is the user time of signoff with two runs at a time, 11 runs (the nominal one and 10 draws) of about 60 s each.
+
+frame.inc still ramps fclk over 2 ns into its kit inverters. No stop was seen on those edges, and they were left as they are.
