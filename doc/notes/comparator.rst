@@ -122,10 +122,10 @@ The attempts below at delay_slope_ns used the bench as it stood at the time (``s
 ===================================================================== ======= ========= ========
 cell                                                                  typ     slow_cold fast_hot
 ===================================================================== ======= ========= ========
-tail 20 uA, load 60 uA, pair 10/1, mirror 2/0.5, drive 6 mirrors     8.39
-tail 50 uA, load 30 uA, pair 20/1, mirror 5/0.5, drive 1.25 mirrors  3.75    5.38      2.23
-as above, drive 1.33 mirrors                                         0.39    2.47      -1.47
-tail 40 uA, load 30 uA, pair 40/2, mirror 5/0.5, drive 1.6 mirrors   2.58    3.92      1.49
+tail 20 uA, load 60 uA, pair 10/1, mirror 2/0.5, drive 6 mirrors      8.39
+tail 50 uA, load 30 uA, pair 20/1, mirror 5/0.5, drive 1.25 mirrors   3.75    5.38      2.23
+as above, drive 1.33 mirrors                                          0.39    2.47      -1.47
+tail 40 uA, load 30 uA, pair 40/2, mirror 5/0.5, drive 1.6 mirrors    2.58    3.92      1.49
 ===================================================================== ======= ========= ========
 
 The first cut missed by 3.4 ns at typ. A DC sweep and a set of ramps with the trip level moved to the static trip point, both run on scratch decks with ``ngspice -b`` outside the project, split its 8.4 ns into 4.4 ns of static offset (+0.59 mV) and about 4 ns from the first stage. The 12/0.5 drive device and its Miller capacitance held the first-stage time constant at about 18 ns. The fix was a smaller drive device and more current in the first stage.
