@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables layout layout-picture clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -28,8 +28,13 @@ layout: setup
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png 1000
 
-tables:
+tables: gmid_tables delay_tables
+
+gmid_tables:
 	$(PYTHON) sizing/gmid.py
+
+delay_tables:
+	$(PYTHON) sizing/delay.py --jobs 2
 
 clean:
 	rm -rf build
