@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,9 @@ layout: setup
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png 1000
+
+crossings: layout
+	signoff sim crossings/crossings.toml channel trim linearity cal -j $(JOBS) --out build/crossings
 
 tables: gmid_tables delay_tables
 
