@@ -46,6 +46,7 @@ BOOST_DRIVE_P = (2, 0.13, 1)
 MAIN = (48, 0.13, 8)
 TRAIL = (8, 0.13, 2)
 CANCEL = (10, 0.13, 2)
+SHIELDED = ("in", "vss", "out")
 
 # cf array sizes
 UNIT = 2.77
@@ -53,7 +54,8 @@ UNIT_PITCH = 5.4
 PASS_N = (1, 0.13, 1)
 PASS_P = (2, 0.13, 1)
 GROUND = (1, 0.13, 1)
-SECTIONS = {"out": 70, "bottom0": 1, "bottom1": 2, "bottom2": 4, "bottom3": 8, "bottom4": 16}
+ARRAY = (11, 13)
+SECTIONS = {"out": 64, "bottom0": 1, "bottom1": 2, "bottom2": 4, "bottom3": 8, "bottom4": 16}
 
 # layers
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -172,15 +174,16 @@ class Block:
     def terminal(self, net, x, y, across=False):
         self.terminals.append((net, snap(x), snap(y), across))
 
-    def bars(self, bottom, edge):
+    def bars(self, bottom, edge, order=()):
         # one metal2 bar a net above the devices, metal3 stubs up from every terminal
-        nets = []
+        nets = list(order)
         for net, _, _, _ in self.terminals:
             if net not in nets:
                 nets.append(net)
+        start = min(x for _, x, _, _ in self.terminals)
         for index, net in enumerate(nets):
             y = bottom + 0.9 * index
-            xs = [x for n, x, _, _ in self.terminals if n == net]
+            xs = [x for n, x, _, _ in self.terminals if n == net] or [start]
             box(self.cell, METAL2, min(xs) - 0.25, y - 0.25, edge, y + 0.25)
             for n, x, y0, across in self.terminals:
                 if n != net:
@@ -192,7 +195,7 @@ class Block:
         return bottom + 0.9 * len(nets)
 
 
-def mos_row(name, kind, bulk, units, gap=1.2):
+def mos_row(name, kind, bulk, units, gap=1.2, order=()):
     block = Block(name)
     cell = block.cell
     x = 1.5
@@ -239,7 +242,7 @@ def mos_row(name, kind, bulk, units, gap=1.2):
     for tx in range(0, int(width - 1.4), 2):
         square(cell, VIA1, 0.8 + tx, 0.5, 0.19)
     block.ports.append((bulk, 0.5))
-    top = block.bars(max(tops) + 0.8, edge)
+    top = block.bars(max(tops) + 0.8, edge, order)
     block.size = (snap(edge), snap(top))
     return block
 
@@ -347,18 +350,19 @@ def cap_block(name, size, count, columns, top_net, bottom_net):
 
 def centroid_plan():
     # active units point-symmetric about the centre unit, dummies around them
-    rows, cols = 11, 15
-    centre = (5, 7)
-    active = [(r, c) for r in range(1, 10) for c in range(2, 13)] + [(5, 1), (5, 13)]
-    pairs = sorted({tuple(sorted([p, (10 - p[0], 14 - p[1])])) for p in active if p != centre},
-                   key=lambda pair: ((pair[0][0] - 5) ** 2 + (pair[0][1] - 7) ** 2, pair))
+    rows, columns = ARRAY
+    middle = (rows // 2, columns // 2)
+    cut = {(1, 1), (1, columns - 2), (rows - 2, 1), (rows - 2, columns - 2)}
+    active = [(r, c) for r in range(1, rows - 1) for c in range(1, columns - 1) if (r, c) not in cut]
+    pairs = sorted({tuple(sorted([p, (rows - 1 - p[0], columns - 1 - p[1])])) for p in active if p != middle},
+                   key=lambda pair: ((pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2, pair))
     single = [net for net, count in SECTIONS.items() if count == 1]
     odd = [net for net, count in SECTIONS.items() if count % 2 and count != 1]
     if len(single) != 1 or odd or sum(SECTIONS.values()) != len(active):
         sys.exit(f"cf array plan holds {len(active)} units, one of them alone in the centre, not {SECTIONS}")
     need = {net: count // 2 for net, count in SECTIONS.items() if count > 1}
     done = {net: 0 for net in need}
-    plan = {centre: single[0]}
+    plan = {middle: single[0]}
     for index, pair in enumerate(pairs):
         net = max(need, key=lambda n: (need[n] * (index + 1) / len(pairs) - done[n], need[n]))
         done[net] += 1
@@ -366,9 +370,9 @@ def centroid_plan():
             plan[place] = net
     if done != need:
         sys.exit(f"cf array plan gives {done}, wants {need}")
-    holes = {(5, 0)}
+    holes = {(middle[0], 0)}
     for r in range(rows):
-        for c in range(cols):
+        for c in range(columns):
             if (r, c) not in plan and (r, c) not in holes:
                 plan[(r, c)] = "vss"
     return plan
@@ -379,6 +383,8 @@ def cf_block(name):
     cell = block.cell
     unit = load(device("cmim", w=UNIT, l=UNIT))
     plan = centroid_plan()
+    rows, columns = ARRAY
+    middle_row, middle_column = rows // 2, columns // 2
     tracks = ["out", "bottom0", "bottom1", "bottom2", "bottom3", "bottom4", "vss"]
 
     def corner(r, c):
@@ -397,11 +403,13 @@ def cf_block(name):
         if net != "vss":
             continue
         x, y = corner(r, c)
-        if c in (1, 13):
-            box(cell, TOPMETAL1, min(x, corner(r, c + (1 if c == 13 else -1))[0]) + 0.125, y + 0.125,
-                max(x, corner(r, c + (1 if c == 13 else -1))[0]) + UNIT - 0.125, y + UNIT - 0.125)
+
+        # a dummy in a cut corner has no free edge, so its top plate joins its neighbour's in the ring
+        if 0 < r < rows - 1 and 0 < c < columns - 1:
+            outer, _ = corner(r, 0 if c < middle_column else columns - 1)
+            box(cell, TOPMETAL1, min(x, outer) + 0.125, y + 0.125, max(x, outer) + UNIT - 0.125, y + UNIT - 0.125)
             continue
-        dx, dy = (-1, 0) if c == 0 else (1, 0) if c == 14 else (0, -1) if r == 0 else (0, 1)
+        dx, dy = (-1, 0) if c == 0 else (1, 0) if c == columns - 1 else (0, -1) if r == 0 else (0, 1)
         mx, my = x + UNIT / 2, y + UNIT / 2
         reach = UNIT / 2 + 3.0
         ex, ey = mx + dx * reach, my + dy * reach
@@ -412,16 +420,16 @@ def cf_block(name):
         square(cell, TOPVIA1, ex - dx * 0.8, ey - dy * 0.8, 0.42)
 
     # top plates on in, row strips and one spine
-    for r in range(1, 10):
-        columns = [c for (rr, c), net in plan.items() if rr == r and net != "vss"]
-        x0, y = corner(r, min(columns))
-        x1, _ = corner(r, max(columns))
+    for r in range(1, rows - 1):
+        used = [c for (row, c), net in plan.items() if row == r and net != "vss"]
+        x0, y = corner(r, min(used))
+        x1, _ = corner(r, max(used))
         box(cell, TOPMETAL1, x0 + 0.125, y + UNIT / 2 - 0.82, x1 + UNIT - 0.125, y + UNIT / 2 + 0.82)
-    spine, _ = corner(0, 7)
-    box(cell, TOPMETAL1, spine + UNIT / 2 - 0.82, corner(1, 7)[1] + 0.125, spine + UNIT / 2 + 0.82,
-        corner(9, 7)[1] + UNIT - 0.125)
-    _, y5 = corner(5, 0)
-    middle = y5 + UNIT / 2
+    spine, _ = corner(0, middle_column)
+    box(cell, TOPMETAL1, spine + UNIT / 2 - 0.82, corner(1, 0)[1] + 0.125, spine + UNIT / 2 + 0.82,
+        corner(rows - 2, 0)[1] + UNIT - 0.125)
+    _, exit_row = corner(middle_row, 0)
+    middle = exit_row + UNIT / 2
     box(cell, TOPMETAL1, -4.6, middle - 0.82, UNIT_PITCH + 0.2, middle + 0.82)
     box(cell, METAL5, -4.4, middle - 1.0, -2.0, middle + 1.0)
     square(cell, TOPVIA1, -3.7, middle, 0.42)
@@ -431,20 +439,20 @@ def cf_block(name):
     block.ports.append(("in", middle))
 
     # column tracks down to one metal4 bus a net
-    width = 15 * UNIT_PITCH
+    width = columns * UNIT_PITCH
     buses = {net: -2.0 - 0.9 * index for index, net in enumerate(tracks)}
-    for c in range(15):
+    for c in range(columns):
         x, _ = corner(0, c)
         for index, net in enumerate(tracks):
             track = x - 0.35 + 0.5 * index
-            box(cell, METAL3, track - 0.11, buses[net] - 0.145, track + 0.11, corner(10, c)[1] + UNIT)
+            box(cell, METAL3, track - 0.11, buses[net] - 0.145, track + 0.11, corner(rows - 1, c)[1] + UNIT)
             square(cell, VIA3, track, buses[net], 0.19)
     for net, y in buses.items():
         box(cell, METAL4, left, y - 0.25, width, y + 0.25)
         block.ports.append((net, y))
     block.origin_shift = left
     block.bottom = min(buses.values()) - 0.5
-    block.size = (snap(width - left), snap(corner(10, 0)[1] + UNIT + 8.0 - block.bottom))
+    block.size = (snap(width - left), snap(corner(rows - 1, 0)[1] + UNIT + 8.0 - block.bottom))
     return block
 
 
@@ -532,10 +540,14 @@ def switch_blocks():
     logic_n += [mos_unit("nmos", GROUND, f"bottom{bit}", f"trim{bit}_off", "vss") for bit in range(5)]
     blocks.append(mos_row("switch_logic_n", "nmos", "vss", logic_n))
 
+    # A bar on vss lies between the in and out bars of the switch, because their jumps run side by side
+    # across the channel and would otherwise add some 13 fF across Cf.
     blocks.append(mos_row("switch_main", "nmos", "vss", [mos_unit("nmos", MAIN, "out", "gate_main", "in"),
-                                                         mos_unit("nmos", TRAIL, "out", "gate_trail", "in")]))
+                                                         mos_unit("nmos", TRAIL, "out", "gate_trail", "in")],
+                          order=SHIELDED))
     # the cancelling pmos keeps its well on out
-    blocks.append(mos_row("switch_cancel", "pmos", "out", [mos_unit("pmos", CANCEL, "out", "gate_pmos", "in")]))
+    blocks.append(mos_row("switch_cancel", "pmos", "out", [mos_unit("pmos", CANCEL, "out", "gate_pmos", "in")],
+                          order=SHIELDED))
 
     inverters = []
     for bit in range(5):

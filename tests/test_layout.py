@@ -18,15 +18,15 @@ def test_sections_have_their_unit_counts():
     plan = core.centroid_plan()
     for net, count in core.SECTIONS.items():
         assert sum(1 for value in plan.values() if value == net) == count
-    assert sum(1 for value in plan.values() if value == "vss") == 11 * 15 - 101 - 1
+    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 95 - 1
     assert (5, 0) not in plan
 
 
 def test_every_section_is_centred_on_the_middle_unit():
     plan = core.centroid_plan()
-    assert plan[(5, 7)] == "bottom0"
+    assert plan[(5, 6)] == "bottom0"
     for net in core.SECTIONS:
-        assert centroid([place for place, value in plan.items() if value == net]) == pytest.approx((5, 7))
+        assert centroid([place for place, value in plan.items() if value == net]) == pytest.approx((5, 6))
 
 
 def test_large_sections_spread_over_the_array():
@@ -37,12 +37,22 @@ def test_large_sections_spread_over_the_array():
 
 
 def test_unit_counts_that_do_not_fill_the_array_fail(monkeypatch):
-    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=68))
+    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=62))
     with pytest.raises(SystemExit):
         core.centroid_plan()
 
 
 def test_a_second_odd_section_fails(monkeypatch):
-    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=69, bottom1=3))
+    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=63, bottom1=3))
     with pytest.raises(SystemExit):
         core.centroid_plan()
+
+
+def test_active_units_have_a_closed_ring_of_dummies():
+    plan = core.centroid_plan()
+    active = {place for place, value in plan.items() if value != "vss"}
+    for r, c in active:
+        for dr in (-1, 0, 1):
+            for dc in (-1, 0, 1):
+                assert (r + dr, c + dc) in plan or (r + dr, c + dc) == (5, 0)
+    assert all(0 < r < 10 and 0 < c < 12 for r, c in active)
