@@ -46,7 +46,6 @@ BOOST_DRIVE_P = (2, 0.13, 1)
 MAIN = (48, 0.13, 8)
 TRAIL = (8, 0.13, 2)
 CANCEL = (10, 0.13, 2)
-SHIELDED = ("in", "vss", "out")
 
 # cf array sizes
 UNIT = 2.77
@@ -195,12 +194,15 @@ class Block:
         return bottom + 0.9 * len(nets)
 
 
-def mos_row(name, kind, bulk, units, gap=1.2, order=()):
+def mos_row(name, kind, bulk, units, gap=1.2, order=(), split=False):
+    # split rows join the sources under the row and the drains over each device, each on one metal1 comb,
+    # which keeps the via stacks and stubs of source and drain apart
     block = Block(name)
     cell = block.cell
     x = 1.5
     y_act = 2.2
     tops = []
+    sources = []
     for unit in units:
         pcell = load(unit["cell"])
         active = boxes(pcell, ACTIV)
@@ -216,10 +218,21 @@ def mos_row(name, kind, bulk, units, gap=1.2, order=()):
         act_top = oy + top
         poly_top = oy + max(p[3] for p in polys)
         level = act_top + 1.05
-        for index, strip in enumerate(strips):
-            xc = ox + (strip[0] + strip[2]) / 2
-            box(cell, METAL1, ox + strip[0], oy + strip[1], ox + strip[2], level)
-            block.terminal(unit["s"] if index % 2 == 0 else unit["d"], xc, level)
+        if split:
+            drains = strips[1::2]
+            for strip in strips[0::2]:
+                box(cell, METAL1, ox + strip[0], y_act - 0.85, ox + strip[2], oy + strip[3])
+                sources.append((unit["s"], ox + strip[2]))
+            for strip in drains:
+                box(cell, METAL1, ox + strip[0], oy + strip[1], ox + strip[2], level)
+            box(cell, METAL1, ox + drains[0][0], level - 0.15, ox + drains[-1][2], level + 0.15)
+            middle = drains[len(drains) // 2]
+            block.terminal(unit["d"], ox + (middle[0] + middle[2]) / 2, level)
+        else:
+            for index, strip in enumerate(strips):
+                xc = ox + (strip[0] + strip[2]) / 2
+                box(cell, METAL1, ox + strip[0], oy + strip[1], ox + strip[2], level)
+                block.terminal(unit["s"] if index % 2 == 0 else unit["d"], xc, level)
 
         # gate bar over the finger ends, contact head past the last strip
         bar0 = max(act_top + 0.08, poly_top - 0.05)
@@ -229,6 +242,13 @@ def mos_row(name, kind, bulk, units, gap=1.2, order=()):
         block.terminal(unit["g"], head, bar0 + 0.18, across=True)
         tops.append(level)
         x = ox + right + gap
+
+    # source comb between the tap and the row, rising at the left end
+    if sources:
+        if len({net for net, _ in sources}) > 1:
+            sys.exit(f"{name}: a split row needs one source net")
+        box(cell, METAL1, 0.655, y_act - 0.85, max(end for _, end in sources), y_act - 0.55)
+        block.terminal(sources[0][0], 0.8, y_act - 0.7)
 
     width = x - gap + 1.5
     if kind == "pmos":
@@ -540,14 +560,14 @@ def switch_blocks():
     logic_n += [mos_unit("nmos", GROUND, f"bottom{bit}", f"trim{bit}_off", "vss") for bit in range(5)]
     blocks.append(mos_row("switch_logic_n", "nmos", "vss", logic_n))
 
-    # A bar on vss lies between the in and out bars of the switch, because their jumps run side by side
-    # across the channel and would otherwise add some 13 fF across Cf.
+    # The in bar of each switch row is the top one with a vss bar under it, because the jumps of adjacent
+    # in and out bars run side by side across the channel and added some 13 fF across Cf.
     blocks.append(mos_row("switch_main", "nmos", "vss", [mos_unit("nmos", MAIN, "out", "gate_main", "in"),
                                                          mos_unit("nmos", TRAIL, "out", "gate_trail", "in")],
-                          order=SHIELDED))
+                          order=("gate_main", "gate_trail", "out", "vss", "in"), split=True))
     # the cancelling pmos keeps its well on out
     blocks.append(mos_row("switch_cancel", "pmos", "out", [mos_unit("pmos", CANCEL, "out", "gate_pmos", "in")],
-                          order=SHIELDED))
+                          order=("gate_pmos", "out", "vss", "in"), split=True))
 
     inverters = []
     for bit in range(5):
