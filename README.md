@@ -32,7 +32,7 @@ While fclk is low the reset switch holds out at VCM. The rising edge of fclk rai
 | ota | cells/ota.spice | Miller two-stage, PMOS input pair, cascoded, 8.4 pF cap_cmim with an rppd zero, about 410 uA |
 | comparator | cells/comparator.spice | two-stage, NMOS input pair, uncompensated, about 75 uA |
 | reset_switch | cells/reset_switch.spice | main and trailing NMOS with a cancelling PMOS, 55 ohm at slow_cold |
-| cf_array | cells/cf_array.spice | 70 fixed and 31 binary trim cap_cmim units of 12 fF, bottom plates switched |
+| cf_array | cells/cf_array.spice | 64 fixed and 31 binary trim cap_cmim units of 12 fF, bottom plates switched |
 | mirror | cells/mirror.spice | low-voltage cascode NMOS mirror, every unit always on and steered, gate line driven by a follower |
 | bias | cells/bias.spice | 100 nA into the 5 uA vbp and vbn units, about 10 uA |
 | ctrl | cells/ctrl.spice | trip latch and pulse logic in sg13g2_stdcell |
