@@ -46,7 +46,7 @@ q_code16_fc           fC       286.9    314.4     259.3
 q_code31_fc           fC       340.7    373.4     307.9    at least 315
 ===================== ======== ======== ========= ======== ================
 
-c_code31_high_pf is code 31 with bot at vth + 0.05 V, which shows that the switches conduct at the top of the swing. At code 0 the 31 clear units load top to vss, which is why c_top_other is 0.37 pF there. The Q rows of the specification are judged by the trim bench from pulse pairs on the whole core, and these figures are the capacitance part of them. The array alone reads 307.9 fC at code 31 and fast_hot. The extracted core adds 35.6 fF from in to out and 16.0 fF from in to the sections, which brings code 31 at fast_hot to about 323 fC and code 0 at slow_cold to about 262 fC.
+c_code31_high_pf is code 31 with bot at vth + 0.05 V, which shows that the switches conduct at the top of the swing. At code 0 the 31 clear units load top to vss, which is why c_top_other is 0.37 pF there. The Q rows of the specification are judged by the trim bench from pulse pairs on the whole core, and these figures are the capacitance part of them. The array alone reads 307.9 fC at code 31 and fast_hot. The extracted core adds 35.6 fF from in to out and 16.0 fF from in to the sections, and the trim bench on it gives 325.1 fC at code 31 and fast_hot and 242.5 fC at code 0 and typ (doc/notes/layout.rst). Code 0 at slow_cold is estimated at about 262 fC, because the trim bench on the extracted core stops at that corner.
 
 With the 70-unit array the bench was also run at 1.14 V and -20 C with slow transistors against bcs capacitors, and at 1.14 V and 85 C with fast transistors against wcs capacitors, on a copy of the generated deck with the corner libraries exchanged. The capacitance followed the MIM corner alone (0.7580 pF and 1.0928 pF at codes 0 and 31 with bcs, 0.9194 pF and 1.3257 pF with wcs).
 
@@ -63,4 +63,4 @@ extracted core (estimate, at most 285)       the drawn core                     
 Open points
 -----------
 
-The trim bench has not been run on the extracted core with 64 fixed units, so the Q figures of the whole core are estimates.
+Code 0 at slow_cold on the extracted core is an estimate, because the trim bench stops at that corner (13.5 us, node vcm).
