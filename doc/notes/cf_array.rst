@@ -63,4 +63,4 @@ extracted core (estimate, at most 285)       the drawn core                     
 Open points
 -----------
 
-Code 0 at slow_cold on the extracted core is an estimate, because the trim bench stops at that corner (13.5 us, node vcm).
+Code 0 at slow_cold is an estimate, because the trim bench stops at that corner on the extracted core (13.5 us, node vcm) and on the schematic core (54 us, node vcm).
