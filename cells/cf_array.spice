@@ -12,8 +12,8 @@ x7 plus minus cap_cmim w=2.77u l=2.77u
 x8 plus minus cap_cmim w=2.77u l=2.77u
 .ends cf_eight
 
-* fixed part, 64 units
-* The drawn core puts 60 ff of wiring and plate fringe across cf, so 64 units and not 70 keep code 0 under 285 fc at wcs.
+* fixed part, 66 units
+* The drawn core puts 36 ff of wiring and plate fringe across cf, so 66 units and not 70 keep code 0 under 285 fc at wcs.
 xfixed1 top bot cf_eight
 xfixed2 top bot cf_eight
 xfixed3 top bot cf_eight
@@ -22,6 +22,8 @@ xfixed5 top bot cf_eight
 xfixed6 top bot cf_eight
 xfixed7 top bot cf_eight
 xfixed8 top bot cf_eight
+xfixed65 top bot cap_cmim w=2.77u l=2.77u
+xfixed66 top bot cap_cmim w=2.77u l=2.77u
 
 * trim sections
 xsection0 top bottom0 cap_cmim w=2.77u l=2.77u

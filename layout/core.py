@@ -54,7 +54,7 @@ PASS_N = (1, 0.13, 1)
 PASS_P = (2, 0.13, 1)
 GROUND = (1, 0.13, 1)
 ARRAY = (11, 13)
-SECTIONS = {"out": 64, "bottom0": 1, "bottom1": 2, "bottom2": 4, "bottom3": 8, "bottom4": 16}
+SECTIONS = {"out": 66, "bottom0": 1, "bottom1": 2, "bottom2": 4, "bottom3": 8, "bottom4": 16}
 
 # layers
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -372,7 +372,7 @@ def centroid_plan():
     # active units point-symmetric about the centre unit, dummies around them
     rows, columns = ARRAY
     middle = (rows // 2, columns // 2)
-    cut = {(1, 1), (1, columns - 2), (rows - 2, 1), (rows - 2, columns - 2)}
+    cut = {(1, 1), (rows - 2, columns - 2)}
     active = [(r, c) for r in range(1, rows - 1) for c in range(1, columns - 1) if (r, c) not in cut]
     pairs = sorted({tuple(sorted([p, (rows - 1 - p[0], columns - 1 - p[1])])) for p in active if p != middle},
                    key=lambda pair: ((pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2, pair))

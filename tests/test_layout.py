@@ -18,7 +18,7 @@ def test_sections_have_their_unit_counts():
     plan = core.centroid_plan()
     for net, count in core.SECTIONS.items():
         assert sum(1 for value in plan.values() if value == net) == count
-    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 95 - 1
+    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 97 - 1
     assert (5, 0) not in plan
 
 
@@ -37,13 +37,13 @@ def test_large_sections_spread_over_the_array():
 
 
 def test_unit_counts_that_do_not_fill_the_array_fail(monkeypatch):
-    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=62))
+    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=64))
     with pytest.raises(SystemExit):
         core.centroid_plan()
 
 
 def test_a_second_odd_section_fails(monkeypatch):
-    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=63, bottom1=3))
+    monkeypatch.setattr(core, "SECTIONS", dict(core.SECTIONS, out=65, bottom1=3))
     with pytest.raises(SystemExit):
         core.centroid_plan()
 
