@@ -368,6 +368,12 @@ def cap_block(name, size, count, columns, top_net, bottom_net):
     return block
 
 
+def interdigitated_row(name, kind, bulk, size, first, second):
+    """Two devices finger by finger as first, second, second, first, with a dummy at each end."""
+    units = [first, second, second, first] * (size[2] // 2)
+    return mos_row(name, kind, bulk, [dummy(kind, size, bulk)] + units + [dummy(kind, size, bulk)])
+
+
 def centroid_plan():
     # active units point-symmetric about the centre unit, dummies around them
     rows, columns = ARRAY
@@ -491,9 +497,7 @@ def ota_blocks():
     # input pair interdigitated as minus plus plus minus, one finger a unit
     minus = mos_unit("pmos", INPUT, "minus_drain", "in", "tail", parts=INPUT[2])
     plus = mos_unit("pmos", INPUT, "plus_drain", "vcm", "tail", parts=INPUT[2])
-    pair = [minus, plus, plus, minus] * (INPUT[2] // 2)
-    blocks.append(mos_row("ota_input", "pmos", "tail", [dummy("pmos", INPUT, "tail")] + pair
-                          + [dummy("pmos", INPUT, "tail")]))
+    blocks.append(interdigitated_row("ota_input", "pmos", "tail", INPUT, minus, plus))
 
     cascodes = [dummy("pmos", PMOS_CASCODE, "tail"),
                 mos_unit("pmos", PMOS_CASCODE, "diode", "pmos_cascode", "minus_drain"),
@@ -503,9 +507,7 @@ def ota_blocks():
 
     diode = mos_unit("nmos", MIRROR, "diode_low", "diode", "vss", parts=MIRROR[2])
     copy = mos_unit("nmos", MIRROR, "copy_low", "diode", "vss", parts=MIRROR[2])
-    load_pair = [diode, copy, copy, diode] * (MIRROR[2] // 2)
-    blocks.append(mos_row("ota_mirror", "nmos", "vss", [dummy("nmos", MIRROR, "vss")] + load_pair
-                          + [dummy("nmos", MIRROR, "vss")]))
+    blocks.append(interdigitated_row("ota_mirror", "nmos", "vss", MIRROR, diode, copy))
 
     cascodes = [dummy("nmos", REPLICA, "vss"),
                 mos_unit("nmos", REPLICA, "cascode_first", "cascode_first", "replica_first"),

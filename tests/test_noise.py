@@ -1,15 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import waveforms
 from biglum.fit import WaveformError
 from biglum.noise import estimate, loop_bandwidth, ramp_variance, reset_variance
 
-ROOT = Path(__file__).resolve().parent.parent
 EULER_GAMMA = 0.5772156649015329
 
 
@@ -92,15 +87,7 @@ def write_bench_files(folder, operating=(0.4, 0.4, 0.4, 0.4)):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VTH="0.7", SIGNOFF_VCM="0.4",
-                       SIGNOFF_CPD="2.8e-11", PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", "biglum.noise"], cwd=ROOT, env=environment,
-                         capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return run, figures
+    return waveforms.run_post("biglum.noise", folder, vth=0.7, vcm=0.4, cpd=2.8e-11)
 
 
 def test_post_gives_the_closed_form(tmp_path):

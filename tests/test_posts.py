@@ -1,27 +1,14 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import waveforms
 from waveforms import FRAME, Q, T0, pulse_train, write_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
 LINEARITY_CURRENTS = [50e-9, 100e-9, 150e-9, 200e-9, 250e-9, 300e-9, 400e-9, 500e-9, 50e-9]
 
 
 def run_post(module, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_F_FRAME="50000",
-                       SIGNOFF_IREF="1e-7", PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
-                         capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return run, figures
+    return waveforms.run_post(module, folder, vdd=1.2, f_frame=50000, iref=1e-7)
 
 
 def test_trim_post_reads_each_pair(tmp_path):

@@ -1,4 +1,11 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
 
 Q = 300e-15
 T0 = 0.6e-6
@@ -23,3 +30,16 @@ def write_wrdata(path, time, *vectors):
     for vector in vectors:
         columns += [time, vector]
     np.savetxt(path, np.column_stack(columns))
+
+
+def run_post(module, folder, **corner):
+    """Run a bench post on a folder as signoff would, with the corner's parameters, and read its figures."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    environment.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in corner.items()})
+    run = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return run, figures

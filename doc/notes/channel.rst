@@ -54,3 +54,28 @@ CPU of the 11 runs             670 s              632 s              696 s
 The nominal figures of that run are 254.40, 310.37 and 363.72 fC at typ, 278.17, 340.13 and 398.85 fC at slow_cold and 231.57, 281.44 and 329.28 fC at fast_hot. The closest draw is 282.85 fC at code 0 at slow_cold, 2.2 fC inside the limit, with 2.2 fC of sigma at that code, so a larger set of draws would be expected to cross 285 fC now and then. The CPU time is the user time of signoff with two runs at a time, 11 runs (the nominal one and 10 draws) of about 60 s each.
 
 frame.inc still ramps fclk over 2 ns into its kit inverters. No stop was seen on those edges, and they were left as they are.
+
+The figures above are of the schematic core with the first cut's 70 fixed Cf units, before the core was drawn. Two later stops at slow_cold, met on branches of the design that still drove the steering with 10 ns ramps, went away once the 0.1 ns edges were in. The tapered-reset OTA stopped the trim and cal benches at slow_cold with most values of its vbp filter (doc/notes/ota.rst), and the core with 64 fixed units stopped the trim bench at 13.5 us on its extraction and at 54 us on its schematic. With the 0.1 ns edges, ``signoff sim signoff/biglum.toml trim --corner slow_cold`` on the extracted 64-unit core ran the nominal run and all ten draws (code 0 at 263.0 fC to 266.4 fC).
+
+Crossings
+---------
+
+The whole-channel benches were run once, outside CI, at the crossings that the specification's ranges allow, on the extracted core with 66 fixed Cf units (``make crossings``, which runs ``signoff sim crossings/crossings.toml channel trim linearity cal``). crossings/crossings.toml holds four corners: slow_cold at 1.32 V, fast_hot at 1.14 V, slow transistors at -20 C and 1.14 V with bcs passives, and fast transistors at 85 C and 1.32 V with wcs passives. Every run simulated to its end, and every figure lies inside the rows that the signed-off corners hold.
+
+=============================== ============ ============ ============== ==============
+figure                          slow_cold    fast_hot     slow_cold,     fast_hot,
+                                at 1.32 V    at 1.14 V    bcs passives   wcs passives
+=============================== ============ ============ ============== ==============
+channel pw_us (1.164 to 2.236)  2.031        1.911        1.850          2.143
+channel power_uw                664.8        576.0        561.6          675.2
+trim q_code0_fc (at most 285)   271.5        228.4        226.6          273.6
+trim q_code16_fc                336.0        280.9        279.8          337.3
+trim q_code31_fc (at least 315) 397.5        331.7        330.9          398.7
+linearity resid_max_pct (1.5)   0.052        0.191        0.109          0.115
+linearity t0_us (at most 1)     0.687        0.784        0.730          0.791
+linearity repeat_pct            0.0004       -0.00005     0.00008        0.0000006
+cal line_code                   7            21           22             7
+cal core_q_fc (291 to 309)      300.15       297.87       300.33         301.81
+=============================== ============ ============ ============== ==============
+
+Power is a row at typical only. The highest figure, 675 uW with fast transistors at 1.32 V, is still under the 770 uW of that row.

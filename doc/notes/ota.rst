@@ -52,7 +52,7 @@ Results
 
 The bench ota runs the OTA in the integrating configuration with boost low, the bias cell fed by a 100 nA sink, the Cf array at code 16 between out and the input node, 28 pF from the input node to ground and the comparator on out. A 1 TH inductor from out to the input node fixes the operating point only. The open-loop gain is out over the voltage of a probe source in series with inn, and the integrating loop gain is the input node over the same probe. gbw_mhz is the gain magnitude at 1 MHz times 1 MHz, because the unity crossing of the open-loop gain is masked by the feedforward through Cf. A second operating point moves out to 0.75 V with inn still at 0.4 V, and gain_db is the lower of the two gains. The supply current excludes the bias cell and the comparator. The noise density is referred to the probe source.
 
-The bench ota_pm closes the loop in reset through the real reset switch (rst high from a kit inverter), whose boost output drives the OTA, with the Cf array at code 16, 28 pF and the comparator on out. A Tian probe at inn, a zero volt source with a current source beside it, gives the loop gain from two AC runs. loop_10mhz is its magnitude at 10 MHz. peak_db is the closed-loop peaking from vcm to the input node, as a check of the probe, and reset_noise_out_mv is the integrated noise on the input node from 10 kHz to 1 GHz times Cpd/Cf = 28.
+The bench ota_pm holds the drawn core in reset (rst high from a kit inverter, so the reset switch's boost output drives the OTA), with the Cf array at code 16, 28 pF on the input node and the comparator on out. The core's vcm port is the OTA's inp and its in port the OTA's inn, so the closed loop from vcm to in is L/(1 + L) for the loop gain L of the follower, and L = T/(1 - T) follows from that ratio T without a probe inside the extracted netlist. pm_deg, ugf_mhz and loop_10mhz come from that L, and peak_db is the peaking of T. The same deck closes the loop from the leaf schematics (ota, reset_switch, cf_array) with a Tian probe at inn, a zero volt source with a current source beside it, and prints leaf_pm_deg and leaf_ugf_mhz, so the two methods and the wiring of the drawn core can be compared. At typ the first cut of this bench, on the schematic core, gave 17.2 MHz and 77.9 degrees from the closed loop against 17.4 MHz and 77.9 degrees from the probe.
 
 The bench noise gives the noise at out at the decision. It is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The reset copy has the switch closed and boost high, and its input node spectrum is what release freezes. The integrating copy has the switch open, and its out spectrum is 29 times the OTA input noise up to the integrating loop's bandwidth. The 1 kohm vcm source resistor stays noisy in both, because its noise enters exactly as the OTA input noise. The post biglum.noise measures the integrating loop's 3 dB bandwidth from vcm to out (loop_bandwidth_khz) and forms two terms for each pulse. The reset term is the frozen spectrum high-passed at that bandwidth, times 28. Below it the same noise is present at the start and the end of the ramp and cancels. The ramp term is the out spectrum weighted by 2 (1 - cos 2 pi f T) for a ramp of T = 300 fC / I (6 us at 50 nA, 3 us at 100 nA and 0.75 us at 400 nA). total_mv is the worse of the 100 nA and 400 nA pulses, and jitter_pct is the 50 nA total over the 0.3 V swing. Both copies must hold out and the input node within 50 mV of vcm, or the post fails.
 
