@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-run: setup
+run: setup layout
 	signoff sim $(CONFIG) channel --corner typ
 	$(PYTHON) -m biglum.plot build/signoff/biglum.sim.channel/spec/channel/typ/channel.txt build/channel.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. Each case below was then run on the first-cut transistors where its part exists. Figures name the bench that printed them in the signoff run of ``make test``, on the schematic with estimated wire loads, at typ, slow_cold and fast_hot in that order. Figures from scratch copies say so.
+The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. Each case below was then run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order. Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - The gate line charges from 100 nA in up to 1 ms after power-up, so a bench started from a supply ramp would measure an unbiased channel.
      - serious
      - Benches start from the DC operating point with fclk low. The start-up bench ramps the supply and the reference and times the settling.
-     - Row startup_settling (startup): 111, 164 and 124 us against the 1 ms release of rst_n. Row linearity_repeat (linearity): 0.00003, -0.0006 and -0.00006 %.
+     - Row startup_settling (startup): 111, 163 and 125 us against the 1 ms release of rst_n. Row linearity_repeat (linearity): -0.00008, -0.00007 and -0.00001 %.
    * - R3
      - A comparator delay that falls with the ramp slope reads as a Q error in every pulse pair, 1.3 % to 1.6 % for the plan's 100 ns.
      - serious
      - The first comparator stage was made fast enough that the delay at 0.1 V/us minus the delay at 0.4 V/us stays under 5 ns. The offset's Vos/slope part has the form of Q/I and is trimmed with Q.
-     - Row comparator_slope_delay (comparator): 2.57, 3.90 and 1.49 ns. Row comparator_delay: 11.5, 14.8 and 9.0 ns at 0.05 V/us. The model's slope term is not built (pending model).
+     - Row comparator_slope_delay (comparator): 0.59, 1.76 and -0.30 ns. Row comparator_delay: 11.3, 13.2 and 9.9 ns at 0.05 V/us. The model's slope term is not built (pending model).
    * - R4
      - One synchroniser puts both pulse edges on rising clk edges, so dN steps by 20 ns and the search can end two codes off.
      - serious
@@ -36,31 +36,31 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - The SAR search truncates, so at the bcs corner a reading 0.6 % high ends two codes low.
      - serious
      - One corrective pair at the code the search did not measure last, the nearer code kept, t0 from its pair.
-     - Not built. Pending calibration_logic. Until then cal picks the code from the straight line through the code 0 and code 31 pairs and measures the core there, q_core_at_model_code: 299.7, 301.5 and 300.8 fC.
+     - Not built. Pending calibration_logic. Until then cal picks the code from the straight line through the code 0 and code 31 pairs and measures the core there, q_core_at_model_code: 301.2, 300.5 and 301.0 fC at codes 14, 7 and 22.
    * - R6
      - At the plan's minima the reset loop has 46 to 54 degrees of phase margin against 55.
      - serious
-     - The zero resistor (rppd, 1.07 kohm) cancels the pole of the 29 pF load. The reset switch is 55 ohm at slow_cold, with a trailing NMOS and a PMOS that cancel the release charge.
-     - Row ota_phase_margin (ota_pm): 77.9, 84.9 and 67.9 degrees, and 77.1, 83.2 and 67.5 with the switch resistance raised 30 % on a scratch copy. Rows switch_resistance and switch_injection (switch): 29.7, 54.5 and 19.2 ohm, 0.09, 0.14 and 0.18 fC.
+     - The zero resistor (rppd, 1.07 kohm) cancels the pole of the 29 pF load. The reset switch is 55 ohm at slow_cold, with a trailing NMOS and a PMOS that cancel the release charge. Since T1 the boost capacitor sets the reset loop (2.4 MHz).
+     - Row ota_phase_margin (ota_pm, extracted core): 72.8, 91.8 and 67.8 degrees, and 67.7 at worst over 10 draws at each corner. The first cut gave 77.9, 84.9 and 67.9, and 77.1, 83.2 and 67.5 with the switch resistance raised 30 % on a scratch copy. Rows switch_resistance and switch_injection (switch): 29.7, 54.5 and 19.2 ohm, 0.08, 0.08 and 0.66 fC.
    * - R7
      - Gate tunnelling of the OTA input pair can put 0.4 nA to 3 nA onto the input node at fast_hot, which leaves a 1 % residual and shifts the calibrated Q.
      - serious
-     - The input pair is 48/0.25 a side, the switch PMOS well sits on a, and the mirror switches are minimum size, so the input node stays under 0.3 nA.
-     - Row input_leakage (input_leak): 23.6, 5.8 and 111 pA (OTA 78.6 and switch 34.2 at fast_hot). The model's leakage and ambient terms are not built (pending model).
+     - The input pair (now 128/0.5 a side for T1) is held in area, the switch PMOS well sits on a, and the mirror switches are minimum size, so the input node stays under 0.3 nA.
+     - Row input_leakage (input_leak): 59.8, 18.5 and 224 pA (OTA 191 and switch 34.2 at fast_hot). The model's leakage and ambient terms are not built (pending model).
    * - R8
      - 103 units of 11.5 fF leave code 31 at bcs only 1 fC above 315 fC.
      - minor
-     - 70 fixed and 31 trim units of 12 fF.
-     - Rows q_lowest_code and q_highest_code (trim): 254.6 and 364.1 fC at typ, 278.4 and 399.2 fC at slow_cold, 231.6 and 329.7 fC at fast_hot.
+     - 70 fixed and 31 trim units of 12 fF in the first cut. The drawn core put 60 fF across Cf, later cut to 37 fF, and the fixed part is now 66 units (doc/notes/layout.rst).
+     - Rows q_lowest_code and q_highest_code (trim, extracted core): 249.7 and 364.4 fC at typ, 271.9 and 397.9 fC at slow_cold, 228.2 and 331.6 fC at fast_hot. Over 10 draws at each corner, 274.7 fC at worst at code 0 and 330.3 fC at code 31.
    * - R9
      - Release samples the OTA noise in reset onto the photodiode, and the integrator multiplies it by Cpd/Cf = 28, which misses the stretch row.
      - minor
-     - The noise bench adds the sampled term to the .noise result in integration. No fix in this cut.
-     - timing_noise (noise, estimate): 0.60, 0.55 and 0.66 % of PW, unmet stretch row.
+     - The noise bench adds the sampled term to the .noise result in integration. The tapered reset of T1 lowers it.
+     - timing_noise (noise, estimate): 0.318, 0.273 and 0.374 % of PW, an unmet stretch row (0.60, 0.55 and 0.66 % in the first cut).
    * - S1
      - At 2 mV of noise at the decision one Q reading carries 0.75 LSB rms, and about one calibration in 40 ends two codes off. The budget had no noise term.
      - serious
-     - Held: the noise bench gives 1.80 mV at typ. A binding project row limits the noise at the decision to 0.8 mV (0.3 LSB a reading). Three OTA sizings within the power row gave 1.58, 1.55 and 1.63 mV, so the row stays open. The model must apply timing noise to every calibration pulse.
+     - Held: the noise bench gave 1.80 mV at typ. A binding project row limits the noise at the decision to 0.8 mV (0.3 LSB a reading). The model must apply timing noise to every calibration pulse. See T1.
      - Row decision_noise (noise), pending. Model pending.
    * - S2
      - The thin-oxide mirror units tunnel gate current that all comes from iref, so the mean ratio falls while the sigma rows do not see it.
@@ -71,9 +71,59 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - With 10 MHz of GBW the OTA lag builds up after release, so the 500 nA pulse is 51 ns short and the fit leaves 2.5 % (1.3 % weighted).
      - serious
      - Held for the plan. The OTA now has at least 15 MHz at every corner, and the fit weights each point by 1/PW.
-     - Row ota_bandwidth (ota): 19.0, 18.5 and 19.5 MHz. Rows pw_residual and t0 (linearity): 0.24, 0.16 and 0.37 % and 0.37, 0.38 and 0.36 us.
+     - Row ota_bandwidth (ota): 21.8, 21.7 and 21.9 MHz, and 21.5 MHz at worst over 10 draws at each corner. Rows pw_residual and t0 (linearity, extracted core): 0.108, 0.062 and 0.193 % and 0.76, 0.84 and 0.69 us.
    * - S4
      - The three core leaves would be drawn and extracted apart, so wiring between them (12 fF across Cf is 1.2 % of Q) never reaches the extracted-core rows.
      - moderate
-     - The core is one level (cells/core.spice), and the layout script must draw, check and extract it as one cell.
-     - Not built. Pending layout.
+     - The core is one level (cells/core.spice), drawn, checked and extracted as one cell by layout/core.py and signoff/core.toml.
+     - signoff/core.toml: DRC clean, LVS match. The extraction puts 36.9 fF of wiring and plate fringe from in to out. Every bench that holds the core simulates that extraction.
+   * - T1
+     - The noise at the decision is 1.66 to 1.97 mV. A model of the search over 10,000 draws ends 2 to 3 LSB from the best code in 0.7 % to 2.6 % of draws at 1.8 mV, so cal_code_error fails over 1000 draws.
+     - serious
+     - A tapered reset: while the reset switch holds, a 67 pF boost capacitor (eight times the Miller capacitor) joins the compensation and the reset loop crosses at 2.4 MHz. The input pair went from 48/0.25 to 128/0.5, which cut its flicker noise power 3.9-fold at 1 kHz, and vbp is filtered in the OTA. The row is still missed, and the remedy that the short benches favour is listed under T10.
+     - Row decision_noise (noise, extracted core): 0.940, 0.807 and 1.104 mV against 0.8 mV, pending with its attempts in doc/notes/ota.rst. The model's calibration with each pulse's noise is not built (pending model).
+   * - T2
+     - ``signoff sim ... trim --samples 8`` at typ stopped in 2 of 8 draws with "Timestep too small ... node vcm" on the last steering edge.
+     - serious
+     - The stop came from the bench, not from a device. Its 10 ns steering ramps held a kit buffer at its input threshold while a step carried the buffer, the mirror's steering inverters and the ten switches through their transition, and the solution went to nan. The trim bench and the cal command now drive steering and trim with 0.1 ns edges, as the logic's flops will. No option was added (doc/notes/channel.rst).
+     - Rows q_lowest_code_mismatch and q_highest_code_mismatch (trim, extracted core, 10 draws at every corner): every draw simulated, 274.7 fC at worst at code 0 and 330.3 fC at code 31. The crossings ran to their ends too.
+   * - T3
+     - The bias cell's 1 um2 and 4 um2 units spread the OTA supply from 360 to 466 uA and its bandwidth from 17.3 to 20.5 MHz over 20 draws.
+     - moderate
+     - The bias reference is four 2/8 segments, its copy 25.3/8, the NMOS unit 8/8 and the PMOS diode eight 4/1 fingers, for under 1 % current sigma in every copy (doc/notes/bias.rst). A low-pass on the bias sink's gate keeps the comparator's trip off vbp.
+     - 20 draws of the ota bench at typ: supply sigma 0.80 % and bandwidth sigma 0.83 % (doc/notes/bias.rst). Rows ota_bandwidth_mismatch and ota_phase_margin_mismatch (10 draws at every corner): 21.5 MHz and 67.7 degrees at worst.
+   * - T4
+     - Only gm/ID tables existed, and the comparator's slope delay was found by trial.
+     - moderate
+     - sizing/delay.py writes the comparator's delay tables against ramp slope and tail current at the three corners, and the comparator's size comments cite them.
+     - ``make tables``, sizing/tables/comparator_delay_*.csv. Row comparator_slope_delay: 0.59, 1.76 and -0.30 ns.
+   * - T5
+     - fit_q_t0 given a NaN width failed inside LAPACK instead of with a clear error.
+     - minor
+     - fit_q_t0 and q_from_pair refuse non-finite currents and widths.
+     - tests/test_fit.py, with a NaN and an infinite width and current.
+   * - T6
+     - Across the Miller capacitor the boost capacitor would share the zero resistor, whose path gm1 Rz of about 0.8 keeps about 13 MHz of noise bandwidth.
+     - serious
+     - The boost capacitor hangs from the first-stage output through its own 12/0.13 NMOS switch, about 1/gm2, and not through the zero resistor. A 2/0.13 NMOS ties its switched plate to out while boost is low.
+     - Bench ota_pm (extracted core): loop gain at 10 MHz 0.254, 0.270 and 0.287, under 0.3. With bcs passives at slow_cold a scratch run read 0.325 (doc/notes/ota.rst).
+   * - T7
+     - With the boosted loop at 2.65 MHz the trailing NMOS opened 112 ns after the main one, which would leave about 6 fC on the input node.
+     - moderate
+     - The release delay capacitor doubled, so the trailing devices open 430 ns to 620 ns after the main NMOS, more than six loop time constants (387 ns at fast_hot). Boost falls one inverter after the trailing gate, so the boost capacitor leaves after them.
+     - Row switch_injection (switch): 0.08, 0.08 and 0.66 fC. Row core_release_charge (signoff/core.toml, extracted core alone): 0.15, 0.35 and 0.42 fC. Row t0: 0.76, 0.84 and 0.69 us.
+   * - T8
+     - The VCM source noise enters as the OTA's input noise, with gains of 28 and 29, and was not counted.
+     - moderate
+     - The noise bench keeps the 1 kohm VCM source resistor noisy in both of its copies.
+     - Row decision_noise includes it. The VCM source noise that the channel needs goes into the datasheet, which is not written (pending datasheet).
+   * - T9
+     - The estimate integrated the reset copy from 1 kHz and the integrating copy unweighted from 80 kHz, at 50 nA only.
+     - moderate
+     - biglum/noise.py forms two terms for each pulse: the reset spectrum high-passed at the integrating loop's bandwidth, times 28, and the ramp spectrum weighted by 2 (1 - cos 2 pi f T), for the 100 nA and 400 nA pulses and for 50 nA.
+     - tests/test_noise.py checks the weighting on white and 1/f spectra with closed-form answers, and refuses missing, garbled and non-finite spectra.
+   * - T10
+     - The sampled ramp start was rejected for a ramp that starts at release. It starts when the trailing devices open, so the remedy stays open.
+     - moderate
+     - Both remedies were weighed on the noise bench (doc/notes/ota.rst). The tapered reset was built and reads 0.974, 0.837 and 1.157 mV on the schematic. The sampled ramp start, estimated from the same spectra with the boost held off and 0.35 or 0.15 of the frozen term left, would read 0.77, 0.71 and 0.86 mV or 0.63, 0.58 and 0.70 mV, and with the boost kept 0.65, 0.59 and 0.74 or 0.60, 0.55 and 0.67 mV. It changes the comparator, ctrl and the top level, needs its own review, and is not built.
+     - Estimate only. decision_noise stays pending.

@@ -55,7 +55,7 @@ The nominal figures of that run are 254.40, 310.37 and 363.72 fC at typ, 278.17,
 
 frame.inc still ramps fclk over 2 ns into its kit inverters. No stop was seen on those edges, and they were left as they are.
 
-The figures above are of the schematic core with the first cut's 70 fixed Cf units, before the core was drawn. Two later stops at slow_cold, met on branches of the design that still drove the steering with 10 ns ramps, went away once the 0.1 ns edges were in. The tapered-reset OTA stopped the trim and cal benches at slow_cold with most values of its vbp filter (doc/notes/ota.rst), and the core with 64 fixed units stopped the trim bench at 13.5 us on its extraction and at 54 us on its schematic. With the 0.1 ns edges, ``signoff sim signoff/biglum.toml trim --corner slow_cold`` on the extracted 64-unit core ran the nominal run and all ten draws (code 0 at 263.0 fC to 266.4 fC).
+The figures above are of the schematic core with the first cut's 70 fixed Cf units, before the core was drawn. Two later stops at slow_cold, met while the steering was still driven with 10 ns ramps, went away once the 0.1 ns edges were in. The tapered-reset OTA stopped the trim and cal benches at slow_cold with most values of its vbp filter (doc/notes/ota.rst), and the core with 64 fixed units stopped the trim bench at 13.5 us on its extraction and at 54 us on its schematic. With the 0.1 ns edges, ``signoff sim signoff/biglum.toml trim --corner slow_cold`` on the extracted 64-unit core ran the nominal run and all ten draws (code 0 at 263.0 fC to 266.4 fC).
 
 Crossings
 ---------

@@ -56,34 +56,35 @@ The bench ota_pm holds the drawn core in reset (rst high from a kit inverter, so
 
 The bench noise gives the noise at out at the decision. It is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The reset copy has the switch closed and boost high, and its input node spectrum is what release freezes. The integrating copy has the switch open, and its out spectrum is 29 times the OTA input noise up to the integrating loop's bandwidth. The 1 kohm vcm source resistor stays noisy in both, because its noise enters exactly as the OTA input noise. The post biglum.noise measures the integrating loop's 3 dB bandwidth from vcm to out (loop_bandwidth_khz) and forms two terms for each pulse. The reset term is the frozen spectrum high-passed at that bandwidth, times 28. Below it the same noise is present at the start and the end of the ramp and cancels. The ramp term is the out spectrum weighted by 2 (1 - cos 2 pi f T) for a ramp of T = 300 fC / I (6 us at 50 nA, 3 us at 100 nA and 0.75 us at 400 nA). total_mv is the worse of the 100 nA and 400 nA pulses, and jitter_pct is the 50 nA total over the 0.3 V swing. Both copies must hold out and the input node within 50 mV of vcm, or the post fails.
 
-All figures are from the schematic with estimated wire loads, from ``signoff sim signoff/biglum.toml BENCH --corner CORNER``.
+The figures below come from the signoff run of ``make test`` on a clean clone. The ota bench simulates the leaf schematics, and ota_pm and noise the core extracted from its layout (with the leaf schematics beside it for leaf_pm_deg).
 
 =================== ====== ======= ========= ======== =============================
 figure              bench  typ     slow_cold fast_hot required
 =================== ====== ======= ========= ======== =============================
-idd_ua              ota    412.1   401.3     421.6    about 420 at typ
-ig_inn_pa           ota    58.4    18.9      190.8
-gm2_ms              ota    4.21    4.65      3.74
-tail_margin_mv      ota    200     92        381      above 0 at slow_cold
+idd_ua              ota    411.2   404.0     416.4    about 420 at typ
+ig_inn_pa           ota    58.3    19.0      189.4
+gm2_ms              ota    4.21    4.67      3.71
+tail_margin_mv      ota    200     91        383      above 0 at slow_cold
 gain_low_db         ota    93.8    96.1      86.2
-gain_high_db        ota    91.8    92.9      85.7
-gain_db             ota    91.8    92.9      85.7     at least 80
-gbw_mhz             ota    21.9    21.6      22.0     at least 15
-ugf_int_khz         ota    770     831       703
-pm_int_deg          ota    91.9    92.6      91.3
+gain_high_db        ota    91.8    92.9      85.8
+gain_db             ota    91.8    92.9      85.8     at least 80
+gbw_mhz             ota    21.8    21.7      21.9     at least 15
+ugf_int_khz         ota    734     795       666
+pm_int_deg          ota    91.8    92.5      91.2
 en_1khz_nv          ota    166     156       176
 en_1mhz_nv          ota    9.0     8.2       10.0
-pm_deg              ota_pm 73.1    91.9      68.2     at least 55 (specification)
-ugf_mhz             ota_pm 2.44    2.44      2.48
-loop_10mhz          ota_pm 0.256   0.274     0.290    under 0.3
+pm_deg              ota_pm 72.8    91.8      67.8     at least 55 (specification)
+ugf_mhz             ota_pm 2.41    2.43      2.44
+loop_10mhz          ota_pm 0.254   0.270     0.287    under 0.3
 peak_db             ota_pm -0.002  -0.002    -0.002
-reset_noise_out_mv  ota_pm 0.82    0.70      0.98
-loop_bandwidth_khz  noise  759     806       710
-reset_mv            noise  0.774   0.637     0.952
-ramp_100_mv         noise  0.590   0.542     0.657
-ramp_400_mv         noise  0.530   0.494     0.584
-total_mv            noise  0.974   0.837     1.157    at most 0.8, not met
-jitter_pct          noise  0.330   0.283     0.391    stretch, at most 0.3
+leaf_pm_deg         ota_pm 73.1    92.1      68.1
+leaf_ugf_mhz        ota_pm 2.43    2.45      2.46
+loop_bandwidth_khz  noise  745     783       709
+reset_mv            noise  0.754   0.629     0.908
+ramp_100_mv         noise  0.561   0.506     0.628
+ramp_400_mv         noise  0.503   0.461     0.563
+total_mv            noise  0.940   0.807     1.104    at most 0.8, not met
+jitter_pct          noise  0.318   0.273     0.374    stretch, at most 0.3
 =================== ====== ======= ========= ======== =============================
 
 tail_margin_mv is the tail's drain-source voltage minus its saturation voltage with both inputs at 0.4 V. The CPU time of one corner is 2 s to 3 s for ota, 3 s to 4 s for ota_pm and 5 s to 8 s for noise.
@@ -124,6 +125,7 @@ as above, mirror load at 36/2                                       0.783   0.95
 as above, Cc 10.5 pF (gbw_mhz 17.5)                                 0.800   0.976             1.171
 16.5 kohm filter                                                    0.868   1.051   0.870     1.290
 130 kohm filter (the cell)                                          0.774   0.974   0.837     1.157
+the cell in the extracted core (signoff run of ``make test``)       0.754   0.940   0.807     1.104
 =================================================================== ======= ======= ========= ========
 
 The reset term at fast_hot, with the 65 kohm filter, splits into the second stage (driver and load, 30 % of its power), the input pair (26 %), the vcm source (11 %), the mirror load (11 %), the vbp filter resistor (4 %) and the boost switch (3 %). The second stage's share is noise that the 2.5 MHz loop cannot hold down, which the output impedance of about 1/gm2 spreads over some 10 MHz on the photodiode. A larger Cb lowers only the input-referred part, and 32 plates read the same reset term as 20 before the bias noise was filtered. The ramp term at 100 nA is 0.54 mV to 0.66 mV on its own, so even a reset term of zero leaves little of the 0.8 mV. The mirror load at 36/2 saves 0.04 mV and costs 3 dB of gain at fast_hot, and a larger Cc saves 0.02 mV for 4 MHz of bandwidth, so neither was taken.

@@ -41,21 +41,23 @@ The release charge follows from charge conservation on the input node. out and i
 
 In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on 1.03 pF) behind a first-order lag of 0.21 us, the integrating loop at typ, gives 0.453 V/us, 169 ns and 8.6 mV for these three figures. Out steps by about 3 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
 
-All figures are from the schematic with estimated wire loads, from ``signoff sim signoff/biglum.toml switch --corner CORNER``.
+The figures below come from the signoff run of ``make test`` on a clean clone. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
 
 ==================== ======= ========= ======== ===========================
 figure               typ     slow_cold fast_hot required
 ==================== ======= ========= ======== ===========================
-ron_ohm              29.7    54.6      19.2     at most 75 at slow_cold
-q_inject_fc          0.233   0.040     0.651    under 3
-q_inject_signed_fc   0.233   0.040     0.651
+ron_ohm              29.7    54.5      19.2     at most 75 at slow_cold
+q_inject_fc          0.085   0.076     0.664    under 3
+q_inject_signed_fc   0.085   -0.076    0.664
 leak_off_pa          2.27    0.39      34.2     part of the 300 pA budget
 release_delay_ns     520     620       430      six boosted loop time constants
-cf_pf                1.030   1.129     0.931
-ramp_slope_v_us      0.453   0.420     0.491
-ramp_lag_ns          146     133       162
-ramp_deviation_mv    7.6     6.1       9.7
+cf_pf                0.980   1.074     0.886
+ramp_slope_v_us      0.472   0.438     0.510
+ramp_lag_ns          150     137       167
+ramp_deviation_mv    8.5     6.7       10.8
 ==================== ======= ========= ======== ===========================
+
+The drawn core has its own release-charge row on the extracted core alone (core_release_charge in signoff/core.toml, 0.15, 0.35 and 0.42 fC).
 
 release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 62 s to 65 s of CPU at one corner.
 
