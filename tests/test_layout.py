@@ -3,8 +3,6 @@ import pathlib
 
 import pytest
 
-pytest.importorskip("gdstk")
-
 spec = importlib.util.spec_from_file_location("core_layout", pathlib.Path(__file__).parent.parent / "layout" / "core.py")
 core = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(core)

@@ -39,7 +39,7 @@ The bench switch holds four copies of the cell. The first carries 10 uA with b a
 
 The release charge follows from charge conservation on the input node. out and in settle within 1.5 us of release, and the leakage currents then ramp them slowly, so a line through 2.5 us and 4 us is extrapolated back to the release instant. q_inject_signed_fc is Cpd times the step of in plus Cf times the step of in minus the step of out, positive for positive charge onto b. Cf is read from a second Cf array at code 16 by its current at 1 MHz (cf_pf). q_inject_fc is the magnitude.
 
-In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on 1.03 pF) behind a first-order lag of 0.21 us, the integrating loop at typ, gives 0.453 V/us, 169 ns and 8.6 mV for these three figures. Out steps by about 3 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
+In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on the 1.03 pF that the 70-unit array had) behind a first-order lag of 0.21 us, the integrating loop at typ, gave 0.453 V/us, 169 ns and 8.6 mV for these three figures against 0.453 V/us, 146 ns and 7.6 mV measured on that array. Out steps by about 3 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
 
 The figures below come from the signoff run of ``make test`` on a clean clone. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
 
