@@ -79,3 +79,8 @@ cal core_q_fc (291 to 309)      300.15       297.87       300.33         301.81
 =============================== ============ ============ ============== ==============
 
 Power is a row at typical only. The highest figure, 675 uW with fast transistors at 1.32 V, is still under the 770 uW of that row.
+
+Extracted core in the channel benches
+-------------------------------------
+
+The core is listed in signoff/biglum.toml with its layout, and no deck includes cells/core.spice any more, so the core that a bench instantiates comes from signoff's cells.spice only. In the signoff run of ``make test`` on a clean clone, the run folders of channel, trim, linearity, noise, ota_pm, startup and cal at typ hold a cells.spice whose only core subcircuit begins ``* core, extracted by Magic``. The deck that the cal command writes for itself (cal/typ/ends/run.sp) includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST (that cells.spice), the kit's standard cells, cells/biglum.spice and benches/frame.inc, and nothing else. ngspice keeps the first of two definitions of a subcircuit with only a warning, which is why the schematic core is not included as well.
