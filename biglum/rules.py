@@ -1,11 +1,12 @@
 """Two of the kit's layout rules measured on a GDS: substrate tie reach (LU.b) and space beside wide lines."""
 import argparse
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from biglum.bench import main_guard, report
 
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -213,15 +214,8 @@ def main(arguments=None):
     parser.add_argument("--cell")
     parser.add_argument("--netlist", help="a netlist whose subcircuit of the cell's name must match the labels")
     options = parser.parse_args(arguments)
-    try:
-        figures = measure(options.gds, options.cell, options.netlist)
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    report(measure(options.gds, options.cell, options.netlist))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main_guard(main)

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +12,12 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import layouts  # noqa: E402
 
 FOLDER = Path(__file__).parent / "cases" / "layouts"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_command(path):
+    return subprocess.run([sys.executable, "-m", "biglum.rules", str(path)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +52,7 @@ def test_no_tie_is_infinite(tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         rules.measure(tmp_path / "none.gds")
-    assert rules.main([str(tmp_path / "none.gds")]) == 1
+    assert run_command(tmp_path / "none.gds").returncode == 1
 
 
 def test_garbled_layout_fails(tmp_path):
@@ -52,7 +60,9 @@ def test_garbled_layout_fails(tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream at all" * 10)
     with pytest.raises(rules.LayoutError):
         rules.measure(path)
-    assert rules.main([str(path)]) == 1
+    run = run_command(path)
+    assert run.returncode == 1 and "error" in run.stderr
+    assert not re.search(r"^\w+ = ", run.stdout, re.MULTILINE)
 
 
 def test_truncated_layout_fails(cases, tmp_path):
