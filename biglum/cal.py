@@ -1,25 +1,103 @@
-"""Calibration bench: pick the trim code from the pulse pairs at codes 0 and 31, then measure Q at that code.
-
-Until the model exists, Q per code is taken as the straight line through the two end pairs.
-"""
+"""Calibration bench: block simulations at the corner give the model's parameters, the model calibrates
+1000 mismatch draws, and the core on transistors is measured at the code that the model picks."""
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
+from biglum import model
 from biglum.bench import frame_pulses, main_guard, parameter, report, run_folder
 from biglum.fit import q_from_pair
+from biglum.noise import check_operating_point, estimate, load_spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_FC = 300.0
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CAP_MISMATCH = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 TOP_CODE = 31
 SETTLE_US = 5.0
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DRAWS = 1000
+SEED = 7
+MISMATCH_SEEDS = range(101, 121)
+AMBIENT_STEP_A = 0.1e-9
+AMBIENT_LIMIT_A = 20e-9
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def spice_options():
     with open(ROOT / "signoff/biglum.toml", "rb") as handle:
         return tomllib.load(handle)["spice"]["options"]
+
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set; run this through signoff")
+    path = Path(value)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: {name} missing")
+    return path
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections in place of the nominal ones, and its own seed."""
+    lines = []
+    swapped = 0
+    for line in header.splitlines():
+        found = re.match(r"(\.lib\s+\S+corner(?:MOSlv|MOShv|RES|CAP)\.lib\s+)(\w+)\s*$", line, re.IGNORECASE)
+        if found:
+            line = f"{found.group(1)}{found.group(2)}_mismatch"
+            swapped += 1
+        if re.match(r"\.option\s", line, re.IGNORECASE) and "seed=" in line:
+            line = re.sub(r"seed=\d+", f"seed={seed}", line)
+        lines.append(line)
+    if swapped != 4:
+        raise RuntimeError(f"header: found {swapped} of the 4 model sections that have mismatch variants")
+    if not any("seed=" in line for line in lines):
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def deck_body(path):
+    """A bench deck without its title line and without its own includes of project files."""
+    lines = path.read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".include $root")) + "\n"
+
+
+def simulate(name, deck):
+    """Run one deck in its own folder; a stop, an error or a failed measure is a failure."""
+    folder = run_folder() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line.lower()]
+    if run.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {folder}: {failed[0] if failed else run.returncode}")
+    return folder, run.stdout
+
+
+def printed(text, names, where):
+    """Values of `name = number` lines that ngspice printed, each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise RuntimeError(f"{where}: {name} printed {len(found)} times, expected once")
+        values[name] = float(found[0])
+        if not np.isfinite(values[name]):
+            raise RuntimeError(f"{where}: {name} is not finite")
+    return values
+
+
+def block_deck(header, netlist, body):
+    return (f"cal block run\n.include {header}\n.include {netlist}\n.include {STDCELLS}\n"
+            f".option {spice_options()}\n" + body + "\n")
 
 
 def step_source(name, levels, period_us, vdd):
@@ -32,11 +110,11 @@ def step_source(name, levels, period_us, vdd):
     return f"v{name} {name}_source 0 pwl({' '.join(points)})"
 
 
-def pair_deck(codes, vdd, period_us):
+def pair_deck(header, netlist, codes, vdd, period_us):
     frames = 2 * len(codes)
     lines = ["biglum calibration pulse pairs",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {header}",
+             f".include {netlist}",
              f".include {STDCELLS}",
              f".option {spice_options()}",
              f".include {ROOT}/cells/biglum.spice",
@@ -52,35 +130,173 @@ def pair_deck(codes, vdd, period_us):
     return "\n".join(lines) + "\n"
 
 
-def charge_per_code(name, codes):
-    folder = run_folder() / name
-    folder.mkdir(parents=True, exist_ok=True)
+def pair_widths(header, netlist, name, codes):
+    """PW at 100 nA and at 400 nA (s) for each code, one frame each, steered as calibration does."""
     vdd = parameter("vdd")
     period_us = 1e6 / parameter("f_frame")
-    (folder / "run.sp").write_text(pair_deck(codes, vdd, period_us))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    failed = [line for line in run.stdout.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if run.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {folder}: {failed[0] if failed else run.returncode}")
+    folder, _ = simulate(name, pair_deck(header, netlist, codes, vdd, period_us))
     found, _, _ = frame_pulses(folder / "pairs.txt", ["pw"], 2 * len(codes), vdd)
-    unit = parameter("iref")
-    return [q_from_pair(unit, found[2 * k].width, 4 * unit, found[2 * k + 1].width)[0] * 1e15
-            for k in range(len(codes))]
+    return [(found[2 * k].width, found[2 * k + 1].width) for k in range(len(codes))]
 
 
-def line_code(q_low, q_high):
-    """The code nearest the target on the straight line through the code 0 and top code readings."""
-    if q_high <= q_low:
-        raise RuntimeError(f"Q does not rise with the code ({q_low:.1f} fC at 0, {q_high:.1f} fC at {TOP_CODE})")
-    return min(TOP_CODE, max(0, round(TOP_CODE * (TARGET_FC - q_low) / (q_high - q_low))))
+def cap_units(netlist):
+    """Cf units on the input node of the core: the area of one unit (um2) and the number of fixed units,
+    checking that the trim sections hold 1, 2, 4, 8 and 16 units of the same size."""
+    text = netlist.read_text()
+    core = re.search(r"^\.subckt\s+core\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not core:
+        raise RuntimeError(f"{netlist}: no core subcircuit")
+    units = re.findall(rf"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+l=({NUMBER})u\s+w=({NUMBER})u\s*$",
+                       core.group(0), re.MULTILINE | re.IGNORECASE)
+    on_input = [(plus, minus, float(length) * float(width)) for plus, minus, length, width in units
+                if plus == "in"]
+    if not on_input:
+        raise RuntimeError(f"{netlist}: no cap_cmim unit on the input node of the core")
+    areas = {round(area, 4) for _, _, area in on_input}
+    if len(areas) != 1:
+        raise RuntimeError(f"{netlist}: Cf units of unequal area {sorted(areas)}")
+    fixed = sum(1 for _, minus, _ in on_input if minus == "out")
+    sections = sorted(sum(1 for _, minus, _ in on_input if minus == net)
+                      for net in {minus for _, minus, _ in on_input if minus != "out"})
+    if sections != list(model.SECTION_UNITS):
+        raise RuntimeError(f"{netlist}: trim sections of {sections} units, expected {list(model.SECTION_UNITS)}")
+    return areas.pop(), fixed
+
+
+def cap_coefficient(path=CAP_MISMATCH):
+    """The kit's cap_cmim area mismatch: relative sigma of a 1 um2 capacitor."""
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: kit capacitor mismatch models missing")
+    found = re.search(rf"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*({NUMBER})\s*,", path.read_text())
+    if not found:
+        raise RuntimeError(f"{path}: no cap_carea_mm agauss line")
+    return float(found.group(1))
+
+
+def leakage(header, netlist):
+    """Net current out of the input node in integration (A), from every block terminal on it."""
+    _, text = simulate("leak", block_deck(header, netlist, deck_body(ROOT / "benches/input_leak.sp")))
+    terms = printed(text, ["leak_ota_pa", "leak_switch_pa", "leak_cf_pa", "leak_mirror_pa"], "leak")
+    return sum(terms.values()) * 1e-12
+
+
+def comparator_slope(header, netlist):
+    _, text = simulate("slope", block_deck(header, netlist, deck_body(ROOT / "benches/cal/slope.sp")))
+    values = printed(text, ["offset_mv", "delay_100_ns", "delay_400_ns"], "slope")
+    return values["offset_mv"] * 1e-3, values["delay_100_ns"] * 1e-9, values["delay_400_ns"] * 1e-9
+
+
+def decision_noise(header, netlist):
+    folder, _ = simulate("noise", block_deck(header, netlist, deck_body(ROOT / "benches/noise.sp")))
+    check_operating_point(folder / "operating.txt")
+    figures = estimate(load_spectrum(folder / "ramp.txt"), load_spectrum(folder / "reset.txt"),
+                       load_spectrum(folder / "loop.txt", "gain"), parameter("cpd"),
+                       parameter("vth") - parameter("vcm"))
+    return figures["total_100_mv"] * 1e-3, figures["total_400_mv"] * 1e-3
+
+
+def mismatch(header, netlist):
+    """Nominal mirror ratios, and the covariance of (ratio_1x, ratio_4x, comparator minus ota offset)
+    over the seeded draws."""
+    names = ["ratio_1x", "ratio_4x", "ota_offset_mv", "comparator_offset_mv"]
+    body = deck_body(ROOT / "benches/cal/draw.sp")
+    _, text = simulate("draw_nominal", block_deck(header, netlist, body))
+    nominal = printed(text, names, "draw_nominal")
+    samples = []
+    mismatch_file = run_folder() / "mismatch_header.spice"
+    for seed in MISMATCH_SEEDS:
+        mismatch_file.write_text(mismatch_header(header.read_text(), seed))
+        _, text = simulate(f"draw_{seed}", block_deck(mismatch_file, netlist, body))
+        values = printed(text, names, f"draw_{seed}")
+        samples.append([values["ratio_1x"], values["ratio_4x"],
+                        (values["comparator_offset_mv"] - values["ota_offset_mv"]) * 1e-3])
+    samples = np.array(samples)
+    if np.allclose(samples.std(axis=0), 0):
+        raise RuntimeError("the seeded draws do not differ; the mismatch sections were not loaded")
+    return nominal["ratio_1x"], nominal["ratio_4x"], np.cov(samples, rowvar=False)
+
+
+def true_charge(widths, current_1x, current_4x, parameters_so_far):
+    """Q and t0 of one code from its pair, with the comparator's slope part and the real currents taken out."""
+    width_1x, width_4x = widths
+    charge = (width_1x - width_4x) / (1 / current_1x - 1 / current_4x)
+    for _ in range(4):
+        swing = parameters_so_far.swing_v
+        delay_1x = model.comparator_delay(parameters_so_far, current_1x * swing / charge)
+        delay_4x = model.comparator_delay(parameters_so_far, current_4x * swing / charge)
+        charge = (width_1x - width_4x - (delay_1x - delay_4x)) / (1 / current_1x - 1 / current_4x)
+    t0 = width_4x - charge / current_4x - model.comparator_delay(parameters_so_far, current_4x * swing / charge)
+    return charge, t0
+
+
+class Partial:
+    """Enough of the parameters to evaluate the comparator delay before Q is known."""
+    def __init__(self, **fields):
+        self.__dict__.update(fields)
+
+
+def parameters_at_corner(header, netlist):
+    swing = parameter("vth") - parameter("vcm")
+    iref = parameter("iref")
+    offset, delay_100, delay_400 = comparator_slope(header, netlist)
+    partial = Partial(swing_v=swing, comparator_offset_v=offset, delay_100_s=delay_100, delay_400_s=delay_400)
+    leak = leakage(header, netlist)
+    ratio_1x, ratio_4x, covariance = mismatch(header, netlist)
+    noise_100, noise_400 = decision_noise(header, netlist)
+    area, fixed = cap_units(netlist)
+    current_1x = ratio_1x * iref + leak
+    current_4x = 4 * ratio_4x * iref + leak
+    code0, code31 = pair_widths(header, netlist, "ends", [0, TOP_CODE])
+    q0, t0_0 = true_charge(code0, current_1x, current_4x, partial)
+    q31, t0_31 = true_charge(code31, current_1x, current_4x, partial)
+    return model.Parameters(
+        corner=os.environ.get("SIGNOFF_CORNER", "unknown"), swing_v=swing, iref_a=iref,
+        frame_s=1 / parameter("f_frame"), q_code0_fc=q0 * 1e15, q_code31_fc=q31 * 1e15,
+        t0_code0_s=t0_0, t0_code31_s=t0_31, delay_100_s=delay_100, delay_400_s=delay_400,
+        comparator_offset_v=offset, ratio_1x=ratio_1x, ratio_4x=ratio_4x, covariance=covariance.tolist(),
+        cap_unit_sigma=cap_coefficient() / np.sqrt(area), fixed_units=fixed,
+        noise_100_v=noise_100, noise_400_v=noise_400, leakage_a=leak)
+
+
+def ambient_limit(parameters):
+    """Largest ambient current (A) on the input node, in steps of 0.1 nA, for which every draw still
+    calibrates within 3 % of 300 fC."""
+    ambient = 0.0
+    while ambient < AMBIENT_LIMIT_A:
+        trial = ambient + AMBIENT_STEP_A
+        _, figures = model.run(parameters, DRAWS, SEED, ambient_a=trial)
+        if figures["model_q_min_fc"] < 291 or figures["model_q_max_fc"] > 309:
+            return ambient
+        ambient = trial
+    return ambient
 
 
 def main():
-    code = line_code(*charge_per_code("ends", [0, TOP_CODE]))
-    (q_core,) = charge_per_code("chosen", [code])
-    report({"line_code": code, "core_q_fc": q_core})
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    parameters = parameters_at_corner(header, netlist)
+    parameters.save(run_folder() / "model.json")
+
+    outcomes, figures = model.run(parameters, DRAWS, SEED)
+    np.savetxt(run_folder() / "calibrated.txt", [[o.code, o.best, o.q_fc, o.frames] for o in outcomes],
+               fmt=["%d", "%d", "%.4f", "%d"], header="code best q_fc frames")
+
+    code = model.nominal_code(parameters)
+    ((width_1x, width_4x),) = pair_widths(header, netlist, "chosen", [code])
+    iref = parameters.iref_a
+    core_q = q_from_pair(iref, width_1x, 4 * iref, width_4x)[0] * 1e15
+    nominal = model.nominal(parameters)
+    model_width = nominal.pulse_width(code, 1)
+
+    figures.update({
+        "model_code": code,
+        "core_q_fc": core_q,
+        "core_pw_100_us": width_1x * 1e6,
+        "model_pw_100_us": model_width * 1e6,
+        "pw_agree_pct": 100 * (model_width - width_1x) / width_1x,
+        "ambient_limit_na": ambient_limit(parameters) * 1e9,
+    })
+    report(figures)
 
 
 if __name__ == "__main__":
