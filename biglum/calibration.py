@@ -15,11 +15,15 @@ T0_LARGEST = 254
 SEARCH_PAIRS = 5
 MEASUREMENTS = 2 * (SEARCH_PAIRS + 1)
 HALF_PERIOD_S = 10e-9
+CLOCK_PERIOD_S = 2 * HALF_PERIOD_S
 COUNT_FULL = 1023
 
 # reset release and fclk synchronisers: a fall of fclk closer than this to the release of rst_n
 # may be missed, and the logic then waits for the next one
 RELEASE_LATENCY_S = 100e-9
+
+# the fclk synchroniser first samples on this rising clk edge after the release of rst_n
+RELEASE_EDGE = 3
 
 
 @dataclass
@@ -97,10 +101,19 @@ def calibrate(measure):
     return Result(search[0], t0_from_pair(search[1], search[2]), len(readings), False, readings)
 
 
-def frames(release_phase, measurements, period):
+def frames(release_phase, measurements, period, clock_phase=None):
     """Frames from the release of rst_n to done, counted as rising edges of fclk. fclk is low in
-    the first half of each period; release_phase is the release's time within its period (s)."""
+    the first half of each period; release_phase is the release's time within its period (s).
+    Without clock_phase a release within RELEASE_LATENCY_S of the fall of fclk is taken to miss it.
+    With clock_phase, the time of one rising clk edge (s), the count is exact."""
     if not 0 <= release_phase < period:
         raise ValueError(f"release phase {release_phase} outside one period of {period}")
-    waited = 1 if release_phase < 0.5 * period or release_phase > period - RELEASE_LATENCY_S else 0
+    if clock_phase is None:
+        missed = release_phase > period - RELEASE_LATENCY_S
+    else:
+        if not math.isfinite(clock_phase):
+            raise ValueError(f"non-finite clock phase {clock_phase}")
+        first = clock_phase + (math.floor((release_phase - clock_phase) / CLOCK_PERIOD_S) + 1) * CLOCK_PERIOD_S
+        missed = first + (RELEASE_EDGE - 1) * CLOCK_PERIOD_S >= period
+    waited = 1 if release_phase < 0.5 * period or missed else 0
     return waited + measurements
