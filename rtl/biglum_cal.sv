@@ -130,7 +130,7 @@ module biglum_cal (
                 WAITING: begin
                     state <= MEASURING;
                     measurement <= '0;
-                            trial <= MID_CODE;
+                    trial <= MID_CODE;
                     trim <= MID_CODE;
                     cal1 <= 1'b1;
                 end
