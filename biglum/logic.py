@@ -185,7 +185,7 @@ def main():
     parser.add_argument("--cases", type=Path, default=CASES, help="folder of case files")
     parser.add_argument("--out", type=Path, help="build folder (default $SIGNOFF_DIR or build/logic)")
     arguments = parser.parse_args()
-    folder = arguments.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
+    folder = (arguments.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     logic = run_bench("logic_bench", folder, arguments.cases, LOGIC_FILES, LOGIC_FIGURES)
