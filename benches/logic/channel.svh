@@ -175,7 +175,7 @@
         end
     endtask
 
-    // reads one record; found is 0 at the end of the file
+    // one record, or found low at the end of the file
     task automatic read_record(input int fd, output bit found);
         string word;
         read_word(fd, word, found);
@@ -314,7 +314,7 @@
         endcase
     endtask
 
-    // frames of one case, from half a frame before its origin; fclk falls at the origin of each frame
+    // frames of one case from half a frame before its origin, where fclk falls
     task automatic run_frames(input int last_period, input bit stop_at_done);
         longint base;
         bit finished;
