@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings logic_cases range datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,17 @@ layout-picture: layout
 
 crossings: layout
 	signoff sim crossings/crossings.toml channel trim linearity cal -j $(JOBS) --out build/crossings
+
+logic_cases: layout
+	signoff sim $(CONFIG) cal --corner typ -j 1 --out build/cal_typ
+	cp build/cal_typ/spec/cal/typ/model.json tests/cases/model_typ.json
+	$(PYTHON) -m tests.cases.logic
+
+range: layout
+	signoff sim records/records.toml range --corner typ -j 1 --out build/range
+
+datasheet:
+	$(PYTHON) -m biglum.datasheet build/signoff/biglum/spec doc
 
 tables: gmid_tables delay_tables
 

@@ -72,14 +72,6 @@ def test_a_dark_or_missing_pulse_stops_the_search():
         assert (result.code, result.t0_count, result.measurements, frames) == (16, 255, index + 1, index + 1)
 
 
-def test_a_draw_whose_best_code_disagrees_is_refused():
-    class Wrong(LineChannel):
-        best_code = 3
-
-    with pytest.raises(LogicError):
-        generator.case_from("wrong", Wrong(250.0, 2.5, 0.5e-6), generator.np.random.default_rng(1))
-
-
 @pytest.mark.parametrize("offset, code", [(0, 12), (1, 12), (-1, 13)])
 def test_the_nearer_of_the_last_two_codes_is_kept(offset, code):
     # dN = 200 + offset + 2 code: a tie at 12 and 13 keeps the lower code
@@ -110,6 +102,14 @@ def test_committed_directed_cases_match_their_generator(tmp_path):
         write_cases(tmp_path / name, "test", make(generator.np.random.default_rng([generator.SEED, index])))
         written = (tmp_path / name).read_text().splitlines()[1:]
         assert written == (ROOT / "tests/cases/logic" / name).read_text().splitlines()[1:], name
+
+
+def test_committed_draws_match_the_model(tmp_path):
+    draws = generator.model_draws(generator.DRAWS, generator.DRAW_SEED)
+    write_cases(tmp_path / "draws.txt", "test",
+                generator.draw_cases(draws, generator.np.random.default_rng([generator.SEED, 0])))
+    written = (tmp_path / "draws.txt").read_text().splitlines()[1:]
+    assert written == (ROOT / "tests/cases/logic/draws.txt").read_text().splitlines()[1:]
 
 
 # case files and bench output

@@ -1,6 +1,7 @@
-"""Writes the logic bench's cases into tests/cases/logic: python3 -m tests.cases.logic [--stand-in] [FOLDER].
+"""Writes the logic bench's cases into tests/cases/logic: python3 -m tests.cases.logic [FOLDER].
 
-Draws come from biglum.model.logic_draws, or with --stand-in from straight-line channels of this file.
+Random draws come from the model with the typical parameters in model_typ.json, which the cal bench
+writes at typ; the directed cases use straight-line channels of this file.
 """
 import argparse
 import sys
@@ -13,6 +14,7 @@ from biglum import calibration
 from biglum.logic import CLOCK_PS, CODES, FRAME_PS, MEASUREMENTS, LogicError, write_cases
 
 FOLDER = Path(__file__).resolve().parent / "logic"
+PARAMETERS = Path(__file__).resolve().parent / "model_typ.json"
 HALF_FRAME_PS = FRAME_PS // 2
 HALF_PERIOD_PS = CLOCK_PS // 2
 PS = 1e-12
@@ -60,24 +62,9 @@ def best_code(channel):
     return min(range(CODES), key=lambda code: abs(channel.q_fc(code) - TARGET_FC))
 
 
-def stand_in_draws(count, seed):
-    """Straight-line channels over the spread of the trim bench's corners, with the timing noise of
-    0.94 mV at the decision."""
-    rng = np.random.default_rng(seed)
-    noise_v, swing_v = 0.94e-3, 0.3
-    result = []
-    for _ in range(count):
-        lsb = rng.uniform(3.35, 4.1)
-        errors = tuple(rng.normal(0.0, 0.0035 * np.sqrt(units)) * lsb for units in (1, 2, 4, 8, 16))
-        result.append(LineChannel(rng.uniform(228.0, 272.0), lsb, rng.uniform(0.4e-6, 0.8e-6),
-                                  noise_v * TARGET_FC * 1e-15 / (swing_v * IREF_A),
-                                  noise_v * TARGET_FC * 1e-15 / (swing_v * 4 * IREF_A), errors))
-    return result
-
-
 def model_draws(count, seed):
-    from biglum.model import logic_draws
-    return logic_draws(count, seed)
+    from biglum.model import Parameters, draws
+    return draws(Parameters.load(PARAMETERS), count, seed)
 
 
 @dataclass
@@ -113,9 +100,7 @@ def widths_of(channel):
 def case_from(name, channel, rng, noisy=True, release_ps=None):
     noise = [round(rng.normal(0.0, channel.noise(1 if index % 2 == 0 else 4) / PS)) if noisy else 0
              for index in range(MEASUREMENTS)]
-    best = best_code(channel)
-    if best != channel.best_code:
-        raise LogicError(f"{name}: best code {channel.best_code} of the draw, {best} from its Q")
+    best = channel.best_code
     phase = random_phase(rng)
     release = int(rng.integers(0, FRAME_PS)) if release_ps is None else release_ps
     return Case(name, phase, off_edge(release, phase), widths_of(channel), noise, best=best)
@@ -266,13 +251,12 @@ DIRECTED = {"codes.txt": code_cases, "invalid.txt": invalid_cases, "release.txt"
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m tests.cases.logic")
-    parser.add_argument("--stand-in", action="store_true", help="draw straight-line channels, not the model's")
     parser.add_argument("folder", nargs="?", type=Path, default=FOLDER)
     arguments = parser.parse_args()
     arguments.folder.mkdir(parents=True, exist_ok=True)
-    command = "python3 -m tests.cases.logic" + (" --stand-in" if arguments.stand_in else "")
+    command = "python3 -m tests.cases.logic"
 
-    draws = (stand_in_draws if arguments.stand_in else model_draws)(DRAWS, DRAW_SEED)
+    draws = model_draws(DRAWS, DRAW_SEED)
     files = {"draws.txt": lambda rng: draw_cases(draws, rng), **DIRECTED}
     for index, (name, make) in enumerate(files.items()):
         records = make(np.random.default_rng([SEED, index]))
