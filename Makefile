@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings flow flow-picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,12 @@ layout: setup
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png 1000
+
+flow:
+	$(PYTHON) -m biglum.flow
+
+flow-picture:
+	$(PYTHON_EXE) layout/render.py build/flow/results/ihp-sg13g2/biglum_cal/base/6_final.gds doc/biglum_cal_routed.png 800
 
 crossings: layout
 	signoff sim crossings/crossings.toml channel trim linearity cal -j $(JOBS) --out build/crossings
