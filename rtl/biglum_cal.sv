@@ -66,9 +66,15 @@ module biglum_cal (
         else if (frame_end)                      pulse_ended <= 1'b0;
         else if (rise_last && !rise_sync && fclk_sync) pulse_ended <= 1'b1;
 
-    wire [10:0] reading = {1'b0, count_rise} + {1'b0, count_fall};
+    // the falling-edge count is held on the rising edge, so the search's paths from it take a whole period
+    logic [9:0] count_fall_held;
+    always_ff @(posedge clk or negedge reset_n_sync)
+        if (!reset_n_sync) count_fall_held <= '0;
+        else               count_fall_held <= count_fall;
+
+    wire [10:0] reading = {1'b0, count_rise} + {1'b0, count_fall_held};
     wire reading_valid = pulse_ended && reading != 11'd0
-                         && count_rise != COUNT_FULL && count_fall != COUNT_FULL;
+                         && count_rise != COUNT_FULL && count_fall_held != COUNT_FULL;
 
     // search registers
     state_t      state;

@@ -37,8 +37,8 @@ trace                            the code, current and count of every measured f
 measurements                     the number of measured frames equals the Python's
 frames                           rising edges of fclk from the release of rst_n to done equal
                                  calibration.frames with the clk phase, and are at most 14
-best code                        abs(code - best) at most 1, where best is the argmin of
-                                 abs(Q(code) - 300 fC) of the draw without noise
+best code                        abs(code - best) at most 1, where best is the draw's best code
+                                 (the straight-line cases: argmin of abs(Q(code) - 300 fC))
 after done                       cal1, cal4 and busy low
 outputs                          never x or z after the first reset
 steering                         cal1 and cal4 never high together, and trim, cal1 and cal4
@@ -51,7 +51,7 @@ The count sweep holds the R4 fix. One pulse a frame is lengthened by 1 ns a fram
 Cases
 -----
 
-tests/cases/logic.py writes the case files (``python3 -m tests.cases.logic``, or ``--stand-in`` for the draws described below). Each file's first line names the command that wrote it.
+tests/cases/logic.py writes the case files (``python3 -m tests.cases.logic``). Each file's first line names the command that wrote it.
 
 =========== ===== ================================================================================
 file        cases content
@@ -66,7 +66,7 @@ sweep.txt   2     the count sweep
 reset.txt   6     calibrations that rst_n interrupts (reset test)
 =========== ===== ================================================================================
 
-A draw gives the mean pulse width at each code for 100 nA and 400 nA, the rms noise of one pulse at each current, Q at each code and the best code, through ``biglum.model.logic_draws(count, seed)``. draws.txt is drawn with seed 1 and the generator's own seeds for noise and phases. The model does not yet provide that function, so the committed draws.txt comes from the generator's straight-line stand-in: Q at code 0 uniform from 228 fC to 272 fC, a step of 3.35 fC to 4.1 fC a code (the span of the trim bench's corners), t0 from 0.4 us to 0.8 us, trim sections with a unit sigma of 0.35 %, and the timing noise of 0.94 mV at the decision (9.4 ns rms at 100 nA and 2.35 ns at 400 nA). The draws must be regenerated from the model once it has logic_draws. The other files do not depend on the draws.
+A draw of draws.txt comes from the model (biglum/model.py) with the typical parameters in tests/cases/model_typ.json, which is the model.json that the cal bench writes at typ, copied unchanged by ``make logic_cases``. It gives the mean pulse width at each code for 100 nA and 400 nA, the rms noise of one pulse at each current (0.94 mV and 0.91 mV at the decision), Q at each code and the best code. The best code is that of a sweep of all 32 codes whose noise-free pair reading lies nearest 300 fC, as in the cal bench's code error. draws.txt is drawn with seed 1 and the generator's own seeds for noise and phases, and a test checks that the committed file equals a fresh one from model_typ.json.
 
 The cases of invalid.txt break their readings on purpose, so their code is not held to the best code (best is written as -1). Every one of them must still match the Python exactly, which for a broken reading is trim 16, t0_count 255 and done after that measurement. The pulse that holds only a rising clk edge reads 1 and is a valid reading in both.
 
@@ -105,7 +105,7 @@ reset_unknowns output bits seen x or z after reset in the reset test
 Results
 -------
 
-``python3 -m biglum.logic`` on the committed cases (stand-in draws), with Icarus 13.0, used 33 s of CPU:
+``python3 -m biglum.logic`` on the committed cases, with the model's draws and with the falling-edge count held on the rising edge (below), with Icarus 13.0, used 23 s of CPU:
 
 ============== =====
 figure         value
@@ -116,9 +116,9 @@ code_err_lsb   1
 reset_unknowns 0
 ============== =====
 
-``signoff sim signoff/biglum.toml logic``, with a command bench of that name added to a local copy of the configuration, met logic_failures, logic_frames, logic_code_error and logic_reset_unknowns with the same figures in 29 s. Of the 200 stand-in draws, 162 ended on the best code and 38 one code from it, and 103 took 13 frames. Run by hand with Icarus 12.0 (/usr/bin), which the machine also carries, the testbenches gave the same figures.
+A first run on straight-line stand-in draws, before the model existed, gave the same four figures, also through ``signoff sim signoff/biglum.toml logic``, and with Icarus 12.0 (/usr/bin).
 
-The planted fault tests/faults/rise_count_twice.patch adds the rising-edge count twice in place of the rising and falling counts, as with a single synchroniser. On a patched copy, ``python3 -m biglum.logic`` printed failures = 2006, frames = 13, code_err_lsb = 1 and reset_unknowns = 0. The count sweep reads steps of 2 every 20 ns, and the results and traces of most cases differ from the Python's.
+The planted fault tests/faults/rise_count_twice.patch adds the rising-edge count twice in place of the rising and falling counts, as with a single synchroniser. On a patched copy with the model's draws, ``python3 -m biglum.logic`` printed failures = 1925, frames = 13, code_err_lsb = 1 and reset_unknowns = 0. The count sweep reads steps of 2 every 20 ns, and the results and traces of most cases differ from the Python's.
 
 Design notes
 ------------
@@ -128,3 +128,5 @@ The logic and its Python copy agreed on every case, and neither was changed in b
 Two readings differ between the logic and the Python, and no channel pulse reaches either. A pulse shorter than 20 ns that holds only a falling clk edge counts 1 in the Python, but the logic sees its end through the rising-edge synchroniser alone and takes it as no pulse. A pulse that ends less than one clk period before fclk falls is valid in the Python and can be taken as dark by the logic, when the pw and fclk synchronisers fall on the same edge. Every channel pulse is longer than t0 and ends microseconds before fclk falls.
 
 vvp 13.0 crashed when an automatic task passed an element of a two-dimensional array to a task's output argument, so the testbench reads into a scalar and copies it. Icarus 12.0 refuses return and break in tasks, a string as the target of $fgets, and a forked automatic task, so the testbench does without them.
+
+The stock flow first missed setup by 0.86 ns at the slow corner (doc/notes/flow.rst). The paths ran from the falling-edge count through the sum, the nearer-code choice and the t0 product into rising-edge registers, which left half a period. The falling-edge count is now held in a rising-edge register, and the sum reads the held copy. Whenever a reading is valid the count stopped at least 30 ns before the frame ends, so the reading is unchanged, and every case still matches the Python exactly.

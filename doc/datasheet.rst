@@ -1,0 +1,117 @@
+BIGLUM datasheet
+================
+
+BIGLUM converts the photocurrent of a PPG photodiode into a digital pulse whose width is PW = Q/I + t0, on IHP SG13G2 with sg13_lv devices. A capacitive TIA integrates the current on a trimmed feedback capacitor Cf from VCM, and a comparator ends the pulse when the integrator output reaches Vth, so Q = Cf (Vth - VCM). At power-up the calibration logic biglum_cal steers 100 nA and then 400 nA from an on-chip reference mirror into the input, counts both widths in 10 ns steps, and trims Cf by a SAR search until Q is 300 fC. The difference of the two widths removes t0 from each reading, and the logic stores t0 for the downstream counter.
+
+Ports
+-----
+
+The analog channel (cells/biglum.spice):
+
+======== ====== =================================================================================
+port     dir    function
+======== ====== =================================================================================
+vdd, vss supply 1.14 V to 1.32 V
+in       in     photodiode cathode node, held at VCM by the integrator
+vcm      in     integrator reference, 0.4 V
+vth      in     comparator threshold, 0.7 V
+iref     in     reference current, 100 nA into the mirror
+fclk     in     frame clock, 50 kHz, low half resets the channel, rising edge starts a pulse
+cal1     in     steer the 1x mirror output (100 nA) into in
+cal4     in     steer the 4x mirror output (400 nA) into in
+trim0-4  in     trim code of Cf, trim4 the most significant bit
+pw       out    the pulse, high from the rise of fclk to the comparator trip or the fall of fclk
+======== ====== =================================================================================
+
+The calibration logic (rtl/biglum_cal.sv, synthesised to sg13g2_stdcell):
+
+============== ===== ==========================================================================
+port           dir   function
+============== ===== ==========================================================================
+clk            in    count clock, 50 MHz
+rst_n          in    asynchronous reset, low active, its release synchronised inside
+fclk           in    frame clock, through a two-flop synchroniser
+pw             in    the channel's pulse, through one synchroniser on each clk edge
+cal1, cal4     out   mirror steering, change only while fclk is low
+trim[4:0]      out   trim code, 16 from reset until calibration ends
+busy           out   high from reset until done, the LED must stay off
+done           out   calibration finished, trim and t0_count valid
+t0_count[7:0]  out   t0 in 10 ns steps, 0 to 254, or 255 when calibration failed
+============== ===== ==========================================================================
+
+Operation
+---------
+
+A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk raises pw and opens the switch, the output ramps at I/Cf, and the comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse is about 6.7 us.
+
+Start-up and calibration
+------------------------
+
+1. The supply and the 100 nA reference come up. The mirror's follower charges the gate line, and the reference and bias lines settle within startup_settling (table below). rst_n must be released after 1 ms.
+2. While rst_n is low, busy is high, done low, trim 16 and both steering outputs low.
+3. After the release the logic waits for a fall of fclk, then measures one frame with cal1 and one with cal4 at each trial code of a five-step SAR search, starting at code 16. A bit is kept when dN = N1 - N4 is at most 225 half periods, which is Q (1/100 nA - 1/400 nA) at 300 fC.
+4. One corrective pair at whichever of the final code c and c + 1 the search did not measure last gives readings at both, and the code whose dN lies nearer 225 is kept. t0_count = (4 N4 - N1)/3 comes from that code's pair.
+5. done rises at the end of the twelfth measured frame, 12 or 13 frames after the release depending on its phase, and busy falls.
+
+The LED and any other current into the input node must stay off while busy is high. If a measured frame has no pulse end before fclk falls (a dark or disconnected input node) or no pulse at all (a stuck comparator), the search stops at once with trim 16, t0_count 255 and done high.
+
+Operating conditions
+--------------------
+
+====================================== ======================================================
+condition                              value
+====================================== ======================================================
+supply                                 1.14 V to 1.32 V
+temperature                            -20 C to 85 C
+photocurrent                           50 nA to 500 nA
+photodiode capacitance                 28 pF
+VCM, Vth                               0.4 V, 0.7 V
+reference current                      100 nA, source impedance at least 10 Gohm
+frame clock, count clock               50 kHz, 50 MHz
+dark and ambient current in calibration see below
+====================================== ======================================================
+
+The VCM source's noise reaches the decision exactly as the OTA's input noise does, 28 to 29 times over. The decision-noise figures below include a VCM source of 1 kohm with 10 pF (4.1 nV/sqrt(Hz) at 27 C, 4.5 nV/sqrt(Hz) at 85 C), and a VCM source must be no noisier than that, with no flicker noise of its own above 1 kHz. Vth enters the decision once. The benches drive it through 1 kohm with 10 pF (20 uV rms), and a Vth source of up to 0.1 mV rms adds under 1 % to the decision noise.
+
+Dark and ambient current
+------------------------
+
+A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to the smallest of the three corners' figures in the results table.
+
+Results
+-------
+
+RESULTS
+
+Curves
+------
+
+.. image:: pw_current.png
+
+PW against input current at the three corners, with the residual of the fit PW = Q/I + t0 (linearity bench, extracted core, trim code 16).
+
+.. image:: q_code.png
+
+Q against trim code at the three corners: the model's line from the code 0 and code 31 pulse pairs of the cal bench, and the trim bench's pairs at codes 0, 16 and 31 (extracted core).
+
+.. image:: calibrated_q.png
+
+Calibrated Q of the 1000 draws of the model at each corner.
+
+.. image:: core_layout.png
+
+The integrator core (ota, reset_switch and cf_array), 466.9 um by 349.5 um, drawn by layout/core.py.
+
+.. image:: biglum_cal_routed.png
+
+biglum_cal routed by the stock OpenROAD flow on sg13g2_stdcell.
+
+Inputs outside the range
+------------------------
+
+RANGE
+
+Power-up run in co-simulation
+-----------------------------
+
+COSIM
