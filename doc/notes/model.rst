@@ -63,3 +63,19 @@ ties between the two codes kept at the higher code               4 1 2 2 6 5 1 3
 The two one-frame variants would take the worst case to 14 frames, the limit, and neither brings every seed to zero. The search stays as built.
 
 With the decision noise scaled to 0.8 mV, model.run at seed 7 reads 1 LSB at typ and still 2 LSB at fast_hot, where the LSB is 1.1 % of Q and the 10 ns count alone moves a reading by 0.4 LSB. Without noise every corner reads 1 LSB. The row stays listed in signoff/pending.
+
+Crossings
+---------
+
+``signoff sim crossings/crossings.toml cal -j 2`` ran the cal bench once at the four crossings of the specification's ranges, outside CI:
+
+=============================== ========== ========== ====== ======== ========= ============ ==========
+crossing                         q_min_fc   q_max_fc   frames code_err core_q_fc pw_agree_pct ambient_na
+=============================== ========== ========== ====== ======== ========= ============ ==========
+slow_cold_high_supply            294.8      306.6      13     2        300.2     0.05         1.1
+fast_hot_low_supply              293.1      305.2      13     2        297.9     0.21         1.1
+slow_cold_fast_passives          294.8      304.3      13     1        300.3     0.19         0.8
+fast_hot_slow_passives           293.1      305.3      13     1        301.8     0.08         1.3
+=============================== ========== ========== ====== ======== ========= ============ ==========
+
+Every figure meets its row except the code error, which misses by one LSB at two crossings for the same reason as at typ and fast_hot.
