@@ -39,9 +39,9 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main_guard(function):
+def main_guard(function, *errors):
     try:
         function()
-    except (OSError, ValueError, RuntimeError) as error:
+    except (OSError, ValueError, RuntimeError, *errors) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -67,6 +67,11 @@ def calibrate(measure):
             value = None
         return value
 
+    def read_pair(code):
+        """Both readings of a code, or None for the second once either is invalid."""
+        n1 = read(code, 1)
+        return (n1, None) if n1 is None else (n1, read(code, 4))
+
     def failed():
         return Result(MID_CODE, T0_FAILED, len(readings), True, readings)
 
@@ -75,10 +80,7 @@ def calibrate(measure):
     for pair in range(SEARCH_PAIRS):
         bit = SEARCH_PAIRS - 1 - pair
         trial = kept | (1 << bit)
-        n1 = read(trial, 1)
-        if n1 is None:
-            return failed()
-        n4 = read(trial, 4)
+        n1, n4 = read_pair(trial)
         if n4 is None:
             return failed()
         bit_kept = n1 - n4 <= TARGET
@@ -86,10 +88,7 @@ def calibrate(measure):
         search = (trial, n1, n4)
 
     corrective_code = min(kept + 1, TOP_CODE) if bit_kept else kept
-    n1 = read(corrective_code, 1)
-    if n1 is None:
-        return failed()
-    n4 = read(corrective_code, 4)
+    n1, n4 = read_pair(corrective_code)
     if n4 is None:
         return failed()
 

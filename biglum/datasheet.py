@@ -1,6 +1,5 @@
 """Curves of the datasheet from the run folders of a signoff run: python3 -m biglum.datasheet SPEC_FOLDER DOC_FOLDER."""
 import argparse
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -10,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from biglum import model  # noqa: E402
+from biglum.bench import main_guard  # noqa: E402
 from biglum.fit import WaveformError, fit_q_t0, load_columns, mean_between, pulses, q_from_pair  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
@@ -51,6 +51,15 @@ def calibrated(folder):
     return data[:, 2]
 
 
+def finish(figure, axis, path, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, metadata=SOFTWARE)
+
+
 def plot_linearity(spec, out):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     for corner in CORNERS:
@@ -79,12 +88,7 @@ def plot_codes(spec, out):
         axis.plot(codes, model.nominal_charge(parameters), color=COLOURS[corner], label=f"{corner}, model")
         axis.plot(TRIM_CODES, trim_points(spec / "trim" / corner), "o", color=COLOURS[corner])
     axis.axhspan(291, 309, color="grey", alpha=0.2, label="300 fC +-3 %")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("Q (fC)")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "q_code.png", metadata=SOFTWARE)
+    finish(figure, axis, out / "q_code.png", "trim code", "Q (fC)")
 
 
 def plot_calibrated(spec, out):
@@ -95,12 +99,7 @@ def plot_calibrated(spec, out):
                   label=corner)
     for limit in (291, 309):
         axis.axvline(limit, color="black", linestyle="--")
-    axis.set_xlabel("calibrated Q (fC), 1000 draws")
-    axis.set_ylabel("draws")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "calibrated_q.png", metadata=SOFTWARE)
+    finish(figure, axis, out / "calibrated_q.png", "calibrated Q (fC), 1000 draws", "draws")
 
 
 def main():
@@ -115,8 +114,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard(main)

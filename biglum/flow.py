@@ -9,6 +9,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from biglum.bench import main_guard
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
 TOOLS = ["make", "yosys", "openroad", "klayout"]
@@ -18,7 +20,7 @@ CORNER_LIBERTY = {"SLOW_LIB_FILES": "sg13g2_stdcell_slow_1p08V_125C.lib",
                   "FAST_LIB_FILES": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
 
-class FlowError(Exception):
+class FlowError(RuntimeError):
     pass
 
 
@@ -159,8 +161,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FlowError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard(main)

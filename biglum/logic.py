@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from biglum.bench import main_guard
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/logic"
 BENCHES = ROOT / "benches/logic"
@@ -198,8 +200,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, LogicError, subprocess.SubprocessError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard(main, subprocess.SubprocessError)
