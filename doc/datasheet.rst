@@ -109,7 +109,18 @@ biglum_cal routed by the stock OpenROAD flow on sg13g2_stdcell.
 Inputs outside the range
 ------------------------
 
-RANGE
+One transistor run at typ (``make range``, extracted core, trim code 16) applies 250 nA, then each input below for one frame followed by a frame at 250 nA. The 250 nA frame reads 1.9942 us.
+
+=========== ========== ========================================================
+input       PW (us)    next frame at 250 nA, against the first
+=========== ========== ========================================================
+0 nA        10.00      +0.00003 %
+10 nA       10.00      +0.00001 %
+2 uA        0.869      +0.00002 %
+10 uA       0.674      +0.00003 %
+=========== ========== ========================================================
+
+Below about 32 nA the comparator does not trip within the half frame, and pw ends with the fall of fclk at 10 us, the reading of a dark input. Above 500 nA PW keeps falling, to 0.67 us at 10 uA, which is below the fitted t0 because the comparator and the OTA's lag respond faster to a steeper ramp. In every case the next frame is normal, because the fall of fclk clears the trip latch and closes the reset switch.
 
 Power-up run in co-simulation
 -----------------------------

@@ -37,7 +37,11 @@ While fclk is low the reset switch holds out at VCM. The rising edge of fclk rai
 | bias | cells/bias.spice | 100 nA into the 5 uA vbp and vbn units, sized for under 1 % current sigma, about 45 uA |
 | ctrl | cells/ctrl.spice | trip latch and pulse logic in sg13g2_stdcell |
 
-cells/core.spice (ota, reset_switch, cf_array) and cells/biglum.spice join the leaves. The core is drawn as one cell by layout/core.py (`make layout`) and is listed in signoff/biglum.toml with its layout, so every bench that instantiates it simulates the netlist that Magic extracts from build/layout/core.gds. signoff/core.toml checks the drawn core with DRC, LVS, extraction, a release-charge row on the extracted core alone and the project's own measurement of two of the kit's rules (biglum/rules.py). The calibration logic biglum_cal is not built yet, so the benches drive the trim and steering pins.
+cells/core.spice (ota, reset_switch, cf_array) and cells/biglum.spice join the leaves. The core is drawn as one cell by layout/core.py (`make layout`) and is listed in signoff/biglum.toml with its layout, so every bench that instantiates it simulates the netlist that Magic extracts from build/layout/core.gds. signoff/core.toml checks the drawn core with DRC, LVS, extraction, a release-charge row on the extracted core alone and the project's own measurement of two of the kit's rules (biglum/rules.py). The transistor benches drive the trim and steering pins from sources, as the calibration logic would.
+
+The calibration logic biglum_cal (rtl/biglum_cal.sv) is synthesisable SystemVerilog: a two-flop synchroniser on fclk, one synchroniser on each clk edge for pw with the two counts added, a five-step SAR search with one corrective pair, and t0_count from the kept code's pair. doc/datasheet.rst gives its ports and sequence. Its self-checking testbench and reset test run in Icarus around the model (`python3 -m biglum.logic`, doc/notes/logic.rst), and the stock OpenROAD flow takes it to a routed block on sg13g2_stdcell (`make flow`, doc/notes/flow.rst).
+
+The model (biglum/model.py, doc/notes/model.rst) describes the channel at one corner as PW = Q(code)/I + t0 + d(I) with a 10 ns count, and takes every parameter from transistor runs that the cal bench (biglum/cal.py) makes at that corner on the extracted core. The cal bench runs the logic's search in the model over 1000 seeded mismatch draws and then measures the core at the model's code.
 
 ![core layout](doc/core_layout.png)
 
@@ -112,6 +116,21 @@ The biglum run ends SIGNOFF OPEN. signoff/pending lists every row that is not me
 
 The whole-channel benches were also run once at the crossings of the specification's ranges (`make crossings`, not in CI), and every figure met its row (doc/notes/channel.rst).
 
+## Make targets
+
+| target | does | in CI |
+|---|---|---|
+| run | setup, layout, the channel at typ for three frames, build/channel.png | no |
+| test | setup, pytest, layout, both signoff runs | yes, through .ci/run |
+| layout, layout-picture | build/layout/core.gds, and doc/core_layout.png from it | layout only |
+| flow, flow-picture | the stock OpenROAD flow on biglum_cal in build/flow, and doc/biglum_cal_routed.png from it | the flow runs as the flow bench |
+| crossings | channel, trim, linearity and cal at the four crossings of the ranges | no |
+| range | the channel at 0 nA, 10 nA, 2 uA and 10 uA at typ, each followed by a 250 nA frame | no |
+| cosim | the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ | no |
+| logic_cases | the cal bench at typ, whose model.json becomes tests/cases/model_typ.json, then the logic bench's cases | no |
+| datasheet | doc/pw_current.png, doc/q_code.png and doc/calibrated_q.png from the run folders of `make test` | no |
+| tables | the gm/ID and comparator delay tables in sizing/tables | no |
+
 ## Tools
 
 | tool | use |
@@ -123,6 +142,7 @@ The whole-channel benches were also run once at the crossings of the specificati
 | gdstk, and KLayout's Python module in `$PYTHON_EXE` | the core layout: KLayout draws the kit's PCells, gdstk places and wires them; the layout picture |
 | KLayout's Python module (klayout, requirements.txt) | the project's own measurement of the substrate tie reach and the space beside wide lines (biglum/rules.py) |
 | KLayout, Magic and netgen | DRC, extraction and LVS of the drawn core, run by signoff |
+| Icarus Verilog 13 (iverilog, vvp) | the logic bench and reset test |
 | OpenROAD flow scripts in `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the calibration logic from RTL to a routed block (`make flow`, doc/notes/flow.rst) |
 
 ## Layout of the project
@@ -130,12 +150,14 @@ The whole-channel benches were also run once at the crossings of the specificati
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a file, hand-written except the mirror_copy stack (doc/notes/mirror.rst) |
-| benches | ngspice decks, and frame.inc with the supplies, clocks and photodiode that the channel benches share |
-| biglum | Python: the Q and t0 fit (fit.py), settling (measure.py), bench posts, the cal command and plots |
+| benches | ngspice decks, frame.inc with the supplies, clocks and photodiode that the channel benches share, cal/ with the block decks that the cal bench runs, and logic/ with the Icarus testbenches |
+| biglum | Python: the Q and t0 fit (fit.py), settling (measure.py), bench posts, the model (model.py) and the logic's search (calibration.py), the cal, logic and flow commands, and plots (plot.py, datasheet.py) |
 | sizing | gmid.py sweeps both devices and delay.py the comparator at the three corners in ngspice, and they write the gm/ID and delay tables in sizing/tables (generated by `make tables`, do not edit); lookup.py reads them |
 | layout | the core layout script (core.py), its PCell step (devices.py) and the picture (render.py) |
 | signoff | biglum.toml, the locked biglum.limits.toml, core.toml for the drawn core, and the pending list |
+| rtl | biglum_cal.sv, the calibration logic |
+| records | records.toml, the out-of-range run for the datasheet (`make range`) |
 | flow | config.mk, constraint.sdc and the hook scripts with which biglum/flow.py runs the stock flow on biglum_cal, and timing.tcl, which times the routed block at both corners |
 | crossings | crossings.toml, the corners that cross supply, process and passives for `make crossings` |
-| tests | pytest tests, cases with the generator of the small layouts that the rule measurement is tested on, and faults with the planted bugs |
-| doc | the design review table and one note a block, with its failures and attempts |
+| tests | pytest tests; cases with their generators (the small layouts that the rule measurement is tested on, the logic bench's cases and the model's typical parameters); fixtures from elsewhere (an ngspice wrdata file); faults with the planted bugs |
+| doc | the datasheet, the design review table and one note a block, with its failures and attempts, and the plots |
