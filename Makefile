@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings cosim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,9 @@ layout-picture: layout
 
 crossings: layout
 	signoff sim crossings/crossings.toml channel trim linearity cal -j $(JOBS) --out build/crossings
+
+cosim: setup
+	signoff sim cosim/cosim.toml cosim --corner typ --schematic --out build/cosim
 
 tables: gmid_tables delay_tables
 

@@ -1,0 +1,310 @@
+"""Power-up calibration of the channel on transistors, with biglum_cal in Verilator through ngspice's d_cosim."""
+import argparse
+import math
+import os
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from biglum.bench import main_guard, parameter, report, run_folder
+from biglum.fit import WaveformError, load_columns, pulses, q_from_pair
+
+ROOT = Path(__file__).resolve().parent.parent
+VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
+SOURCES = [ROOT / "cosim/biglum_cal_cosim.sv", ROOT / "rtl/biglum_cal.sv"]
+TOP = "biglum_cal_cosim"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+TRIM = [f"trim{bit}" for bit in range(4, -1, -1)]
+T0_COUNT = [f"t0_count{bit}" for bit in range(7, -1, -1)]
+LOGIC_INPUTS = ["clk", "rst_n", "fclk", "pw"]
+LOGIC_OUTPUTS = ["cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT]
+RECORDED = ["rst_n", "fclk", "pw", "cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT]
+
+RAMP_S = 10e-6
+LED_A = 250e-9
+LED_FRAMES = 3
+CAL_FRAMES = 14
+
+
+class LogicError(ValueError):
+    pass
+
+
+# logic record
+
+@dataclass
+class Trace:
+    times: np.ndarray
+    values: np.ndarray
+
+    def at(self, time):
+        """Value at a time, the last change at or before it counting; nan where unknown."""
+        index = np.searchsorted(self.times, time, side="right") - 1
+        if index < 0:
+            raise LogicError(f"no value before {time:.6g} s")
+        return self.values[index]
+
+    def rises(self, after=-math.inf, until=math.inf):
+        """Times where the value goes from 0 to 1, after < t <= until."""
+        previous = np.concatenate(([np.nan], self.values[:-1]))
+        times = self.times[(previous == 0) & (self.values == 1)]
+        return times[(times > after) & (times <= until)]
+
+
+def read_vcd(path, names):
+    """One-bit traces of an ngspice eprvcd file, in seconds, with x and z as nan."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: logic record missing")
+    identifiers = {}
+    scale = None
+    changes = {}
+    now = None
+    header = True
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if header:
+            if words[0] == "$timescale":
+                value, unit = words[1], words[2]
+                prefixes = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+                if unit not in prefixes or not value.isdigit():
+                    raise WaveformError(f"{path}:{number}: unknown timescale {value} {unit}")
+                scale = int(value) * prefixes[unit]
+            elif words[0] == "$var":
+                if len(words) < 6 or words[2] != "1":
+                    raise WaveformError(f"{path}:{number}: expected a one-bit $var line, got {line!r}")
+                identifiers[words[3]] = words[4]
+            elif words[0] == "$enddefinitions":
+                header = False
+            continue
+        if words[0] in ("$dumpvars", "$end"):
+            continue
+        if words[0].startswith("#"):
+            stamp = words[0][1:]
+            if not stamp.isdigit():
+                raise WaveformError(f"{path}:{number}: garbled time {words[0]!r}")
+            if now is not None and int(stamp) < now:
+                raise WaveformError(f"{path}:{number}: time runs backwards")
+            now = int(stamp)
+            continue
+        state, identifier = words[0][0], words[0][1:]
+        if state not in "01xXzZ" or identifier not in identifiers or len(words) != 1:
+            raise WaveformError(f"{path}:{number}: garbled value change {line!r}")
+        changes.setdefault(identifiers[identifier], []).append((now or 0, int(state) if state in "01" else math.nan))
+    if header:
+        raise WaveformError(f"{path}: no $enddefinitions, the record is truncated")
+    if scale is None:
+        raise WaveformError(f"{path}: no $timescale")
+    missing = [name for name in names if name not in changes]
+    if missing:
+        raise WaveformError(f"{path}: no values for {', '.join(missing)}")
+    return {name: Trace(np.array([stamp * scale for stamp, _ in changes[name]]),
+                        np.array([value for _, value in changes[name]], dtype=float)) for name in names}
+
+
+def logic_record(path):
+    """Traces of the recorded logic nodes, by signal name."""
+    traces = read_vcd(path, [f"{name}_d" for name in RECORDED])
+    return {name: traces[f"{name}_d"] for name in RECORDED}
+
+
+def bus(traces, bits, time):
+    """Unsigned value of bits (most significant first) at a time."""
+    value = 0
+    for name in bits:
+        bit = traces[name].at(time)
+        if math.isnan(bit):
+            raise LogicError(f"{name} unknown at {time:.6g} s")
+        value = 2 * value + int(bit)
+    return value
+
+
+# calibration figures
+
+def frame_steps(found, traces):
+    """Each pw pulse with the steering and code that the logic held when it began."""
+    steps = []
+    for pulse in found:
+        cal1 = traces["cal1"].at(pulse.start)
+        cal4 = traces["cal4"].at(pulse.start)
+        if math.isnan(cal1) or math.isnan(cal4):
+            raise LogicError(f"steering unknown at {pulse.start:.6g} s")
+        steps.append((pulse, int(cal1), int(cal4), bus(traces, TRIM, pulse.start)))
+    return steps
+
+
+def calibration_figures(found, traces, release, unit_current):
+    """Code, frames, t0_count, Q at the kept code and the lit pulses that follow done."""
+    rises = traces["done"].rises(after=release)
+    if len(rises) == 0:
+        raise LogicError("done never rose after the release of rst_n")
+    done = rises[0]
+    if traces["busy"].at(done) != 0:
+        raise LogicError(f"busy still high when done rose at {done:.6g} s")
+    code = bus(traces, TRIM, done)
+    figures = {"cal_code": code,
+               "cal_frames": len(traces["fclk"].rises(after=release, until=done)),
+               "t0_count": bus(traces, T0_COUNT, done),
+               "done_us": done * 1e6}
+
+    steps = frame_steps(found, traces)
+    measured = [step for step in steps if step[0].end < done and step[3] == code]
+    single = [pulse for pulse, cal1, cal4, _ in measured if cal1 and not cal4]
+    quadruple = [pulse for pulse, cal1, cal4, _ in measured if cal4 and not cal1]
+    if not single or not quadruple:
+        raise LogicError(f"no 100 nA and 400 nA pulse pair at the kept code {code}")
+    q, t0 = q_from_pair(unit_current, single[-1].width, 4 * unit_current, quadruple[-1].width)
+    figures |= {"pw1_us": single[-1].width * 1e6, "pw4_us": quadruple[-1].width * 1e6,
+                "q_fc": q * 1e15, "t0_us": t0 * 1e6}
+
+    lit = [step for step in steps if step[0].start > done]
+    if len(lit) < LED_FRAMES:
+        raise LogicError(f"{len(lit)} pulses after done, expected {LED_FRAMES}")
+    for index, (pulse, cal1, cal4, lit_code) in enumerate(lit[:LED_FRAMES], 1):
+        if cal1 or cal4 or lit_code != code:
+            raise LogicError(f"steering or code moved after done, at {pulse.start:.6g} s")
+        figures[f"pw250_{index}_us"] = pulse.width * 1e6
+    return figures
+
+
+# shared library
+
+def build_library(folder):
+    """Verilate the wrapper and biglum_cal with ngspice's vlnggen script into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run(["ngspice", str(VLNGGEN), "--", "-j", "1", "--top-module", TOP, *map(str, SOURCES)],
+                         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
+    (folder / "vlnggen.log").write_text(run.stdout + run.stderr)
+    # vlnggen names the library after a .v source, and after nothing for .sv sources
+    unnamed = folder / ".so"
+    if run.returncode != 0 or not unnamed.exists():
+        raise RuntimeError(f"vlnggen built no library, see {folder / 'vlnggen.log'}")
+    library = folder / f"{TOP}.so"
+    unnamed.replace(library)
+    return library
+
+
+# deck
+
+def digital(names):
+    return " ".join(f"{name}_d" for name in names)
+
+
+def deck(library, release, clock_start, stop, window, ramp):
+    def level(name):
+        return f"pwl(0 0 {RAMP_S:g} {{{name}}})" if ramp else f"{{{name}}}"
+
+    lines = ["biglum power-up calibration, biglum_cal in verilator through d_cosim",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {STDCELLS}",
+             f".include {ROOT}/cells/biglum.spice",
+             "",
+             "* supplies and references" + (", ramped together as in the start-up bench" if ramp else ""),
+             f"vdd vdd 0 {level('vdd')}",
+             f"vbench vbench 0 {level('vdd')}",
+             f"vcm_source vcm_source 0 {level('vcm')}",
+             "rvcm vcm_source vcm 1k",
+             "cvcm vcm 0 10p",
+             f"vth_source vth_source 0 {level('vth')}",
+             "rvth vth_source vth 1k",
+             "cvth vth 0 10p",
+             f"iref vbench iref {level('iref')}",
+             "riref iref 0 10g",
+             "",
+             "* clocks through kit inverters, fclk low for the first half frame",
+             "* clk starts one frame before the release, because at 50 mhz it sets the time step of the whole run",
+             "vfclk fclk_source 0 pulse(0 {vdd} {0.5/f_frame} 2n 2n {0.5/f_frame-2n} {1/f_frame})",
+             "xfclk1 fclk_bar fclk_source vbench 0 sg13g2_inv_1",
+             "xfclk2 fclk fclk_bar vbench 0 sg13g2_inv_2",
+             f"vclk clk_source 0 pulse(0 {{vdd}} {{{clock_start:.10g}+0.5/f_count}} 0.1n 0.1n {{0.5/f_count-0.1n}} {{1/f_count}})",
+             "xclk1 clk_bar clk_source vbench 0 sg13g2_inv_1",
+             "xclk2 clk clk_bar vbench 0 sg13g2_inv_2",
+             "",
+             "* reset, released once the references have settled",
+             f"vrst_n rst_n_source 0 pwl(0 0 {release:g} 0 {release + 0.1e-9:.10g} {{vdd}})",
+             "xrst_n rst_n rst_n_source vbench 0 sg13g2_buf_1",
+             "",
+             "* photodiode, dark until done lights the led",
+             "cpd in 0 {cpd}",
+             "rpd in vcm_source 1g",
+             "vpd in pd_sense 0",
+             f"gled pd_sense 0 led 0 {{{LED_A:g}/vdd}}",
+             "",
+             "* calibration logic",
+             f"asense [clk rst_n fclk pw_load] [{digital(LOGIC_INPUTS)}] sense",
+             ".model sense adc_bridge(in_low={vdd/2} in_high={vdd/2})",
+             f"alogic [{digital(LOGIC_INPUTS)}] [{digital(LOGIC_OUTPUTS)}] biglum_cal",
+             f'.model biglum_cal d_cosim(simulation="{library}")',
+             f"adrive [{digital(['cal1', 'cal4', *TRIM, 'done'])}] "
+             f"[{' '.join(f'{name}_source' for name in ['cal1', 'cal4', *TRIM])} led] drive",
+             "* 0.1 ns edges as from the flops, because slow edges held the kit buffers at their threshold",
+             ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)",
+             "",
+             "* logic pins through kit buffers",
+             *[f"x{name} {name} {name}_source vbench 0 sg13g2_buf_1" for name in ["cal1", "cal4", *TRIM]],
+             "",
+             "xdut vdd 0 in vcm vth iref fclk cal1 cal4 trim0 trim1 trim2 trim3 trim4 pw biglum",
+             "xload pw_load pw vbench 0 sg13g2_buf_1",
+             "",
+             ".control",
+             "set num_threads=1",
+             "save v(pw)",
+             f"tran 2n {stop:.10g} {window:.10g} 20n" + (" uic" if ramp else ""),
+             "wrdata pw.txt v(pw)",
+             f"eprvcd {digital(RECORDED)} > logic.vcd",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timing(release, period, frames):
+    """Stop time, and the start of the stored window, a quarter period into the last low half of fclk that
+    begins half a period or more before the release, where pw is low. ngspice's eprvcd also starts there."""
+    return release + frames * period + period / 4, (math.floor(release / period - 0.5) + 0.25) * period
+
+
+def simulate(folder, release, frames, ramp):
+    library = build_library(folder / "verilator")
+    period = 1 / parameter("f_frame")
+    stop, window = timing(release, period, frames)
+    clock_start = max(0.0, release - period)
+    (folder / "run.sp").write_text(deck(library, release, clock_start, stop, window, ramp))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    failed = [line for line in run.stdout.splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line.lower()]
+    if run.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {folder} after {cpu:.0f} s of CPU: {failed[0] if failed else run.returncode}")
+    return cpu
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--release", type=float, default=1e-3, help="release of rst_n (s)")
+    parser.add_argument("--frames", type=int, default=CAL_FRAMES + LED_FRAMES, help="frames run after the release")
+    parser.add_argument("--operating-point", action="store_true", help="start from the DC operating point, not a ramp")
+    options = parser.parse_args()
+
+    folder = run_folder()
+    cpu = simulate(folder, options.release, options.frames, not options.operating_point)
+    report({"cpu_s": cpu})
+
+    vdd = parameter("vdd")
+    time, vectors = load_columns(folder / "pw.txt", ["pw"])
+    found = pulses(time, vectors["pw"], vdd / 2)
+    traces = logic_record(folder / "logic.vcd")
+    report(calibration_figures(found, traces, options.release, parameter("iref")))
+
+
+if __name__ == "__main__":
+    main_guard(main)
