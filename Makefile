@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings flow flow-picture logic_cases range datasheet clean
+.PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings flow flow-picture logic_cases range cosim datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
