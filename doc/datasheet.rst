@@ -58,30 +58,65 @@ The LED and any other current into the input node must stay off while busy is hi
 Operating conditions
 --------------------
 
-====================================== ======================================================
-condition                              value
-====================================== ======================================================
-supply                                 1.14 V to 1.32 V
-temperature                            -20 C to 85 C
-photocurrent                           50 nA to 500 nA
-photodiode capacitance                 28 pF
-VCM, Vth                               0.4 V, 0.7 V
-reference current                      100 nA, source impedance at least 10 Gohm
-frame clock, count clock               50 kHz, 50 MHz
-dark and ambient current in calibration see below
-====================================== ======================================================
+========================================== ======================================================
+condition                                  value
+========================================== ======================================================
+supply                                     1.14 V to 1.32 V
+temperature                                -20 C to 85 C
+photocurrent                               50 nA to 500 nA
+photodiode capacitance                     28 pF
+VCM, Vth                                   0.4 V, 0.7 V
+reference current                          100 nA, source impedance at least 10 Gohm
+frame clock, count clock                   50 kHz, 50 MHz
+dark and ambient current in calibration    at most 1.0 nA (below)
+========================================== ======================================================
 
 The VCM source's noise reaches the decision exactly as the OTA's input noise does, 28 to 29 times over. The decision-noise figures below include a VCM source of 1 kohm with 10 pF (4.1 nV/sqrt(Hz) at 27 C, 4.5 nV/sqrt(Hz) at 85 C), and a VCM source must be no noisier than that, with no flicker noise of its own above 1 kHz. Vth enters the decision once. The benches drive it through 1 kohm with 10 pF (20 uV rms), and a Vth source of up to 0.1 mV rms adds under 1 % to the decision noise.
 
 Dark and ambient current
 ------------------------
 
-A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to the smallest of the three corners' figures in the results table.
+A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.0 nA, the smallest of the three corners' figures in the results table (1.0, 1.1 and 1.0 nA at typ, slow_cold and fast_hot). The plan's 0.3 nA budget therefore leaves a factor of three.
 
 Results
 -------
 
-RESULTS
+Every figure comes from the signoff run of ``make test`` on a clean clone (``.ci/run``), at typ, slow_cold and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
+
+============================================ ================ ========= ========= ========= =========
+figure                                       limit            typ       slow_cold fast_hot  source
+============================================ ================ ========= ========= ========= =========
+calibrated Q, least of 1000 draws (fC)       at least 291     295.0     293.3     293.6     model
+calibrated Q, greatest of 1000 draws (fC)    at most 309      305.7     304.9     304.9     model
+calibration frames, most                     at most 14       13        13        13        model
+code from the best of a sweep (LSB)          at most 1        1         1         2         model, unmet
+Q at the model's code (fC)                   291 to 309       297.6     300.5     297.8     ext.
+model PW against transistors at 100 nA (%)   -2 to 2          0.16      0.04      0.21      model, ext.
+dark and ambient current for 3 % (nA)                         1.0       1.1       1.0       model
+Q at code 0 (fC)                             at most 285      249.7     271.9     228.2     ext.
+Q at code 31 (fC)                            at least 315     364.4     397.9     331.6     ext.
+Q at code 16, untrimmed (fC)                                  308.2     336.4     280.7     ext.
+untrimmed spread at code 16 (sigma/mean)                      0.0044    0.0044    0.0043    ext., 10 draws
+fit residual, 50 nA to 500 nA (% of PW)      at most 1.5      0.11      0.06      0.19      ext.
+t0 (us)                                      at most 1        0.76      0.84      0.69      ext.
+PW at 250 nA, code 16 (us)                   1.164 to 2.236   1.994                         ext.
+power at 250 nA (uW)                         at most 770      602.7                         ext.
+OTA phase margin in reset (deg)              at least 55      72.8      91.8      67.8      ext.
+OTA bandwidth in integration (MHz)           at least 15      21.8      21.7      21.9      sch.
+decision noise, estimate (mV)                at most 0.8      0.94      0.81      1.10      ext., unmet
+timing noise at 50 nA, estimate (% of PW)    stretch 0.3      0.32      0.27      0.37      ext., unmet
+input node leakage (pA)                      at most 300      59.8      18.5      224.0     sch.
+start-up settling (us)                       at most 1000     110.8     163.5     125.1     ext.
+mirror 1x and 4x ratio sigma, 100 draws      at most 0.003    0.0016,                       sch.
+                                                              0.0012
+logic failures, frames, code error (LSB)     0, 14, 1         0, 13, 1                      logic
+reset unknowns                               0                0                             logic
+flow violations                              0                0                             logic
+setup slack, 5 % derate (ns)                 at least 0       6.39                          logic
+hold slack, 5 % derate (ns)                  at least 0       0.12                          logic
+============================================ ================ ========= ========= ========= =========
+
+The decision noise and, through it, the code error at fast_hot miss their rows. Both stay listed in signoff/pending with their attempts (doc/notes/ota.rst, doc/notes/model.rst). Calibrated Q still holds 3 % in every draw at every corner.
 
 Curves
 ------

@@ -26,17 +26,17 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - A comparator delay that falls with the ramp slope reads as a Q error in every pulse pair, 1.3 % to 1.6 % for the plan's 100 ns.
      - serious
      - The first comparator stage was made fast enough that the delay at 0.1 V/us minus the delay at 0.4 V/us stays under 5 ns. The offset's Vos/slope part has the form of Q/I and is trimmed with Q.
-     - Row comparator_slope_delay (comparator): 0.59, 1.76 and -0.30 ns. Row comparator_delay: 11.3, 13.2 and 9.9 ns at 0.05 V/us. The model's slope term is not built (pending model).
+     - Row comparator_slope_delay (comparator): 0.59, 1.76 and -0.30 ns. Row comparator_delay: 11.3, 13.2 and 9.9 ns at 0.05 V/us. The model carries the delay beyond the static trip as a - b/sqrt(slope) from the cal bench's slope run, and the comparator and OTA offsets from its seeded draws. Rows q_calibrated_low and q_calibrated_high (cal, model): 295.0 to 305.7, 293.3 to 304.9 and 293.6 to 304.9 fC over 1000 draws.
    * - R4
      - One synchroniser puts both pulse edges on rising clk edges, so dN steps by 20 ns and the search can end two codes off.
      - serious
      - One synchroniser on each clk edge, the two counts added.
-     - Not built. Pending calibration_logic.
+     - Logic bench (``python3 -m biglum.logic``): one pulse lengthened in 1 ns steps over 30 ns at two random clk phases reads a step of exactly one every 10 ns, and 200 model draws, 32 best codes and 48 release phases match the Python search exactly. Row logic_failures 0. The planted fault rise_count_twice (20 ns steps) gives 1925 failures.
    * - R5
      - The SAR search truncates, so at the bcs corner a reading 0.6 % high ends two codes low.
      - serious
      - One corrective pair at the code the search did not measure last, the nearer code kept, t0 from its pair.
-     - Not built. Pending calibration_logic. Until then cal picks the code from the straight line through the code 0 and code 31 pairs and measures the core there, q_core_at_model_code: 301.2, 300.5 and 301.0 fC at codes 14, 7 and 22.
+     - Logic bench: every best code from 0 to 31 (noise free) ends on it, and row logic_code_error reads 1 LSB over the model's draws with random rst_n phases, logic_frames 13. cal at all three corners: cal_frames 13, cal_code_error 1, 1 and 2 LSB (the fast_hot miss comes from noise and the 10 ns count at midway crossings, doc/notes/model.rst), q_core_at_model_code 297.6, 300.5 and 297.8 fC at the model's codes 13, 7 and 21.
    * - R6
      - At the plan's minima the reset loop has 46 to 54 degrees of phase margin against 55.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - Gate tunnelling of the OTA input pair can put 0.4 nA to 3 nA onto the input node at fast_hot, which leaves a 1 % residual and shifts the calibrated Q.
      - serious
      - The input pair (now 128/0.5 a side for T1) is held in area, the switch PMOS well sits on a, and the mirror switches are minimum size, so the input node stays under 0.3 nA.
-     - Row input_leakage (input_leak): 59.8, 18.5 and 224 pA (OTA 191 and switch 34.2 at fast_hot). The model's leakage and ambient terms are not built (pending model).
+     - Row input_leakage (input_leak): 59.8, 18.5 and 224 pA (OTA 191 and switch 34.2 at fast_hot). The model carries the measured leakage, and its ambient sweep holds 3 % up to 1.0, 1.1 and 1.0 nA of dark and ambient current (cal, ambient_limit_na).
    * - R8
      - 103 units of 11.5 fF leave code 31 at bcs only 1 fC above 315 fC.
      - minor
@@ -81,7 +81,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - The noise at the decision is 1.66 to 1.97 mV. A model of the search over 10,000 draws ends 2 to 3 LSB from the best code in 0.7 % to 2.6 % of draws at 1.8 mV, so cal_code_error fails over 1000 draws.
      - serious
      - A tapered reset: while the reset switch holds, a 67 pF boost capacitor (eight times the Miller capacitor) joins the compensation and the reset loop crosses at 2.4 MHz. The input pair went from 48/0.25 to 128/0.5, which cut its flicker noise power 3.9-fold at 1 kHz, and vbp is filtered in the OTA. The row is still missed, and the remedy that the short benches favour is listed under T10.
-     - Row decision_noise (noise, extracted core): 0.940, 0.807 and 1.104 mV against 0.8 mV, pending with its attempts in doc/notes/ota.rst. The model's calibration with each pulse's noise is not built (pending model).
+     - Row decision_noise (noise, extracted core): 0.940, 0.807 and 1.104 mV against 0.8 mV, pending with its attempts in doc/notes/ota.rst. The model's calibration with each pulse's noise (cal, 1000 draws): cal_code_error 1, 1 and 2 LSB, pending with three attempts in doc/notes/model.rst, and calibrated Q within 293.3 to 305.7 fC at every corner.
    * - T2
      - ``signoff sim ... trim --samples 8`` at typ stopped in 2 of 8 draws with "Timestep too small ... node vcm" on the last steering edge.
      - serious

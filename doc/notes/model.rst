@@ -28,28 +28,30 @@ The best code of a draw is the code of a sweep of all 32 codes whose noise-free 
 Results
 -------
 
-``signoff sim signoff/biglum.toml cal --corner CORNER --samples 0 -j 1``, before the final CI run:
+The signoff run of ``make test`` on a clean clone (cal bench, 1000 draws at each corner):
 
 =========================== ======== ========== ========== =========
 figure                       limit    typ        slow_cold  fast_hot
 =========================== ======== ========== ========== =========
-model_q_min_fc               291      293.8      293.3      293.6
-model_q_max_fc               309      305.2      304.9      304.9
+model_q_min_fc               291      295.0      293.3      293.6
+model_q_max_fc               309      305.7      304.9      304.9
 model_frames                 14       13         13         13
-model_code_err_lsb           1        2          1          2
+model_code_err_lsb           1        1          1          2
+model_charge_code_err_lsb             2          2          2
 model code                            13         7          21
 core_q_fc                    291-309  297.6      300.5      297.8
 pw_agree_pct                 +-2      0.16       0.04       0.21
-ambient_limit_na                      0.9        1.1        1.0
-CPU (s)                               245        276        210
+ambient_limit_na                      1.0        1.1        1.0
 =========================== ======== ========== ========== =========
+
+One cal run, ``signoff sim signoff/biglum.toml cal --corner CORNER --samples 0 -j 1``, took 276 s of CPU at slow_cold and 210 s at fast_hot. A first typ run with 24 seeded transistor draws took 583 s, when each draw deck ran two operating points and two DC sweeps. Each draw is now one two-point DC sweep (5 s), and 20 draws are run.
 
 ambient_limit_na is the largest current added to the input node during calibration, in 0.1 nA steps, for which every draw still calibrates within 3 % of 300 fC.
 
 Code error
 ----------
 
-The code error misses by one LSB at typ (3 of 1000 draws) and fast_hot. Every miss is a draw whose crossing of 300 fC lies near the middle of two codes. One LSB is 2.5 to 2.9 half periods of dN, and one pair reading has about 1.1 half periods of noise at 0.94 mV plus its two 10 ns counts, so two readings on the wrong side end the search 1.5 LSB from the crossing, which is two codes from the best one. Calibrated Q stays within 2 % in those draws. Each attempt below was run on the typ and fast_hot parameters of the runs above, over draw seeds 7 to 16 (10 times 1000 draws), in a scratch copy of the search that was not kept, and counts the draws that end 2 LSB away. The copy draws noise and phases in another order than model.run, so its seed 7 is not the cal bench's run.
+The code error misses by one LSB at fast_hot. The first typ run, with 24 seeded transistor draws, missed too (3 of 1000 draws), and with the 20 draws of the final bench typ reads 1 LSB. Every miss is a draw whose crossing of 300 fC lies near the middle of two codes. One LSB is 2.5 to 2.9 half periods of dN, and one pair reading has about 1.1 half periods of noise at 0.94 mV plus its two 10 ns counts, so two readings on the wrong side end the search 1.5 LSB from the crossing, which is two codes from the best one. Calibrated Q stays within 2 % in those draws. Each attempt below was run on the parameters of that first typ run and of the fast_hot run, over draw seeds 7 to 16 (10 times 1000 draws), in a scratch copy of the search that was not kept, and counts the draws that end 2 LSB away. The copy draws noise and phases in another order than model.run, so its seed 7 is not the cal bench's run.
 
 =============================================================== ======================= =========================
 search                                                           typ, seeds 7 to 16      fast_hot, seeds 7 to 16
@@ -69,13 +71,13 @@ Crossings
 
 ``signoff sim crossings/crossings.toml cal -j 2`` ran the cal bench once at the four crossings of the specification's ranges, outside CI:
 
-=============================== ========== ========== ====== ======== ========= ============ ==========
-crossing                         q_min_fc   q_max_fc   frames code_err core_q_fc pw_agree_pct ambient_na
-=============================== ========== ========== ====== ======== ========= ============ ==========
-slow_cold_high_supply            294.8      306.6      13     2        300.2     0.05         1.1
-fast_hot_low_supply              293.1      305.2      13     2        297.9     0.21         1.1
-slow_cold_fast_passives          294.8      304.3      13     1        300.3     0.19         0.8
-fast_hot_slow_passives           293.1      305.3      13     1        301.8     0.08         1.3
-=============================== ========== ========== ====== ======== ========= ============ ==========
+======================== ========= ========= ======= ========= ========== ============= ===========
+crossing                 q_min_fc  q_max_fc  frames  code_err  core_q_fc  pw_agree_pct  ambient_na
+======================== ========= ========= ======= ========= ========== ============= ===========
+slow_cold_high_supply    294.8     306.6     13      2         300.2      0.05          1.1
+fast_hot_low_supply      293.1     305.2     13      2         297.9      0.21          1.1
+slow_cold_fast_passives  294.8     304.3     13      1         300.3      0.19          0.8
+fast_hot_slow_passives   293.1     305.3     13      1         301.8      0.08          1.3
+======================== ========= ========= ======= ========= ========== ============= ===========
 
 Every figure meets its row except the code error, which misses by one LSB at two crossings for the same reason as at typ and fast_hot.
