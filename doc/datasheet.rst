@@ -160,4 +160,4 @@ Below about 32 nA the comparator does not trip within the half frame, and pw end
 Power-up run in co-simulation
 -----------------------------
 
-COSIM
+``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 1 ms to done and three frames at 250 nA (doc/notes/cosim.rst). Its one full run used 3 h 8 min of CPU without finishing, so no result is recorded. The calibration itself is covered by the logic bench around the model and by the cal bench on the extracted core at the model's code.
