@@ -15,8 +15,8 @@ vtrim4 trim4_source 0 {vdd}
 
 .control
 set num_threads=1
-save v(pw) i(vpd)
+save v(pw) v(xdut.trip) i(vpd)
 tran 2n 180u 0 20n
-wrdata pw.txt v(pw) i(vpd)
+wrdata pw.txt v(pw) v(xdut.trip) i(vpd)
 .endc
 .end

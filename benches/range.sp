@@ -15,8 +15,8 @@ vtrim4 trim4_source 0 {vdd}
 
 .control
 set num_threads=1
-save v(pw) v(xdut.out)
+save v(pw) v(xdut.trip) v(xdut.out)
 tran 2n 180u 0 20n
-wrdata range.txt v(pw) v(xdut.out)
+wrdata range.txt v(pw) v(xdut.trip) v(xdut.out)
 .endc
 .end

@@ -18,8 +18,8 @@ vtrim4 trim4_source 0 pwl(0 0 45u 0 45.0001u {vdd})
 
 .control
 set num_threads=1
-save v(pw)
+save v(pw) v(xdut.trip)
 tran 2n 120u 0 20n
-wrdata pw.txt v(pw)
+wrdata pw.txt v(pw) v(xdut.trip)
 .endc
 .end

@@ -3,7 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from biglum.fit import WaveformError, load_columns, pulses
+import numpy as np
+
+from biglum.fit import WaveformError, crossings, load_columns, pulses
 
 
 def run_folder():
@@ -20,17 +22,26 @@ def parameter(name):
     return float(value)
 
 
-def frame_pulses(path, columns, count, vdd):
-    """The pw pulses of a run, one in each frame's high half, and the waveforms they came from."""
+def frame_pulses(path, columns, count, vdd, untripped=()):
+    """The pw pulses of a run, one in each frame's high half, and the waveforms they came from. columns
+    must hold pw and trip. A width counts only if the comparator's trip rose inside it, because a pulse
+    that fclk's fall ended says nothing of Q; the pulses listed in untripped may end with fclk."""
+    if "trip" not in columns:
+        raise ValueError("the pulse check needs the trip waveform")
     time, vectors = load_columns(path, columns)
     found = pulses(time, vectors["pw"], vdd / 2)
     if len(found) != count:
         raise WaveformError(f"{path}: {len(found)} pw pulses, expected {count}")
     period = 1 / parameter("f_frame")
+    trip_times, trip_sense = crossings(time, vectors["trip"], vdd / 2)
+    trip_rises = trip_times[trip_sense == 1]
     for frame, pulse in enumerate(found):
         phase = pulse.start - frame * period
         if not 0.5 * period < phase < period:
             raise WaveformError(f"{path}: pulse {frame + 1} starts at {pulse.start:.4g} s, outside its frame's high half")
+        tripped = np.any((trip_rises > pulse.start) & (trip_rises <= pulse.end))
+        if not tripped and frame not in untripped:
+            raise WaveformError(f"{path}: pulse {frame + 1} ended at {pulse.end:.4g} s without a trip")
     return found, time, vectors
 
 

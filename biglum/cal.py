@@ -125,8 +125,8 @@ def pair_deck(header, netlist, codes, vdd, period_us):
     for bit in range(5):
         lines.append(step_source(f"trim{bit}", [(codes[frame // 2] >> bit) & 1 for frame in range(frames)],
                                  period_us, vdd))
-    lines += [".control", "set num_threads=1", "save v(pw)", f"tran 2n {frames * period_us:g}u 0 20n",
-              "wrdata pairs.txt v(pw)", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "save v(pw) v(xdut.trip)", f"tran 2n {frames * period_us:g}u 0 20n",
+              "wrdata pairs.txt v(pw) v(xdut.trip)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -135,7 +135,7 @@ def pair_widths(header, netlist, name, codes):
     vdd = parameter("vdd")
     period_us = 1e6 / parameter("f_frame")
     folder, _ = simulate(name, pair_deck(header, netlist, codes, vdd, period_us))
-    found, _, _ = frame_pulses(folder / "pairs.txt", ["pw"], 2 * len(codes), vdd)
+    found, _, _ = frame_pulses(folder / "pairs.txt", ["pw", "trip"], 2 * len(codes), vdd)
     return [(found[2 * k].width, found[2 * k + 1].width) for k in range(len(codes))]
 
 

@@ -29,14 +29,14 @@ def corner_pulses(path, columns, count):
 
 
 def linearity(folder):
-    found, time, vectors = corner_pulses(folder / "pw.txt", ["pw", "ipd"], LINEARITY_PULSES)
+    found, time, vectors = corner_pulses(folder / "pw.txt", ["pw", "trip", "ipd"], LINEARITY_PULSES)
     currents = np.array([mean_between(time, vectors["ipd"], p.start, p.end) for p in found])[:-1]
     widths = np.array([p.width for p in found])[:-1]
     return currents, widths, fit_q_t0(currents, widths)
 
 
 def trim_points(folder):
-    found, _, _ = corner_pulses(folder / "pw.txt", ["pw"], 2 * len(TRIM_CODES))
+    found, _, _ = corner_pulses(folder / "pw.txt", ["pw", "trip"], 2 * len(TRIM_CODES))
     return [q_from_pair(100e-9, found[2 * k].width, 400e-9, found[2 * k + 1].width)[0] * 1e15
             for k in range(len(TRIM_CODES))]
 

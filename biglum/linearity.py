@@ -8,7 +8,7 @@ FRAMES = 9
 
 
 def main():
-    found, time, vectors = frame_pulses(run_folder() / "pw.txt", ["pw", "ipd"], FRAMES, parameter("vdd"))
+    found, time, vectors = frame_pulses(run_folder() / "pw.txt", ["pw", "trip", "ipd"], FRAMES, parameter("vdd"))
     currents = np.array([mean_between(time, vectors["ipd"], p.start, p.end) for p in found])
     widths = np.array([p.width for p in found])
     fit = fit_q_t0(currents[:-1], widths[:-1])

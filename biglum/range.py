@@ -3,9 +3,13 @@ from biglum.bench import frame_pulses, main_guard, parameter, report, run_folder
 
 INPUTS = ("0na", "10na", "2ua", "10ua")
 
+# 0 nA and 10 nA never reach vth, so fclk ends their pulses
+UNTRIPPED = (1, 3)
+
 
 def main():
-    found, _, _ = frame_pulses(run_folder() / "range.txt", ["pw", "out"], 2 * len(INPUTS) + 1, parameter("vdd"))
+    found, _, _ = frame_pulses(run_folder() / "range.txt", ["pw", "trip", "out"], 2 * len(INPUTS) + 1,
+                              parameter("vdd"), untripped=UNTRIPPED)
     widths = [pulse.width for pulse in found]
     reference = widths[0]
     figures = {"pw_250na_us": reference * 1e6}

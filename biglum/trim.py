@@ -6,7 +6,7 @@ CODES = (0, 16, 31)
 
 
 def main():
-    found, _, _ = frame_pulses(run_folder() / "pw.txt", ["pw"], 2 * len(CODES), parameter("vdd"))
+    found, _, _ = frame_pulses(run_folder() / "pw.txt", ["pw", "trip"], 2 * len(CODES), parameter("vdd"))
     unit = parameter("iref")
     figures = {}
     for k, code in enumerate(CODES):

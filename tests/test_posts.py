@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import waveforms
-from waveforms import FRAME, Q, T0, pulse_train, write_wrdata
+from waveforms import FRAME, Q, T0, pulse_train, trip_train, write_wrdata
 
 LINEARITY_CURRENTS = [50e-9, 100e-9, 150e-9, 200e-9, 250e-9, 300e-9, 400e-9, 500e-9, 50e-9]
 
@@ -17,7 +17,7 @@ def test_trim_post_reads_each_pair(tmp_path):
     for charge in charges:
         widths += [charge / 100e-9 + T0, charge / 400e-9 + T0]
     time, value = pulse_train(widths)
-    write_wrdata(tmp_path / "pw.txt", time, value)
+    write_wrdata(tmp_path / "pw.txt", time, value, trip_train(time, widths))
     run, figures = run_post("biglum.trim", tmp_path)
     assert run.returncode == 0, run.stderr
     for code, charge in zip((0, 16, 31), charges):
@@ -29,7 +29,7 @@ def test_linearity_post_fits_the_sweep(tmp_path):
     widths = [Q / current + T0 for current in LINEARITY_CURRENTS]
     time, value = pulse_train(widths)
     current = np.array([LINEARITY_CURRENTS[min(int(t // FRAME), len(widths) - 1)] for t in time])
-    write_wrdata(tmp_path / "pw.txt", time, value, current)
+    write_wrdata(tmp_path / "pw.txt", time, value, trip_train(time, widths), current)
     run, figures = run_post("biglum.linearity", tmp_path)
     assert run.returncode == 0, run.stderr
     assert figures["q_fit_fc"] == pytest.approx(Q * 1e15, rel=2e-3)
@@ -41,7 +41,7 @@ def test_linearity_post_fits_the_sweep(tmp_path):
 def test_post_fails_on_a_missing_pulse(tmp_path):
     widths = [Q / 100e-9 + T0, Q / 400e-9 + T0] * 2
     time, value = pulse_train(widths)
-    write_wrdata(tmp_path / "pw.txt", time, value)
+    write_wrdata(tmp_path / "pw.txt", time, value, trip_train(time, widths))
     run, figures = run_post("biglum.trim", tmp_path)
     assert run.returncode == 1
     assert "4 pw pulses, expected 6" in run.stderr
@@ -52,7 +52,7 @@ def test_post_fails_on_a_pulse_outside_its_frame(tmp_path):
     widths = [Q / 100e-9 + T0, Q / 400e-9 + T0] * 3
     time, value = pulse_train(widths)
     shifted = np.interp(time + FRAME / 4, time, value, right=0)
-    write_wrdata(tmp_path / "pw.txt", time, shifted)
+    write_wrdata(tmp_path / "pw.txt", time, shifted, np.interp(time + FRAME / 4, time, trip_train(time, widths), right=0))
     run, _ = run_post("biglum.trim", tmp_path)
     assert run.returncode == 1
     assert "outside its frame's high half" in run.stderr
@@ -62,11 +62,34 @@ def test_post_fails_on_a_truncated_run(tmp_path):
     widths = [Q / current + T0 for current in LINEARITY_CURRENTS]
     time, value = pulse_train(widths)
     keep = time < 8 * FRAME + FRAME / 2 + 3e-6
-    write_wrdata(tmp_path / "pw.txt", time[keep], value[keep], np.full(keep.sum(), 5e-8))
+    trip = trip_train(time, widths)
+    write_wrdata(tmp_path / "pw.txt", time[keep], value[keep], trip[keep], np.full(keep.sum(), 5e-8))
     run, figures = run_post("biglum.linearity", tmp_path)
     assert run.returncode == 1
     assert "truncated" in run.stderr
     assert not figures
+
+
+def test_post_fails_on_a_pulse_that_fclk_ended(tmp_path):
+    widths = [Q / 100e-9 + T0, Q / 400e-9 + T0] * 3
+    widths[3] = FRAME / 2
+    time, value = pulse_train(widths)
+    trip = trip_train(time, widths, tripped=[True, True, True, False, True, True])
+    write_wrdata(tmp_path / "pw.txt", time, value, trip)
+    run, figures = run_post("biglum.trim", tmp_path)
+    assert run.returncode == 1
+    assert "pulse 4 ended" in run.stderr and "without a trip" in run.stderr
+    assert not figures
+
+
+def test_post_fails_on_a_trip_after_the_pulse(tmp_path):
+    widths = [Q / 100e-9 + T0, Q / 400e-9 + T0] * 3
+    time, value = pulse_train(widths)
+    late = trip_train(time, [width + 50e-9 for width in widths])
+    write_wrdata(tmp_path / "pw.txt", time, value, late)
+    run, _ = run_post("biglum.trim", tmp_path)
+    assert run.returncode == 1
+    assert "pulse 1 ended" in run.stderr and "without a trip" in run.stderr
 
 
 def test_post_fails_without_its_waveform(tmp_path):

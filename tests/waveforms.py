@@ -25,6 +25,18 @@ def pulse_train(widths, vdd=1.2, edge=2e-9, step=1e-9):
     return time, value
 
 
+def trip_train(time, widths, vdd=1.2, lead=3e-9, hold=100e-9, tripped=None):
+    """The comparator's trip for pulse_train: it rises lead before each pulse ends and falls hold later.
+    A pulse whose entry in tripped is False has no trip, as when fclk ends it."""
+    value = np.zeros_like(time)
+    for k, width in enumerate(widths):
+        if tripped is not None and not tripped[k]:
+            continue
+        end = k * FRAME + FRAME / 2 + width
+        value[(time >= end - lead) & (time < end + hold)] = vdd
+    return value
+
+
 def write_wrdata(path, time, *vectors):
     columns = []
     for vector in vectors:
