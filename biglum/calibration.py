@@ -14,9 +14,15 @@ T0_FAILED = 255
 T0_LARGEST = 254
 SEARCH_PAIRS = 5
 MEASUREMENTS = 2 * (SEARCH_PAIRS + 1)
+RETRIES = 1
 HALF_PERIOD_S = 10e-9
 CLOCK_PERIOD_S = 2 * HALF_PERIOD_S
 COUNT_FULL = 1023
+
+# valid readings in half periods; no code at any corner gives a reading outside these
+SINGLE_WINDOW = (200, 700)
+QUADRUPLE_WINDOW = (50, 300)
+DIFFERENCE_WINDOW = (150, 330)
 
 # reset release and fclk synchronisers: a fall of fclk closer than this to the release of rst_n
 # may be missed, and the logic then waits for the next one
@@ -54,50 +60,80 @@ def t0_from_pair(n1, n4):
     return min(T0_LARGEST, (dividend + 1) // 3)
 
 
+class Failed(Exception):
+    pass
+
+
+@dataclass
+class Sums:
+    """Running sums of the line dN = a + b code through the pair readings."""
+    count: int = 0
+    code: int = 0
+    code_square: int = 0
+    difference: int = 0
+    product: int = 0
+
+    def add(self, code, difference):
+        self.count += 1
+        self.code += code
+        self.code_square += code * code
+        self.difference += difference
+        self.product += code * difference
+
+    def target_code(self):
+        """The code where the least-squares line reaches TARGET, rounded half up and clamped, as
+        numerator / slope with numerator = TARGET spread + code product - difference code_square."""
+        spread = self.count * self.code_square - self.code * self.code
+        slope = self.count * self.product - self.code * self.difference
+        if slope <= 0:
+            raise Failed("the readings do not rise with the code")
+        numerator = TARGET * spread + self.code * self.product - self.difference * self.code_square
+        if numerator < 0:
+            return 0
+        return min(TOP_CODE, (2 * numerator + slope) // (2 * slope))
+
+
 def calibrate(measure):
     """Run the search. measure(code, current, index) gives the reading in half periods of the
     index-th measured frame at that trim code, with current 1 (cal1, 100 nA) or 4 (cal4, 400 nA),
-    or None when pw did not end before fclk fell."""
+    or None when the frame had no valid pulse (no end before fclk fell, no pulse, or a disturbed frame).
+    A frame whose reading is not valid is measured once more; a second one ends the calibration failed."""
     readings = []
+    retries = RETRIES
 
-    def read(code, current):
-        value = measure(code, current, len(readings))
-        readings.append((code, current, value))
-        if value is not None and not 0 < value < 2 * COUNT_FULL:
-            value = None
-        return value
+    def read(code, current, valid):
+        nonlocal retries
+        while True:
+            value = measure(code, current, len(readings))
+            readings.append((code, current, value))
+            if value is not None and valid(value):
+                return value
+            if retries == 0:
+                raise Failed(f"reading {len(readings) - 1} not valid")
+            retries -= 1
 
     def read_pair(code):
-        """Both readings of a code, or None for the second once either is invalid."""
-        n1 = read(code, 1)
-        return (n1, None) if n1 is None else (n1, read(code, 4))
+        single = read(code, 1, lambda value: SINGLE_WINDOW[0] <= value <= SINGLE_WINDOW[1])
+        quadruple = read(code, 4, lambda value: QUADRUPLE_WINDOW[0] <= value <= QUADRUPLE_WINDOW[1]
+                         and DIFFERENCE_WINDOW[0] <= single - value <= DIFFERENCE_WINDOW[1])
+        return single, quadruple
 
-    def failed():
+    sums = Sums()
+    try:
+        kept = 0
+        for pair in range(SEARCH_PAIRS):
+            bit = SEARCH_PAIRS - 1 - pair
+            trial = kept | (1 << bit)
+            single, quadruple = read_pair(trial)
+            sums.add(trial, single - quadruple)
+            kept = trial if single - quadruple <= TARGET else trial & ~(1 << bit)
+
+        fitted = sums.target_code()
+        single, quadruple = read_pair(fitted)
+        sums.add(fitted, single - quadruple)
+        return Result(sums.target_code(), t0_from_pair(single, quadruple), len(readings), False, readings)
+    except Failed:
         return Result(MID_CODE, T0_FAILED, len(readings), True, readings)
-
-    kept = 0
-    trial = MID_CODE
-    for pair in range(SEARCH_PAIRS):
-        bit = SEARCH_PAIRS - 1 - pair
-        trial = kept | (1 << bit)
-        n1, n4 = read_pair(trial)
-        if n4 is None:
-            return failed()
-        bit_kept = n1 - n4 <= TARGET
-        kept = trial if bit_kept else trial & ~(1 << bit)
-        search = (trial, n1, n4)
-
-    corrective_code = min(kept + 1, TOP_CODE) if bit_kept else kept
-    n1, n4 = read_pair(corrective_code)
-    if n4 is None:
-        return failed()
-
-    search_distance = abs(search[1] - search[2] - TARGET)
-    corrective_distance = abs(n1 - n4 - TARGET)
-    if corrective_distance < search_distance or (corrective_distance == search_distance
-                                                  and corrective_code < search[0]):
-        return Result(corrective_code, t0_from_pair(n1, n4), len(readings), False, readings)
-    return Result(search[0], t0_from_pair(search[1], search[2]), len(readings), False, readings)
 
 
 def frames(release_phase, measurements, period, clock_phase=None):
