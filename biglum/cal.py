@@ -17,7 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CAP_MISMATCH = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
-TOP_CODE = 31
 SETTLE_US = 5.0
 DRAWS = 1000
 SEED = 7
@@ -220,6 +219,9 @@ def true_charge(widths, current_1x, current_4x, parameters_so_far):
     """Q and t0 of one code from its pair, with the comparator's slope part and the real currents taken out."""
     width_1x, width_4x = widths
     charge = (width_1x - width_4x) / (1 / current_1x - 1 / current_4x)
+    if not charge > 0:
+        raise RuntimeError(f"the pulse pair ({width_1x:.4g} s at 100 nA, {width_4x:.4g} s at 400 nA) "
+                           "gives no positive Q")
     for _ in range(4):
         swing = parameters_so_far.swing_v
         delay_1x = model.comparator_delay(parameters_so_far, current_1x * swing / charge)
@@ -227,6 +229,19 @@ def true_charge(widths, current_1x, current_4x, parameters_so_far):
         charge = (width_1x - width_4x - (delay_1x - delay_4x)) / (1 / current_1x - 1 / current_4x)
     t0 = width_4x - charge / current_4x - model.comparator_delay(parameters_so_far, current_4x * swing / charge)
     return charge, t0
+
+
+def code_charges(pairs, current_1x, current_4x, parameters_so_far):
+    """Q (C) and t0 (s) at codes 0, 15, 16 and 31 from their pairs, given as {code: (PW at 100 nA, PW at 400 nA)}.
+    Q must rise through the four codes, so a missing code or a pair read in the wrong order is refused."""
+    if sorted(pairs) != list(model.MEASURED_CODES):
+        raise RuntimeError(f"pulse pairs at codes {sorted(pairs)}, expected {list(model.MEASURED_CODES)}")
+    found = {code: true_charge(pairs[code], current_1x, current_4x, parameters_so_far) for code in pairs}
+    charges = [found[code][0] for code in model.MEASURED_CODES]
+    if charges[0] <= 0 or any(later <= earlier for earlier, later in zip(charges, charges[1:])):
+        listed = ", ".join(f"{charge * 1e15:.2f} fC at {code}" for code, charge in zip(model.MEASURED_CODES, charges))
+        raise RuntimeError(f"Q does not rise through the measured codes ({listed})")
+    return found
 
 
 class Partial:
@@ -246,16 +261,24 @@ def parameters_at_corner(header, netlist):
     area, fixed = cap_units(netlist)
     current_1x = ratio_1x * iref + leak
     current_4x = 4 * ratio_4x * iref + leak
-    code0, code31 = pair_widths(header, netlist, "ends", [0, TOP_CODE])
-    q0, t0_0 = true_charge(code0, current_1x, current_4x, partial)
-    q31, t0_31 = true_charge(code31, current_1x, current_4x, partial)
+    widths = pair_widths(header, netlist, "codes", list(model.MEASURED_CODES))
+    found = code_charges(dict(zip(model.MEASURED_CODES, widths)), current_1x, current_4x, partial)
+    charge = {f"q_code{code}_fc": q * 1e15 for code, (q, _) in found.items()}
+    delay = {f"t0_code{code}_s": t0 for code, (_, t0) in found.items()}
     return model.Parameters(
         corner=os.environ.get("SIGNOFF_CORNER", "unknown"), swing_v=swing, iref_a=iref,
-        frame_s=1 / parameter("f_frame"), q_code0_fc=q0 * 1e15, q_code31_fc=q31 * 1e15,
-        t0_code0_s=t0_0, t0_code31_s=t0_31, delay_100_s=delay_100, delay_400_s=delay_400,
+        frame_s=1 / parameter("f_frame"), **charge, **delay, delay_100_s=delay_100, delay_400_s=delay_400,
         comparator_offset_v=offset, ratio_1x=ratio_1x, ratio_4x=ratio_4x, covariance=covariance.tolist(),
         cap_unit_sigma=cap_coefficient() / np.sqrt(area), fixed_units=fixed,
         noise_100_v=noise_100, noise_400_v=noise_400, leakage_a=leak)
+
+
+def array_shape(parameters):
+    """Q at code 16 above the straight line between codes 0 and 31, and the step from 15 to 16, in mean LSB."""
+    p = parameters
+    line = p.q_code0_fc + 16 * p.lsb_fc
+    return {"q16_above_line_lsb": (p.q_code16_fc - line) / p.lsb_fc,
+            "step_15_16_lsb": (p.q_code16_fc - p.q_code15_fc) / p.lsb_fc}
 
 
 def ambient_limit(parameters):
@@ -288,7 +311,10 @@ def main():
     nominal = model.nominal(parameters)
     model_width = nominal.pulse_width(code, 1)
 
+    figures.update(model.doubled_noise(parameters, DRAWS, SEED))
+    figures.update(array_shape(parameters))
     figures.update({
+        "lsb_half_periods": model.lsb_half_periods(parameters),
         "model_code": code,
         "core_q_fc": core_q,
         "core_pw_100_us": width_1x * 1e6,

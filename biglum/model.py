@@ -4,7 +4,7 @@ Every parameter comes from a transistor simulation that the cal command makes at
 
 | parameter | simulation |
 |---|---|
-| q_code0_fc, q_code31_fc, t0_code0_s, t0_code31_s | pulse pairs at codes 0 and 31 on the core, steered from the mirror |
+| q_code0_fc to q_code31_fc, t0_code0_s to t0_code31_s | pulse pairs at codes 0, 15, 16 and 31 on the core, steered from the mirror |
 | delay_100_s, delay_400_s, comparator_offset_v | comparator and ctrl on ramps of 0.1 and 0.4 V/us, and a DC sweep |
 | ratio_1x, ratio_4x | mirror DC operating point with out at vcm |
 | mismatch covariance | seeded draws of the mirror ratios and the comparator and OTA offsets (kit mismatch sections) |
@@ -12,8 +12,11 @@ Every parameter comes from a transistor simulation that the cal command makes at
 | noise_100_v, noise_400_v | the noise estimate at the decision for each pulse (.noise, weighted) |
 | leakage_a | input node operating point in integration |
 
-The capacitor units are drawn from the kit's mismatch coefficient, the transistor terms from the covariance
-of the seeded draws. Switch charge injection and t0 are taken as nominal in every draw.
+Q and t0 per code follow the binary array through the four measured codes: the four low sections share
+one step per unit from codes 0 and 15, the MSB section is the step from 0 to 16, and code 31 gives the
+change of the low sections' step with the MSB set. The capacitor units are drawn from the kit's mismatch
+coefficient on top of that, the transistor terms from the covariance of the seeded draws. Switch charge
+injection and t0 are taken as nominal in every draw.
 """
 from dataclasses import dataclass, asdict
 import json
@@ -27,6 +30,8 @@ from biglum import calibration
 TARGET_FC = 300.0
 IREF_A = 100e-9
 SECTION_UNITS = (1, 2, 4, 8, 16)
+MEASURED_CODES = (0, 15, 16, 31)
+LOW_CODES = 15
 SLOW_SLOPE = 0.1e6
 FAST_SLOPE = 0.4e6
 
@@ -42,8 +47,12 @@ class Parameters:
     iref_a: float
     frame_s: float
     q_code0_fc: float
+    q_code15_fc: float
+    q_code16_fc: float
     q_code31_fc: float
     t0_code0_s: float
+    t0_code15_s: float
+    t0_code16_s: float
     t0_code31_s: float
     delay_100_s: float
     delay_400_s: float
@@ -68,8 +77,10 @@ class Parameters:
             raise ModelError("covariance must be a finite 3 x 3 matrix (ratio_1x, ratio_4x, offset_v)")
         if np.any(np.linalg.eigvalsh((covariance + covariance.T) / 2) < -1e-18):
             raise ModelError("covariance is not positive semi-definite")
-        if self.q_code31_fc <= self.q_code0_fc:
-            raise ModelError(f"Q does not rise with the code ({self.q_code0_fc} fC at 0, {self.q_code31_fc} fC at 31)")
+        measured = [self.q_code0_fc, self.q_code15_fc, self.q_code16_fc, self.q_code31_fc]
+        if np.any(np.diff(measured) <= 0) or np.any(np.diff(nominal_charge(self)) <= 0):
+            pairs = ", ".join(f"{q} fC at {code}" for code, q in zip(MEASURED_CODES, measured))
+            raise ModelError(f"Q does not rise with the code ({pairs})")
         for name in ("swing_v", "iref_a", "frame_s", "ratio_1x", "ratio_4x", "fixed_units"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive")
@@ -149,7 +160,7 @@ class Draw:
 
     def t0(self, code):
         p = self.parameters
-        return p.t0_code0_s + (p.t0_code31_s - p.t0_code0_s) * code / calibration.TOP_CODE
+        return float(per_code(p.t0_code0_s, p.t0_code15_s, p.t0_code16_s, p.t0_code31_s)[code])
 
     def width_at(self, code, current):
         """Mean PW (s) at a trim code for a current out of the input node (A)."""
@@ -166,9 +177,22 @@ class Draw:
         charge = self.q_fc(code) * 1e-15
         return voltage * charge / (self.parameters.swing_v * self.current(steered))
 
+    def difference_half_periods(self, code):
+        """Noise-free dN of a pair at a code, in half periods of clk."""
+        return (self.pulse_width(code, 1) - self.pulse_width(code, 4)) / calibration.HALF_PERIOD_S
+
+
+def per_code(at_0, at_15, at_16, at_31):
+    """A quantity of every code of the binary array through its values at codes 0, 15, 16 and 31."""
+    codes = np.arange(calibration.CODES)
+    low = (codes & LOW_CODES) / LOW_CODES
+    msb = codes >> 4
+    return at_0 + (at_15 - at_0) * low + msb * ((at_16 - at_0) + (at_31 - at_16 - at_15 + at_0) * low)
+
 
 def nominal_charge(parameters):
-    return parameters.q_code0_fc + parameters.lsb_fc * np.arange(calibration.CODES)
+    p = parameters
+    return per_code(p.q_code0_fc, p.q_code15_fc, p.q_code16_fc, p.q_code31_fc)
 
 
 def nominal(parameters, ambient_a=0.0):
@@ -181,6 +205,7 @@ def draws(parameters, count, seed, ambient_a=0.0):
     rng = np.random.default_rng(seed)
     p = parameters
     lsb = p.lsb_fc
+    charge_per_code = nominal_charge(p)
     result = []
     for _ in range(count):
         fixed = rng.normal(0.0, p.cap_unit_sigma, p.fixed_units).sum()
@@ -188,8 +213,7 @@ def draws(parameters, count, seed, ambient_a=0.0):
         ratio_1x, ratio_4x, offset = rng.multivariate_normal([0.0, 0.0, 0.0], p.covariance)
         codes = np.arange(calibration.CODES)
         bits = (codes[:, None] >> np.arange(len(SECTION_UNITS))) & 1
-        units = codes + fixed + bits @ sections
-        charge = (p.q_code0_fc + lsb * units) * (1 + offset / p.swing_v)
+        charge = (charge_per_code + lsb * (fixed + bits @ sections)) * (1 + offset / p.swing_v)
         result.append(Draw(p, charge, p.ratio_1x + ratio_1x, p.ratio_4x + ratio_4x, ambient_a))
     return result
 
@@ -205,39 +229,59 @@ class Outcome:
     failed: bool
 
 
-def calibrate(draw, rng, noisy=True):
-    """The logic's calibration on one draw: each pulse gets its own noise and clk phase, and rst_n its phase."""
+def calibrate(draw, rng, noisy=True, noise_scale=1.0, search=calibration.calibrate):
+    """The logic's calibration on one draw: each pulse gets its own noise and clk phase, and rst_n its phase.
+    noise_scale multiplies the decision noise; search takes a measure function and gives a Result."""
     period = draw.parameters.frame_s
 
     def measure(code, steered, index):
         width = draw.pulse_width(code, steered)
         if noisy:
-            width += rng.normal(0.0, draw.noise(steered, code))
+            width += rng.normal(0.0, noise_scale * draw.noise(steered, code))
         phase = rng.uniform(0.0, calibration.HALF_PERIOD_S) if noisy else 0.5 * calibration.HALF_PERIOD_S
         if width >= 0.5 * period:
             return None
         return calibration.half_periods(0.0, width, phase)
 
-    result = calibration.calibrate(measure)
+    result = search(measure)
     release = rng.uniform(0.0, period) if noisy else 0.5 * period
     frames = calibration.frames(release, result.measurements, period)
     return Outcome(result.code, draw.best_code, draw.nearest_code, draw.q_fc(result.code), frames, result.t0_count, result.failed)
 
 
-def run(parameters, count, seed, ambient_a=0.0):
+def run(parameters, count, seed, ambient_a=0.0, noise_scale=1.0, search=calibration.calibrate):
     """Calibration over count seeded draws, with the figures of the cal bench."""
+    if not (math.isfinite(noise_scale) and noise_scale >= 0):
+        raise ModelError(f"noise scale {noise_scale!r} is not a finite non-negative number")
     rng = np.random.default_rng(seed + 1)
-    outcomes = [calibrate(draw, rng) for draw in draws(parameters, count, seed, ambient_a)]
+    outcomes = [calibrate(draw, rng, noise_scale=noise_scale, search=search)
+                for draw in draws(parameters, count, seed, ambient_a)]
     if any(outcome.failed for outcome in outcomes):
         raise ModelError(f"{sum(o.failed for o in outcomes)} of {count} draws ended without a valid reading")
     charges = np.array([outcome.q_fc for outcome in outcomes])
+    errors = np.array([abs(outcome.code - outcome.best) for outcome in outcomes])
     return outcomes, {
         "model_q_min_fc": float(charges.min()),
         "model_q_max_fc": float(charges.max()),
         "model_frames": max(outcome.frames for outcome in outcomes),
-        "model_code_err_lsb": max(abs(outcome.code - outcome.best) for outcome in outcomes),
+        "model_code_err_lsb": int(errors.max()),
+        "model_draws_2lsb": int(np.count_nonzero(errors >= 2)),
         "model_charge_code_err_lsb": max(abs(outcome.code - outcome.nearest) for outcome in outcomes),
     }
+
+
+def doubled_noise(parameters, count, seed):
+    """Code error and the count of draws 2 LSB or more from the best code, with the decision noise doubled."""
+    _, figures = run(parameters, count, seed, noise_scale=2.0)
+    return {"model_code_err_2x_noise_lsb": figures["model_code_err_lsb"],
+            "model_draws_2lsb_2x_noise": figures["model_draws_2lsb"]}
+
+
+def lsb_half_periods(parameters):
+    """The mean LSB of the nominal channel in half periods of dN."""
+    channel = nominal(parameters)
+    span = channel.difference_half_periods(calibration.TOP_CODE) - channel.difference_half_periods(0)
+    return span / calibration.TOP_CODE
 
 
 def nominal_code(parameters):

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from biglum import cal, model
-from biglum.cal import cap_coefficient, cap_units, mismatch_header, printed, step_source, true_charge
+from biglum.cal import (array_shape, cap_coefficient, cap_units, code_charges, mismatch_header, printed,
+                        step_source, true_charge)
 
 HEADER = """* run at tt, 1.2 V, 27 C
 .lib /kit/models/cornerMOSlv.lib mos_tt
@@ -113,3 +114,70 @@ def test_true_charge_takes_the_slope_part_out():
     naive = (pair[0] - pair[1]) / (1 / 100e-9 - 1 / 400e-9)
     assert naive > 300.4e-15
     assert true_charge(pair, 100e-9, 400e-9, partial)[0] == pytest.approx(300e-15, rel=1e-6)
+
+
+KNOWN = {0: (250e-15, 0.80e-6), 15: (306e-15, 0.78e-6), 16: (311e-15, 0.77e-6), 31: (370e-15, 0.72e-6)}
+
+
+def known_pairs(partial):
+    return {code: widths(charge, t0, 99.9e-9, 400.4e-9, partial) for code, (charge, t0) in KNOWN.items()}
+
+
+def test_code_charges_meet_the_four_codes():
+    partial = delays()
+    found = code_charges(known_pairs(partial), 99.9e-9, 400.4e-9, partial)
+    assert sorted(found) == [0, 15, 16, 31]
+    for code, (charge, t0) in KNOWN.items():
+        assert found[code][0] == pytest.approx(charge, rel=1e-6)
+        assert found[code][1] == pytest.approx(t0, rel=1e-6)
+
+
+def test_code_charges_give_a_model_that_meets_every_measured_pair():
+    partial = delays()
+    pairs = known_pairs(partial)
+    found = code_charges(pairs, 99.9e-9, 400.4e-9, partial)
+    fields = dict(corner="typ", swing_v=0.3, iref_a=100e-9, frame_s=20e-6, delay_100_s=14e-9, delay_400_s=9e-9,
+                  comparator_offset_v=0.2e-3, ratio_1x=0.999, ratio_4x=1.001, covariance=[[0.0] * 3] * 3,
+                  cap_unit_sigma=0.0, fixed_units=66, noise_100_v=0.0, noise_400_v=0.0, leakage_a=0.0)
+    fields.update({f"q_code{code}_fc": q * 1e15 for code, (q, _) in found.items()})
+    fields.update({f"t0_code{code}_s": t0 for code, (_, t0) in found.items()})
+    channel = model.nominal(model.Parameters(**fields))
+    for code, (width_1x, width_4x) in pairs.items():
+        assert channel.pulse_width(code, 1) == pytest.approx(width_1x, rel=1e-9)
+        assert channel.pulse_width(code, 4) == pytest.approx(width_4x, rel=1e-9)
+
+
+def test_code_charges_refuse_a_missing_or_extra_code():
+    partial = delays()
+    pairs = known_pairs(partial)
+    del pairs[15]
+    with pytest.raises(RuntimeError, match="codes"):
+        code_charges(pairs, 99.9e-9, 400.4e-9, partial)
+    pairs = known_pairs(partial)
+    pairs[8] = pairs[15]
+    with pytest.raises(RuntimeError, match="codes"):
+        code_charges(pairs, 99.9e-9, 400.4e-9, partial)
+
+
+def test_code_charges_refuse_swapped_pairs():
+    partial = delays()
+    pairs = known_pairs(partial)
+    pairs[15], pairs[16] = pairs[16], pairs[15]
+    with pytest.raises(RuntimeError, match="does not rise"):
+        code_charges(pairs, 99.9e-9, 400.4e-9, partial)
+    pairs = known_pairs(partial)
+    pairs[0] = pairs[0][::-1]
+    with pytest.raises(RuntimeError, match="no positive Q"):
+        code_charges(pairs, 99.9e-9, 400.4e-9, partial)
+
+
+def test_array_shape_in_lsb():
+    channel = model.Parameters(corner="typ", swing_v=0.3, iref_a=100e-9, frame_s=20e-6, q_code0_fc=250.0,
+                               q_code15_fc=250.0 + 15.5 * 4, q_code16_fc=250.0 + 16.3 * 4, q_code31_fc=250.0 + 31 * 4,
+                               t0_code0_s=0.7e-6, t0_code15_s=0.7e-6, t0_code16_s=0.7e-6, t0_code31_s=0.7e-6,
+                               delay_100_s=10e-9, delay_400_s=10e-9, comparator_offset_v=0.0, ratio_1x=1.0,
+                               ratio_4x=1.0, covariance=[[0.0] * 3] * 3, cap_unit_sigma=0.0, fixed_units=66,
+                               noise_100_v=0.0, noise_400_v=0.0, leakage_a=0.0)
+    shape = array_shape(channel)
+    assert shape["q16_above_line_lsb"] == pytest.approx(0.3)
+    assert shape["step_15_16_lsb"] == pytest.approx(0.8)

@@ -9,9 +9,13 @@ from biglum.fit import load_columns, pulses
 FIXTURES = __import__("pathlib").Path(__file__).parent / "fixtures"
 
 
+def line(q0_fc, lsb_fc):
+    return {f"q_code{code}_fc": q0_fc + code * lsb_fc for code in model.MEASURED_CODES}
+
+
 def parameters(**changes):
-    fields = dict(corner="typ", swing_v=0.3, iref_a=100e-9, frame_s=20e-6, q_code0_fc=250.0,
-                  q_code31_fc=250.0 + 31 * 3.6, t0_code0_s=0.7e-6, t0_code31_s=0.7e-6,
+    fields = dict(corner="typ", swing_v=0.3, iref_a=100e-9, frame_s=20e-6, **line(250.0, 3.6),
+                  t0_code0_s=0.7e-6, t0_code15_s=0.7e-6, t0_code16_s=0.7e-6, t0_code31_s=0.7e-6,
                   delay_100_s=10e-9, delay_400_s=10e-9, comparator_offset_v=0.0, ratio_1x=1.0, ratio_4x=1.0,
                   covariance=np.zeros((3, 3)).tolist(), cap_unit_sigma=0.0, fixed_units=66,
                   noise_100_v=0.0, noise_400_v=0.0, leakage_a=0.0)
@@ -37,7 +41,7 @@ def test_pulse_width_is_q_over_i_plus_t0():
 @pytest.mark.parametrize("best", [0, 1, 7, 15, 16, 17, 30, 31])
 def test_every_code_is_reached(best):
     lsb = 3.6
-    channel = parameters(q_code0_fc=300.0 - best * lsb, q_code31_fc=300.0 + (31 - best) * lsb)
+    channel = parameters(**line(300.0 - best * lsb, lsb))
     assert model.nominal_code(channel) == best
 
 
@@ -127,3 +131,89 @@ def test_wrdata_fixture_from_ngspice_reads_as_three_pulses():
     time, vectors = load_columns(FIXTURES / "pulses.wrdata", ["pw"])
     found = pulses(time, vectors["pw"], 0.6)
     assert [round(pulse.width * 1e9) for pulse in found] == [1251, 501, 2001]
+
+
+def test_q_per_code_meets_the_measured_codes_and_follows_the_sections():
+    values = model.per_code(250.0, 306.0, 311.0, 370.0)
+    assert [values[code] for code in model.MEASURED_CODES] == pytest.approx([250.0, 306.0, 311.0, 370.0])
+    low_step = (306.0 - 250.0) / 15
+    assert values[5] == pytest.approx(250.0 + 5 * low_step)
+    assert values[16 + 5] - values[16] == pytest.approx(5 * (370.0 - 311.0) / 15)
+    assert np.all(np.diff(values) > 0)
+
+
+def test_straight_array_gives_a_straight_line():
+    assert model.per_code(250.0, 250.0 + 15 * 3.6, 250.0 + 16 * 3.6, 250.0 + 31 * 3.6) == pytest.approx(
+        250.0 + 3.6 * np.arange(32))
+
+
+def test_best_code_comes_from_q_per_code():
+    bowed = model.nominal(parameters(q_code15_fc=305.8))
+    assert bowed.q_fc(15) == pytest.approx(305.8)
+    assert bowed.best_code == 13
+    assert bowed.nearest_code == 13
+    assert model.nominal(parameters()).best_code == 14
+
+
+def test_t0_per_code_meets_the_measured_codes():
+    channel = model.nominal(parameters(t0_code0_s=0.80e-6, t0_code15_s=0.78e-6, t0_code16_s=0.77e-6,
+                                       t0_code31_s=0.72e-6))
+    assert [channel.t0(code) for code in model.MEASURED_CODES] == pytest.approx([0.80e-6, 0.78e-6, 0.77e-6, 0.72e-6])
+
+
+@pytest.mark.parametrize("change", [dict(q_code16_fc=250.0 + 15 * 3.6 - 0.1), dict(q_code15_fc=250.0 + 31 * 3.6),
+                                    dict(q_code16_fc=float("inf")), dict(t0_code15_s=float("nan")),
+                                    dict(t0_code16_s="0.7u")])
+def test_bad_code_fields_are_refused(change):
+    with pytest.raises(model.ModelError):
+        parameters(**change)
+
+
+@pytest.mark.parametrize("name", ["q_code15_fc", "q_code16_fc", "t0_code15_s", "t0_code16_s"])
+def test_a_file_without_a_new_field_or_with_a_garbled_one_is_refused(tmp_path, name):
+    path = tmp_path / "model.json"
+    parameters().save(path)
+    fields = json.loads(path.read_text())
+    missing = {key: value for key, value in fields.items() if key != name}
+    path.write_text(json.dumps(missing))
+    with pytest.raises(model.ModelError, match=name):
+        model.Parameters.load(path)
+    path.write_text(json.dumps({**fields, name: None}))
+    with pytest.raises(model.ModelError, match=name):
+        model.Parameters.load(path)
+    path.write_text(json.dumps({**fields, "q_code8_fc": 280.0}))
+    with pytest.raises(model.ModelError, match="q_code8_fc"):
+        model.Parameters.load(path)
+
+
+def test_lsb_in_half_periods_of_the_difference():
+    assert model.lsb_half_periods(parameters()) == pytest.approx(3.6e-15 * (1 / 100e-9 - 1 / 400e-9) / 10e-9)
+
+
+def test_doubled_noise_is_the_run_with_twice_the_noise_voltages():
+    common = dict(cap_unit_sigma=0.0036, covariance=np.diag([2e-6, 2e-6, 1e-6]).tolist())
+    channel = parameters(noise_100_v=1.5e-3, noise_400_v=1.2e-3, **common)
+    louder = parameters(noise_100_v=3e-3, noise_400_v=2.4e-3, **common)
+    doubled = model.doubled_noise(channel, 100, 5)
+    _, figures = model.run(louder, 100, 5)
+    assert doubled == {"model_code_err_2x_noise_lsb": figures["model_code_err_lsb"],
+                       "model_draws_2lsb_2x_noise": figures["model_draws_2lsb"]}
+
+
+def test_doubled_noise_on_a_quiet_channel_finds_no_miss():
+    assert model.doubled_noise(parameters(), 20, 5) == {"model_code_err_2x_noise_lsb": 0,
+                                                        "model_draws_2lsb_2x_noise": 0}
+
+
+def test_loud_noise_leaves_draws_two_codes_away():
+    channel = parameters(noise_100_v=8e-3, noise_400_v=8e-3)
+    _, figures = model.run(channel, 200, 5)
+    doubled = model.doubled_noise(channel, 200, 5)
+    assert figures["model_draws_2lsb"] > 0
+    assert doubled["model_draws_2lsb_2x_noise"] > figures["model_draws_2lsb"]
+    assert doubled["model_code_err_2x_noise_lsb"] >= figures["model_code_err_lsb"] >= 2
+
+
+def test_a_bad_noise_scale_is_refused():
+    with pytest.raises(model.ModelError):
+        model.run(parameters(), 3, 1, noise_scale=float("nan"))
