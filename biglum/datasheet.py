@@ -1,4 +1,5 @@
-"""Curves of the datasheet from the run folders of a signoff run: python3 -m biglum.datasheet SPEC_FOLDER DOC_FOLDER."""
+"""Curves of the datasheet from the run folders of a signoff run:
+python3 -m biglum.datasheet SPEC_FOLDER DOC_FOLDER [--only pw_current q_code calibrated_q]."""
 import argparse
 from pathlib import Path
 
@@ -8,14 +9,13 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from biglum import model  # noqa: E402
+from biglum import cal, model  # noqa: E402
 from biglum.bench import main_guard  # noqa: E402
 from biglum.fit import WaveformError, fit_q_t0, load_columns, mean_between, pulses, q_from_pair  # noqa: E402
 
-CORNERS = ("typ", "slow_cold", "fast_hot")
-COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
+COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "slow_hot": "tab:orange", "fast_hot": "tab:red"}
 LINEARITY_PULSES = 9
-TRIM_CODES = (0, 16, 31)
 SOFTWARE = {"Software": "biglum/datasheet.py"}
 
 
@@ -35,10 +35,16 @@ def linearity(folder):
     return currents, widths, fit_q_t0(currents, widths)
 
 
-def trim_points(folder):
-    found, _, _ = corner_pulses(folder / "pw.txt", ["pw", "trip"], 2 * len(TRIM_CODES))
-    return [q_from_pair(100e-9, found[2 * k].width, 400e-9, found[2 * k + 1].width)[0] * 1e15
-            for k in range(len(TRIM_CODES))]
+def measured_codes(folder):
+    """Q (fC) at codes 0, 15, 16 and 31 from the cal run's pulse pairs, with the currents and delays of its
+    model.json taken out as the cal command does, and the parameters themselves."""
+    parameters = model.Parameters.load(folder / "model.json")
+    found, _, _ = corner_pulses(folder / "codes" / "pairs.txt", ["pw", "trip"], 2 * len(model.MEASURED_CODES))
+    pairs = {code: (found[2 * k].width, found[2 * k + 1].width) for k, code in enumerate(model.MEASURED_CODES)}
+    current_1x = parameters.ratio_1x * parameters.iref_a + parameters.leakage_a
+    current_4x = 4 * parameters.ratio_4x * parameters.iref_a + parameters.leakage_a
+    charges = cal.code_charges(pairs, current_1x, current_4x, parameters)
+    return np.array([charges[code][0] * 1e15 for code in model.MEASURED_CODES]), parameters
 
 
 def calibrated(folder):
@@ -81,14 +87,31 @@ def plot_linearity(spec, out):
 
 
 def plot_codes(spec, out):
-    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5.5), dpi=100,
+                                         gridspec_kw={"height_ratios": [3, 2]})
     codes = np.arange(32)
+    measured_at = np.array(model.MEASURED_CODES)
     for corner in CORNERS:
-        parameters = model.Parameters.load(spec / "cal" / corner / "model.json")
-        axis.plot(codes, model.nominal_charge(parameters), color=COLOURS[corner], label=f"{corner}, model")
-        axis.plot(TRIM_CODES, trim_points(spec / "trim" / corner), "o", color=COLOURS[corner])
-    axis.axhspan(291, 309, color="grey", alpha=0.2, label="300 fC +-3 %")
-    finish(figure, axis, out / "q_code.png", "trim code", "Q (fC)")
+        measured, parameters = measured_codes(spec / "cal" / corner)
+        charge = model.nominal_charge(parameters)
+
+        def from_line(values, at):
+            return (values - parameters.q_code0_fc - parameters.lsb_fc * at) / parameters.lsb_fc
+
+        colour = COLOURS[corner]
+        top.plot(codes, charge, color=colour, label=f"{corner}, model")
+        top.plot(measured_at, measured, "o", color=colour, fillstyle="none", label=f"{corner}, transistor pairs")
+        bottom.plot(codes, from_line(charge, codes), color=colour)
+        bottom.plot(measured_at, from_line(measured, measured_at), "o", color=colour, fillstyle="none")
+    top.axhspan(291, 309, color="grey", alpha=0.2, label="300 fC +-3 %")
+    top.set_ylabel("Q (fC)")
+    top.legend(fontsize=7, ncol=2)
+    bottom.set_ylabel("Q above the line\nfrom 0 to 31 (LSB)")
+    bottom.set_xlabel("trim code")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "q_code.png", metadata=SOFTWARE)
 
 
 def plot_calibrated(spec, out):
@@ -102,15 +125,18 @@ def plot_calibrated(spec, out):
     finish(figure, axis, out / "calibrated_q.png", "calibrated Q (fC), 1000 draws", "draws")
 
 
+PLOTS = {"pw_current": plot_linearity, "q_code": plot_codes, "calibrated_q": plot_calibrated}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path)
     parser.add_argument("out", type=Path)
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), default=list(PLOTS))
     arguments = parser.parse_args()
-    plot_linearity(arguments.spec, arguments.out)
-    plot_codes(arguments.spec, arguments.out)
-    plot_calibrated(arguments.spec, arguments.out)
-    print(f"wrote pw_current.png, q_code.png and calibrated_q.png in {arguments.out}")
+    for name in arguments.only:
+        PLOTS[name](arguments.spec, arguments.out)
+    print(f"wrote {', '.join(name + '.png' for name in arguments.only)} in {arguments.out}")
 
 
 if __name__ == "__main__":
