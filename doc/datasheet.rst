@@ -37,6 +37,7 @@ trim[4:0]      out   trim code, 16 from reset until calibration ends
 busy           out   high from reset until done, the LED must stay off
 done           out   calibration finished, trim and t0_count valid
 t0_count[7:0]  out   t0 in 10 ns steps, 0 to 254, or 255 when calibration failed
+failed         out   with done, calibration failed: trim is 16 and t0_count 255
 ============== ===== ==========================================================================
 
 Operation
@@ -47,13 +48,26 @@ A frame is one period of fclk. While fclk is low the reset switch holds the inte
 Start-up and calibration
 ------------------------
 
-1. The supply and the 100 nA reference come up. The mirror's follower charges the gate line, and the reference and bias lines settle within startup_settling (table below). rst_n must be released after 1 ms.
-2. While rst_n is low, busy is high, done low, trim 16 and both steering outputs low.
+1. The supply and the 100 nA reference come up. The mirror's follower charges the gate line, and the reference and bias lines settle within startup_settling (table below). rst_n must be released after that, with margin; 250 us covers every corner.
+2. While rst_n is low, busy is high, done and failed low, trim 16 and both steering outputs low.
 3. After the release the logic waits for a fall of fclk, then measures one frame with cal1 and one with cal4 at each trial code of a five-step SAR search, starting at code 16. A bit is kept when dN = N1 - N4 is at most 225 half periods, which is Q (1/100 nA - 1/400 nA) at 300 fC.
-4. One corrective pair at whichever of the final code c and c + 1 the search did not measure last gives readings at both, and the code whose dN lies nearer 225 is kept. t0_count = (4 N4 - N1)/3 comes from that code's pair.
-5. done rises at the end of the twelfth measured frame, 12 or 13 frames after the release depending on its phase, and busy falls.
+4. A least-squares line dN = a + b code through the five readings gives the code where dN is 225, rounded and clamped to 0 to 31. One pair is measured at that code, and t0_count = (4 N4 - N1)/3 comes from it.
+5. The line is fitted again through all six readings, and its nearest code is kept.
+6. done rises at the end of the twelfth measured frame, 12 or 13 frames after the release depending on its phase, and busy falls.
 
-The LED and any other current into the input node must stay off while busy is high. If a measured frame has no pulse end before fclk falls (a dark or disconnected input node) or no pulse at all (a stuck comparator), the search stops at once with trim 16, t0_count 255 and done high.
+The logic keeps the running sums of the code, its square, dN and code times dN. One adder forms the products by shift and add and the quotients by a restoring divide while fclk is low, so there is no multiplier and no parallel divider.
+
+The LED and any other current into the input node must stay off while busy is high. A measured frame gives no valid reading when pw has no end before fclk falls (a dark or disconnected input node), when there is no pulse at all (a stuck comparator), when fclk glitches low or pw rises twice within the frame, or when a reading lies outside its window:
+
+==================== ================================
+reading              valid, in half periods of clk
+==================== ================================
+N1, 100 nA           200 to 700
+N4, 400 nA           50 to 300
+dN = N1 - N4         150 to 330
+==================== ================================
+
+No code at any corner gives a dN outside its window. The frame without a valid reading is measured once more at the same code and current with the sums kept, so a single disturbance costs one frame and calibration still ends within 14. A second invalid reading ends calibration with failed high, trim 16, t0_count 255 and done high.
 
 Operating conditions
 --------------------

@@ -1,12 +1,12 @@
 Model and calibration
 =====================
 
-biglum/model.py describes the channel at one corner by PW = Q(code)/I + t0(code) + d(I), where I is the steered mirror current plus the net leakage of the input node and any ambient current, and d is the comparator and ctrl delay beyond the static trip point, a - b/sqrt(slope) through the delays measured at 0.1 V/us and 0.4 V/us. Q is linear in the code between the two end codes, and t0 is linear between its values there. The cal command (biglum/cal.py) takes every parameter from transistor runs at the same corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on the extracted core.
+biglum/model.py describes the channel at one corner by PW = Q(code)/I + t0(code) + d(I), where I is the steered mirror current plus the net leakage of the input node and any ambient current, and d is the comparator and ctrl delay beyond the static trip point, a - b/sqrt(slope) through the delays measured at 0.1 V/us and 0.4 V/us. Q and t0 per code come from pulse pairs at codes 0, 15, 16 and 31: the four low sections share one step per unit from codes 0 and 15, the MSB section is the step from 0 to 16, and code 31 gives the change of the low sections' step with the MSB set. A straight line between codes 0 and 31 put code 16 0.24 to 0.37 LSB too low, and the fringe of the bottom plates onto the input node makes the step from 15 to 16 about 0.82 LSB, so the best code of a sweep needs the measured codes. The cal command (biglum/cal.py) takes every parameter from transistor runs at the same corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on the extracted core.
 
 =============================== ====================================================================================
 run (folder under the cal run)   gives
 =============================== ====================================================================================
-ends                             pulse pairs at codes 0 and 31, steered from the mirror as calibration does
+codes                            pulse pairs at codes 0, 15, 16 and 31, steered from the mirror as calibration does
 slope                            comparator with bias, ctrl and loads on ramps of 0.1 and 0.4 V/us, and its static trip
 leak                             benches/input_leak.sp, the signed net current of every block terminal on the input node
 noise                            benches/noise.sp and biglum.noise, the decision noise of the 100 nA and 400 nA pulses
@@ -14,7 +14,7 @@ draw_nominal, draw_101 to 120    benches/cal/draw.sp: mirror ratios, comparator 
 chosen                           the pulse pair at the code that the model picks, for core_q_fc and pw_agree_pct
 =============================== ====================================================================================
 
-Q at codes 0 and 31 is the pair reading with the real currents (mirror ratio and leakage) and the slope part of d taken out. The reading that the logic makes, with the currents taken as 100 nA and 400 nA, is kept in the model as ``reading_fc``.
+Q at each measured code is the pair reading with the real currents (mirror ratio and leakage) and the slope part of d taken out. The reading that the logic makes, with the currents taken as 100 nA and 400 nA, is kept in the model as ``reading_fc``.
 
 Mismatch
 --------
@@ -24,6 +24,41 @@ Each of the 1000 draws takes the Cf units from the kit's own mismatch coefficien
 Each pulse of a calibration gets its own Gaussian timing noise (the decision noise over the ramp slope at that code, an estimate from .noise) and its own clk phase, and rst_n its own release phase. biglum/calibration.py runs the search of rtl/biglum_cal.sv step for step, and the logic bench holds the two to the same code and t0_count on every case.
 
 The best code of a draw is the code of a sweep of all 32 codes whose noise-free pair reading lies nearest 300 fC (model_code_err_lsb). The distance to the code whose own Q lies nearest is printed as model_charge_code_err_lsb, and is not a row.
+
+Search
+------
+
+biglum/calibration.py runs the search of rtl/biglum_cal.sv. Five SAR pairs from code 16 decide one bit each. A least-squares line dN = a + b code through their five readings gives the code where dN is 225 half periods, one pair is measured there for t0, and the line through all six readings gives the kept code. The search that it replaced kept the nearer of the last two binary decisions, and its misses were draws whose crossing of 300 fC lies near the middle of two codes. One LSB is only a few half periods of dN:
+
+=========== ================== ================= =================
+corner      LSB (half periods)  noise at 100 nA   noise at 400 nA
+=========== ================== ================= =================
+typ         2.78                0.940 mV          0.906 mV
+slow_cold   3.05                0.807 mV          0.780 mV
+slow_hot    3.02                0.959 mV          0.926 mV
+fast_hot    2.50                1.104 mV          1.069 mV
+=========== ================== ================= =================
+
+``python3 -m biglum.search_study`` runs both searches in the model over draw seeds 7 to 16, 1000 draws each, on the committed parameters of every corner (tests/cases/model_CORNER.json), with the decision noise as estimated and doubled. It counts the draws that end 2 LSB or more from the best code:
+
+=========== ================= ========================== ========================== ========= =============
+corner      noise             line, seeds 7 to 16         nearer of two, 7 to 16     line all  nearer all
+=========== ================= ========================== ========================== ========= =============
+typ         as estimated      0 0 0 0 0 0 0 0 0 0         0 2 2 1 0 3 0 1 1 0        0         10
+typ         doubled           1 0 0 1 0 1 0 0 0 0         28 31 26 29 27 36 26 32    3         279
+                                                          21 23
+slow_cold   as estimated      0 0 0 0 0 0 0 0 0 0         0 0 1 0 0 0 0 0 0 0        0         1
+slow_cold   doubled           0 0 0 0 1 0 0 0 0 0         10 10 14 9 9 14 14 12      1         117
+                                                          15 10
+slow_hot    as estimated      0 0 0 0 0 0 0 0 0 0         0 1 1 0 0 0 1 1 4 0        0         8
+slow_hot    doubled           0 1 0 0 0 1 0 2 0 0         18 18 14 26 26 33 20 30    4         231
+                                                          25 21
+fast_hot    as estimated      0 0 0 0 0 0 0 0 0 0         3 7 4 1 1 3 3 3 2 2        0         29
+fast_hot    doubled           0 3 5 0 0 1 2 2 1 1         56 68 48 58 63 65 61 59    15        592
+                                                          55 59
+=========== ================= ========================== ========================== ========= =============
+
+With the line no draw ends 2 LSB away at any corner at the estimated noise, and every draw takes 13 frames. With the noise doubled the line keeps 1 LSB in all but 15 of 10000 draws at fast_hot, where the nearer of two misses in 592. Calibrated Q over the 10000 draws lies within 292.5 fC to 307.2 fC with the line at doubled noise. The run took 116 s of CPU.
 
 Results
 -------
@@ -51,20 +86,18 @@ ambient_limit_na is the largest current added to the input node during calibrati
 Code error
 ----------
 
-The code error misses by one LSB at fast_hot. The first typ run, with 24 seeded transistor draws, missed too (3 of 1000 draws), and with the 20 draws of the final bench typ reads 1 LSB. Every miss is a draw whose crossing of 300 fC lies near the middle of two codes. One LSB is 2.5 to 2.9 half periods of dN, and one pair reading has about 1.1 half periods of noise at 0.94 mV plus its two 10 ns counts, so two readings on the wrong side end the search 1.5 LSB from the crossing, which is two codes from the best one. Calibrated Q stays within 2 % in those draws. Each attempt below was run on the parameters of that first typ run and of the fast_hot run, over draw seeds 7 to 16 (10 times 1000 draws), in a scratch copy of the search that was not kept, and counts the draws that end 2 LSB away. The copy draws noise and phases in another order than model.run, so its seed 7 is not the cal bench's run.
+With the nearer of the last two decisions the code error read 2 LSB at fast_hot (model_code_err_lsb, seed 7), and 1 LSB at typ and slow_cold. Three variants of that search were tried before the line, each over draw seeds 7 to 16 on the parameters of the typ and fast_hot cal runs of that time (Q as a line from codes 0 and 31), counting the draws that end 2 LSB away:
 
 =============================================================== ======================= =========================
 search                                                           typ, seeds 7 to 16      fast_hot, seeds 7 to 16
 =============================================================== ======================= =========================
-as built, 5 pairs and one corrective pair                        1 0 0 0 0 1 0 0 2 0     4 8 3 1 2 5 8 3 2 6
+nearer of two, 5 pairs and one corrective pair                   1 0 0 0 0 1 0 0 2 0     4 8 3 1 2 5 8 3 2 6
 two 100 nA pulses averaged in the corrective pair (one frame)    0 1 2 0 0 0 0 0 0 2     2 3 2 4 2 5 1 4 2 6
 a second 100 nA pulse at the last search code (one frame)        1 0 0 2 0 3 1 0 0 0     2 5 4 3 4 8 1 8 3 5
 ties between the two codes kept at the higher code               4 1 2 2 6 5 1 3 3 2     10 14 5 2 3 14 12 4 7 11
 =============================================================== ======================= =========================
 
-The two one-frame variants would take the worst case to 14 frames, the limit, and neither brings every seed to zero. The search stays as built.
-
-With the decision noise scaled to 0.8 mV, model.run at seed 7 reads 1 LSB at typ and still 2 LSB at fast_hot, where the LSB is 1.1 % of Q and the 10 ns count alone moves a reading by 0.4 LSB. Without noise every corner reads 1 LSB. The row stays listed in signoff/pending.
+Those runs used a scratch copy of the search that was not kept, on parameter files that were not kept either, so the table cannot be reproduced from committed code. Its first row corresponds to the nearer-of-two search that biglum/search_study.py keeps, which on today's parameters gives the counts of the Search section. With the noise scaled to 0.8 mV the nearer of two still read 2 LSB at fast_hot, because one 10 ns count moves a reading by 0.4 LSB there.
 
 Crossings
 ---------
@@ -80,4 +113,4 @@ slow_cold_fast_passives  294.8     304.3     13      1         300.3      0.19  
 fast_hot_slow_passives   293.1     305.3     13      1         301.8      0.08          1.3
 ======================== ========= ========= ======= ========= ========== ============= ===========
 
-Every figure meets its row except the code error, which misses by one LSB at two crossings for the same reason as at typ and fast_hot.
+Every figure meets its row except the code error, which misses by one LSB at two crossings for the same reason as at fast_hot. That run had the nearer-of-two search and Q as a line from codes 0 and 31, and it was not repeated with the line search.
