@@ -87,6 +87,16 @@ def worst_slacks(path):
             min(found[corner, "min"] for corner in CORNERS))
 
 
+def cell_figures(path):
+    """Standard cells without fillers, and their area (um2), from the final report."""
+    final = read_json(path)
+    cells = count(final, "finish__design__instance__count__stdcell", path)
+    area = final.get("finish__design__instance__area__stdcell")
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise FlowError(f"{path}: no cell area under finish__design__instance__area__stdcell")
+    return cells, float(area)
+
+
 def work_folder():
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"]) / "orfs"
@@ -148,16 +158,15 @@ def main():
 
     violations = router_violations(logs / "5_2_route.json") + drc_violations(drc_report)
     setup, hold = worst_slacks(slacks)
-    final = read_json(logs / "6_report.json")
-    cells = final.get("finish__design__instance__count__stdcell")
-    area = final.get("finish__design__instance__area__stdcell")
+    cells, area = cell_figures(logs / "6_report.json")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow: {cells} cells without fillers, {area} um2, {used.ru_utime + used.ru_stime:.0f} s of CPU, "
-          f"in {work}", file=sys.stderr)
+    print(f"flow: {used.ru_utime + used.ru_stime:.0f} s of CPU, in {work}", file=sys.stderr)
 
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"cell_count = {cells}")
+    print(f"area_um2 = {area:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,27 +12,34 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/logic"
 BENCHES = ROOT / "benches/logic"
 DESIGN = ROOT / "rtl/biglum_cal.sv"
-LOGIC_FILES = ("draws.txt", "codes.txt", "invalid.txt", "release.txt", "sweep.txt")
+CORNERS = ("typ",)
+DRAW_FILES = tuple(f"draws_{corner}.txt" for corner in CORNERS)
+LOGIC_FILES = DRAW_FILES + ("codes.txt", "invalid.txt", "disturbed.txt", "release.txt", "sweep.txt")
 RESET_FILES = ("reset.txt",)
 TIMEOUT_S = 600
 
 FRAME_PS = 20_000_000
 CLOCK_PS = 20_000
 CODES = 32
-MEASUREMENTS = 12
+MEASUREMENTS = 13
 MODES = range(4)
+FRAME_LIMIT = 14
+CODE_LIMIT = 1
+GLITCH_PS = 5_000
 
 # fields of each record kind, in file order: a fixed count of integers, or a count that the record
 # gives first and the number of integers per item
 COUNTED = "counted"
 RECORDS = {
     "calibration": (("clock", 2), ("width1", CODES), ("width4", CODES), ("noise", MEASUREMENTS),
-                    ("mode", MEASUREMENTS), ("expect", 5), ("trace", 3 * MEASUREMENTS)),
+                    ("mode", MEASUREMENTS), ("glitch", 2), ("stuck", 3), ("expect", 7),
+                    ("trace", 3 * MEASUREMENTS)),
     "reset": (("clock", 2), ("width1", CODES), ("width4", CODES), ("noise", MEASUREMENTS),
-              ("mode", MEASUREMENTS), ("resets", (COUNTED, 2)), ("expect", 5), ("trace", 3 * MEASUREMENTS)),
+              ("mode", MEASUREMENTS), ("glitch", 2), ("stuck", 3), ("resets", (COUNTED, 2)), ("expect", 7),
+              ("trace", 3 * MEASUREMENTS)),
     "sweep": (("clock", 2), ("widths", 3), ("reading", (COUNTED, 1))),
 }
-LOGIC_FIGURES = ("cases", "failures", "frames", "code_err_lsb")
+LOGIC_FIGURES = ("cases", "failures", "misses", "frames", "move_cycles", "code_err_lsb")
 RESET_FIGURES = LOGIC_FIGURES + ("reset_unknowns",)
 
 
@@ -102,12 +109,28 @@ def check_record(path, kind, name, fields):
             problems.append("unknown pulse mode")
         if any(width <= 0 or width >= FRAME_PS // 2 for width in fields["width1"] + fields["width4"]):
             problems.append("pulse width outside the high half of the frame")
-        code, t0_count, measurements, frames, best = fields["expect"]
-        if not (0 <= code < CODES and 0 <= t0_count <= 255 and 0 < measurements <= MEASUREMENTS
-                and measurements <= frames and -1 <= best < CODES):
+        code, t0_count, failed, measurements, frames, best, miss = fields["expect"]
+        if not (0 <= code < CODES and 0 <= t0_count <= 255 and failed in (0, 1) and 0 < measurements <= MEASUREMENTS
+                and measurements <= frames and -1 <= best < CODES and miss in (0, 1)):
             problems.append("expected values out of range")
+        elif miss != misses_requirement(fields["expect"]):
+            problems.append("miss flag does not agree with the expected outcome")
+        glitch_period, glitch_offset = fields["glitch"]
+        if glitch_period < -1 or (glitch_period >= 0 and not 0 < glitch_offset < FRAME_PS // 2 - GLITCH_PS):
+            problems.append("glitch outside the high half of a frame")
+        stuck_period, stuck_count, stuck_level = fields["stuck"]
+        if stuck_period < -1 or (stuck_period >= 0 and (stuck_count < 1 or stuck_level not in (0, 1))):
+            problems.append("stuck pw out of range")
     if problems:
         raise LogicError(f"{path}: record {name}: {'; '.join(problems)}")
+
+
+def misses_requirement(expect):
+    """1 where a case held to the best code (best at least 0) ends failed, too far from it or too late."""
+    code, _, failed, _, frames, best, _ = expect
+    if best < 0:
+        return 0
+    return int(bool(failed) or abs(code - best) > CODE_LIMIT or frames > FRAME_LIMIT)
 
 
 def write_cases(path, command, records):
@@ -171,10 +194,15 @@ def run_bench(top, folder, cases, files, names):
     for line in run.stdout.splitlines():
         if line.startswith("fail:"):
             print(f"{top}: {line}", file=sys.stderr)
+        elif line.startswith("miss:"):
+            print(line)
     if run.returncode != 0:
         detail = [line for line in (run.stdout + run.stderr).splitlines() if line.strip()][-3:]
         raise LogicError(f"{top} stopped with status {run.returncode}: {' | '.join(detail)}")
     figures = read_figures(run.stdout, names)
+    listed = sum(line.startswith("miss:") for line in run.stdout.splitlines())
+    if listed != figures["misses"]:
+        raise LogicError(f"{top} listed {listed} misses and counted {figures['misses']}")
     if figures["cases"] != records:
         raise LogicError(f"{top} ran {figures['cases']} cases of {records}")
     if figures["code_err_lsb"] < 0 or figures["frames"] <= 0:
@@ -194,8 +222,10 @@ def main():
     reset = run_bench("reset_bench", folder, arguments.cases, RESET_FILES, RESET_FIGURES)
 
     print(f"failures = {logic['failures'] + reset['failures']}")
+    print(f"misses = {logic['misses'] + reset['misses']}")
     print(f"frames = {max(logic['frames'], reset['frames'])}")
     print(f"code_err_lsb = {max(logic['code_err_lsb'], reset['code_err_lsb'])}")
+    print(f"move_cycles = {max(logic['move_cycles'], reset['move_cycles'])}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
 
 

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from biglum.flow import FlowError, drc_violations, router_violations, worst_slacks
+from biglum.flow import FlowError, cell_figures, drc_violations, router_violations, worst_slacks
 
 DRC_ITEM = """  <item>
    <category>'M2.b'</category>
@@ -123,3 +123,24 @@ def test_worst_slacks_fail_on_a_missing_or_empty_file(tmp_path):
         worst_slacks(tmp_path / "absent.txt")
     with pytest.raises(FlowError, match="no slack"):
         worst_slacks(write_slacks(tmp_path / "empty.txt", []))
+
+
+def write_final_report(path, fields):
+    path.write_text(json.dumps(fields))
+    return path
+
+
+def test_cell_figures_read_count_and_area(tmp_path):
+    path = write_final_report(tmp_path / "6_report.json", {"finish__design__instance__count__stdcell": 1930,
+                                                            "finish__design__instance__area__stdcell": 22504.2})
+    assert cell_figures(path) == (1930, pytest.approx(22504.2))
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"finish__design__instance__area__stdcell": 22504.2}, "no count"),
+    ({"finish__design__instance__count__stdcell": 1930}, "no cell area"),
+    ({"finish__design__instance__count__stdcell": 1930, "finish__design__instance__area__stdcell": "n/a"}, "no cell area"),
+    ({"finish__design__instance__count__stdcell": 1930, "finish__design__instance__area__stdcell": 0}, "no cell area")])
+def test_cell_figures_fail_without_a_count_or_an_area(tmp_path, fields, message):
+    with pytest.raises(FlowError, match=message):
+        cell_figures(write_final_report(tmp_path / "6_report.json", fields))

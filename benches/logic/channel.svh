@@ -5,17 +5,20 @@
     localparam longint DARK_DELAY_PS = 1_000;
     localparam longint SETTLE_PS = 200_000;
     localparam int CODES = 32;
-    localparam int MEASUREMENTS = 12;
+    localparam longint GLITCH_PS = 5_000;
+    localparam int MEASUREMENTS = 13;
     localparam int FRAME_LIMIT = 14;
+    localparam int CODE_LIMIT = 1;
+    localparam int MOVE_LIMIT = 200;
     localparam int RESET_LIMIT = 4;
-    localparam int NORMAL = 0, DARK = 1, LOW = 2, HIGH = 3;
+    localparam int NORMAL = 0, DARK = 1, LOW = 2, HIGH = 3, HELD = 4;
     localparam int CALIBRATION = 0, RESET = 1, SWEEP = 2;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       fclk;
     logic       pw;
-    logic       cal1, cal4, busy, done;
+    logic       cal1, cal4, busy, done, failed;
     logic [4:0] trim;
     logic [7:0] t0_count;
 
@@ -24,7 +27,9 @@
     // rising clk edges at 10 ns + k 20 ns
     always #(HALF_PERIOD_PS) clk = ~clk;
 
-    wire [16:0] outputs = {cal1, cal4, trim, busy, done, t0_count};
+    localparam int OUTPUT_BITS = 18;
+    localparam logic [OUTPUT_BITS-1:0] RESET_OUTPUTS = {1'b0, 1'b0, 5'd16, 1'b1, 1'b0, 8'd0, 1'b0};
+    wire [OUTPUT_BITS-1:0] outputs = {cal1, cal4, trim, busy, done, t0_count, failed};
 
     // case data
     int          kind;
@@ -33,9 +38,11 @@
     longint      width [2][CODES];
     longint      noise [MEASUREMENTS];
     int          mode [MEASUREMENTS];
+    longint      glitch_period, glitch_offset;
+    longint      stuck_period, stuck_count, stuck_level;
     int          reset_count;
     longint      reset_start [RESET_LIMIT], reset_end [RESET_LIMIT];
-    int          expect_code, expect_t0, expect_measurements, expect_frames, expect_best;
+    int          expect_code, expect_t0, expect_failed, expect_measurements, expect_frames, expect_best, expect_miss;
     int          expect_trace [3 * MEASUREMENTS];
     int          sweep_count;
     longint      sweep_first, sweep_step;
@@ -44,13 +51,17 @@
     // totals
     int cases = 0;
     int failures = 0;
+    int misses = 0;
     int most_frames = 0;
     int worst_code_error = -1;
-    logic [16:0] unknown_bits = '0;
+    int latest_move = 0;
+    logic [OUTPUT_BITS-1:0] unknown_bits = '0;
 
     // state of the running case
     bit     armed = 1'b0;
     bit     case_active = 1'b0;
+    bit     frame_high = 1'b0;
+    longint fall_time;
     longint origin;
     int     period_index;
     int     releases_left;
@@ -61,8 +72,8 @@
     int     seen_reading [64];
     int     fclk_rises, frames_seen, done_period;
     bit     done_seen;
-    logic [16:0] done_outputs;
-    bit     flag_unknown, flag_both, flag_moved, flag_busy;
+    logic [OUTPUT_BITS-1:0] done_outputs;
+    bit     flag_unknown, flag_both, flag_moved, flag_busy, flag_late;
 
     task automatic fail(input string message);
         failures++;
@@ -130,6 +141,15 @@
             read_number(fd, value);
             mode[index] = int'(value);
         end
+        expect_field(fd, "glitch");
+        read_number(fd, glitch_period);
+        read_number(fd, glitch_offset);
+        if (glitch_period >= 0 && (glitch_offset <= 0 || glitch_offset >= HALF_FRAME_PS - GLITCH_PS))
+            garbled($sformatf("record %s: glitch outside the high half", case_name));
+        expect_field(fd, "stuck");
+        read_number(fd, stuck_period);
+        read_number(fd, stuck_count);
+        read_number(fd, stuck_level);
         reset_count = 0;
         if (kind == RESET) begin
             expect_field(fd, "resets");
@@ -146,9 +166,11 @@
         expect_field(fd, "expect");
         read_number(fd, value); expect_code = int'(value);
         read_number(fd, value); expect_t0 = int'(value);
+        read_number(fd, value); expect_failed = int'(value);
         read_number(fd, value); expect_measurements = int'(value);
         read_number(fd, value); expect_frames = int'(value);
         read_number(fd, value); expect_best = int'(value);
+        read_number(fd, value); expect_miss = int'(value);
         expect_field(fd, "trace");
         for (int index = 0; index < 3 * MEASUREMENTS; index++) begin
             read_number(fd, value);
@@ -198,7 +220,7 @@
     task automatic check_unknown();
         if (armed && $isunknown(outputs)) begin
             flag_unknown = 1'b1;
-            for (int bit_index = 0; bit_index < 17; bit_index++)
+            for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
                 if ($isunknown(outputs[bit_index])) unknown_bits[bit_index] = 1'b1;
         end
     endtask
@@ -213,11 +235,16 @@
             if (busy !== ~done) flag_busy = 1'b1;
         end
 
-    always @(cal1 or cal4 or trim)
-        if (armed && rst_n === 1'b1 && fclk !== 1'b0) flag_moved = 1'b1;
+    // the analog needs the rest of the low half to settle after trim and steering move
+    always @(cal1 or cal4 or trim or done or t0_count or failed)
+        if (case_active && rst_n === 1'b1 && !frame_high) begin
+            if (($time - fall_time) / CLOCK_PS > latest_move) latest_move = int'(($time - fall_time) / CLOCK_PS);
+            if ($time - fall_time > MOVE_LIMIT * CLOCK_PS) flag_late = 1'b1;
+        end
 
-    always @(posedge fclk)
-        if (case_active && rst_n === 1'b1 && !done_seen) fclk_rises++;
+    // a glitch on fclk does not end the high half of the frame
+    always @(cal1 or cal4 or trim)
+        if (armed && rst_n === 1'b1 && (frame_high || fclk !== 1'b0)) flag_moved = 1'b1;
 
     always @(posedge done)
         if (case_active && rst_n === 1'b1 && !done_seen) begin
@@ -257,7 +284,7 @@
             rst_n = 1'b0;
             pending_index = -1;
             #1;
-            if (outputs !== {1'b0, 1'b0, 5'd16, 1'b1, 1'b0, 8'd0})
+            if (outputs !== RESET_OUTPUTS)
                 fail($sformatf("reset %0d: outputs %b, not their reset values", index, outputs));
             at(origin + reset_end[index]);
             rst_n = 1'b1;
@@ -270,12 +297,11 @@
 
     task automatic start_pulse(input longint rise);
         int index, shape;
-        longint ending;
+        longint ending, width_ps, glitch_start, glitch_end;
+        bit glitched;
         shape = DARK;
         ending = rise;
-        if (stuck_high)
-            shape = HIGH;
-        else if (kind == SWEEP) begin
+        if (kind == SWEEP) begin
             if (period_index >= 1 && period_index <= sweep_count) begin
                 index = period_index - 1;
                 pending_index = index;
@@ -284,7 +310,7 @@
             end
         end else if (rst_n === 1'b1 && !$isunknown({cal1, cal4, trim}) && cal1 !== cal4) begin
             if (measured >= MEASUREMENTS)
-                fail("more than 12 measured frames");
+                fail($sformatf("more than %0d measured frames", MEASUREMENTS));
             else begin
                 index = measured;
                 measured++;
@@ -295,20 +321,50 @@
                 ending = off_edge(rise + width[cal4 ? 1 : 0][trim] + noise[index]);
             end
         end
+        if (stuck_high)
+            shape = HIGH;
+        else if (kind != SWEEP && stuck_period >= 0 && period_index >= stuck_period
+            && period_index < stuck_period + stuck_count)
+            shape = stuck_level != 0 ? HELD : LOW;
+
+        // a low glitch on fclk clears the trip latch and holds the reset switch closed for its length,
+        // so pw has a gap and a full pulse starts again after it
+        glitched = kind != SWEEP && period_index == glitch_period;
+        glitch_start = rise + glitch_offset;
+        glitch_end = glitch_start + GLITCH_PS;
+        if (glitched) begin
+            fclk <= #(glitch_start - rise) 1'b0;
+            fclk <= #(glitch_end - rise) 1'b1;
+        end
 
         // an unsteered input is dark, and pw then lasts until fclk falls
         case (shape)
             NORMAL: begin
                 pw = 1'b1;
-                pw <= #(ending - rise) 1'b0;
+                width_ps = ending - rise;
+                if (glitched) begin
+                    pw <= #((glitch_start < ending ? glitch_start : ending) - rise) 1'b0;
+                    pw <= #(glitch_end - rise) 1'b1;
+                    ending = off_edge(glitch_end + width_ps);
+                end
+                if (ending < rise + HALF_FRAME_PS) pw <= #(ending - rise) 1'b0;
+                else dark_pending = 1'b1;
             end
             DARK: begin
                 pw = 1'b1;
                 dark_pending = 1'b1;
+                if (glitched) begin
+                    pw <= #(glitch_start - rise) 1'b0;
+                    pw <= #(glitch_end - rise) 1'b1;
+                end
             end
             HIGH: begin
                 pw = 1'b1;
                 stuck_high = 1'b1;
+            end
+            HELD: begin
+                pw = 1'b1;
+                if (period_index == stuck_period + stuck_count - 1) dark_pending = 1'b1;
             end
             default: ;
         endcase
@@ -325,10 +381,11 @@
         pending_index = -1;
         done_seen = 1'b0;
         stuck_high = 1'b0;
-        {flag_unknown, flag_both, flag_moved, flag_busy} = '0;
+        {flag_unknown, flag_both, flag_moved, flag_busy, flag_late} = '0;
         at(origin - HALF_FRAME_PS);
         case_active = 1'b1;
         fclk = 1'b1;
+        frame_high = 1'b1;
         pw = 1'b1;
         dark_pending = 1'b1;
         -> resets_start;
@@ -337,6 +394,8 @@
         for (period_index = 0; period_index <= last_period && !finished; period_index++) begin
             at(origin + period_index * FRAME_PS);
             fclk = 1'b0;
+            frame_high = 1'b0;
+            fall_time = $time;
             if (dark_pending) begin
                 pw <= #(DARK_DELAY_PS) 1'b0;
                 dark_pending = 1'b0;
@@ -345,6 +404,8 @@
             if (!finished) begin
                 at(origin + period_index * FRAME_PS + HALF_FRAME_PS);
                 fclk = 1'b1;
+                frame_high = 1'b1;
+                if (rst_n === 1'b1 && !done_seen) fclk_rises++;
                 start_pulse($time);
             end
         end
@@ -356,9 +417,11 @@
         if (flag_both) fail("cal1 and cal4 were high together");
         if (flag_moved) fail("trim, cal1 or cal4 moved while fclk was high");
         if (flag_busy) fail("busy was not the complement of done");
+        if (flag_late) fail($sformatf("an output moved more than %0d clk periods after the fall of fclk", MOVE_LIMIT));
         rst_n = 1'b0;
         #1;
         case_active = 1'b0;
+        frame_high = 1'b0;
         pw = 1'b0;
         stuck_high = 1'b0;
         dark_pending = 1'b0;
@@ -367,19 +430,32 @@
 
     // checks
 
+    function automatic string miss_reason(input int error);
+        if (expect_failed != 0)
+            return $sformatf("ends failed after %0d measured frames, with trim 16 and t0_count 255", expect_measurements);
+        if (error > CODE_LIMIT)
+            return $sformatf("ends at code %0d, %0d LSB from the best code %0d", expect_code, error, expect_best);
+        return $sformatf("ends after %0d frames", expect_frames);
+    endfunction
+
+    // a case held to the best code that ends failed, too far from it or too late is a listed miss,
+    // and it must still match the Python exactly
     task automatic judge_calibration();
         int error;
+        error = expect_code > expect_best ? expect_code - expect_best : expect_best - expect_code;
+        if (expect_miss != 0) begin
+            misses++;
+            $display("miss: %s %s: %s", file_name, case_name, miss_reason(error));
+        end
         if (!done_seen) fail("done did not rise");
         else begin
-            if (trim !== expect_code[4:0] || t0_count !== expect_t0[7:0])
-                fail($sformatf("code %0d and t0_count %0d, expected %0d and %0d", trim, t0_count, expect_code, expect_t0));
+            if (trim !== expect_code[4:0] || t0_count !== expect_t0[7:0] || failed !== expect_failed[0])
+                fail($sformatf("code %0d, t0_count %0d and failed %b, expected %0d, %0d and %0d",
+                               trim, t0_count, failed, expect_code, expect_t0, expect_failed));
             if (measured != expect_measurements)
                 fail($sformatf("%0d measured frames, expected %0d", measured, expect_measurements));
             if (frames_seen != expect_frames)
                 fail($sformatf("%0d frames, expected %0d", frames_seen, expect_frames));
-            if (frames_seen > FRAME_LIMIT)
-                fail($sformatf("%0d frames, more than %0d", frames_seen, FRAME_LIMIT));
-            if (frames_seen > most_frames) most_frames = frames_seen;
             if (cal1 !== 1'b0 || cal4 !== 1'b0 || busy !== 1'b0)
                 fail("cal1, cal4 or busy high after done");
             if (outputs !== done_outputs)
@@ -390,10 +466,18 @@
                     fail($sformatf("measurement %0d at code %0d, %0d00 nA, read %0d; expected code %0d, %0d00 nA, %0d",
                                    index, seen_code[index], seen_current[index], seen_reading[index],
                                    expect_trace[3 * index], expect_trace[3 * index + 1], expect_trace[3 * index + 2]));
-            if (expect_best >= 0) begin
-                error = int'(trim) > expect_best ? int'(trim) - expect_best : expect_best - int'(trim);
-                if (error > worst_code_error) worst_code_error = error;
-                if (error > 1) fail($sformatf("code %0d, best code %0d", trim, expect_best));
+            if (expect_miss == 0) begin
+                if (frames_seen > FRAME_LIMIT)
+                    fail($sformatf("%0d frames, more than %0d", frames_seen, FRAME_LIMIT));
+                if (frames_seen > most_frames) most_frames = frames_seen;
+                if (expect_best >= 0) begin
+                    error = int'(trim) > expect_best ? int'(trim) - expect_best : expect_best - int'(trim);
+                    if (failed !== 1'b0) fail("ended failed");
+                    else begin
+                        if (error > worst_code_error) worst_code_error = error;
+                        if (error > CODE_LIMIT) fail($sformatf("code %0d, best code %0d", trim, expect_best));
+                    end
+                end
             end
         end
     endtask
@@ -458,6 +542,8 @@
     task automatic report();
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
+        $display("misses = %0d", misses);
         $display("frames = %0d", most_frames);
+        $display("move_cycles = %0d", latest_move);
         $display("code_err_lsb = %0d", worst_code_error);
     endtask

@@ -4,8 +4,6 @@ module reset_bench;
 
 `include "channel.svh"
 
-    localparam logic [16:0] RESET_OUTPUTS = {1'b0, 1'b0, 5'd16, 1'b1, 1'b0, 8'd0};
-
     // inputs unknown at power-up, and while the first reset holds
     initial begin
         rst_n = 1'bx;

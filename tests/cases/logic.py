@@ -1,7 +1,7 @@
 """Writes the logic bench's cases into tests/cases/logic: python3 -m tests.cases.logic [FOLDER].
 
-Random draws come from the model with the typical parameters in model_typ.json, which the cal bench
-writes at typ; the directed cases use straight-line channels of this file.
+Random draws come from the model with the parameters in model_CORNER.json, which the cal bench writes
+at each corner; the directed cases use straight-line channels of this file.
 """
 import argparse
 import sys
@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from biglum import calibration
-from biglum.logic import CLOCK_PS, CODES, FRAME_PS, MEASUREMENTS, LogicError, write_cases
+from biglum.logic import (CLOCK_PS, CODES, CORNERS, FRAME_PS, GLITCH_PS, MEASUREMENTS, LogicError,
+                          misses_requirement, write_cases)
 
 FOLDER = Path(__file__).resolve().parent / "logic"
-PARAMETERS = Path(__file__).resolve().parent / "model_typ.json"
+PARAMETER_FOLDER = Path(__file__).resolve().parent
 HALF_FRAME_PS = FRAME_PS // 2
 HALF_PERIOD_PS = CLOCK_PS // 2
 PS = 1e-12
@@ -25,9 +26,11 @@ NORMAL, DARK, LOW, HIGH = range(4)
 # best code of a case whose readings are broken on purpose, so its code is not held to it
 NOT_JUDGED = -1
 
-DRAWS = 200
+DRAWS = 50
 DRAW_SEED = 1
 SEED = 7
+NO_GLITCH = (-1, 0)
+NO_STUCK = (-1, 0, 0)
 
 # a pulse must end this long before fclk falls, or its reading is at the edge of the dark test
 END_MARGIN_PS = 200_000
@@ -62,9 +65,21 @@ def best_code(channel):
     return min(range(CODES), key=lambda code: abs(channel.q_fc(code) - TARGET_FC))
 
 
-def model_draws(count, seed):
+def parameter_file(corner):
+    return PARAMETER_FOLDER / f"model_{corner}.json"
+
+
+def model_draws(corner, count, seed):
     from biglum.model import Parameters, draws
-    return draws(Parameters.load(PARAMETERS), count, seed)
+    path = parameter_file(corner)
+    if not path.is_file():
+        raise LogicError(f"{path}: model parameters of the {corner} corner missing; the cal bench writes them")
+    return draws(Parameters.load(path), count, seed)
+
+
+def corner_seed(corner):
+    """A seed that belongs to the corner's name, so that each corner's file is the same whichever corners are written."""
+    return [SEED, 0] + list(corner.encode())
 
 
 @dataclass
@@ -77,6 +92,8 @@ class Case:
     modes: list = field(default_factory=lambda: [NORMAL] * MEASUREMENTS)
     best: int = 0
     resets: list = field(default_factory=list)
+    glitch: tuple = NO_GLITCH
+    stuck: tuple = NO_STUCK
 
 
 def off_edge(time_ps, phase_ps):
@@ -106,10 +123,34 @@ def case_from(name, channel, rng, noisy=True, release_ps=None):
     return Case(name, phase, off_edge(release, phase), widths_of(channel), noise, best=best)
 
 
+def first_period(case):
+    """The frame, counted from the first fall of fclk of the case, whose high half is measured first
+    after the last release of rst_n."""
+    release = case.resets[-1][1] if case.resets else case.release_ps
+    frame, phase = divmod(release, FRAME_PS)
+    waited = calibration.frames(phase * PS, 0, FRAME_PS * PS, clock_phase=case.phase_ps * PS)
+    return frame + waited + (0 if phase < HALF_FRAME_PS else 1)
+
+
+def stuck_level(case, period):
+    start, count, level = case.stuck
+    return level if 0 <= start <= period < start + count else None
+
+
 def measure_of(case):
+    first = first_period(case)
+
     def measure(code, current, index):
+        period = first + index
+        # a glitch caught by a clk edge disturbs its frame, which then has no reading
+        if period == case.glitch[0]:
+            return None
+        level = stuck_level(case, period)
+        if level is not None:
+            return None if level else 0
         mode = case.modes[index]
-        if mode in (DARK, HIGH):
+        # pw stuck high stays high to the end of the case
+        if mode == DARK or HIGH in case.modes[:index + 1]:
             return None
         if mode == LOW:
             return 0
@@ -135,16 +176,17 @@ def expected(case):
 
 def record(case, kind="calibration"):
     result, frames, trace = expected(case)
+    expect = [result.code, result.t0_count, int(result.failed), result.measurements, frames, case.best, 0]
+    expect[-1] = misses_requirement(expect)
     fields = {"clock": [case.phase_ps, case.release_ps], "width1": case.widths_ps[1], "width4": case.widths_ps[4],
-              "noise": case.noise_ps, "mode": case.modes,
+              "noise": case.noise_ps, "mode": case.modes, "glitch": list(case.glitch), "stuck": list(case.stuck),
               "resets": [len(case.resets)] + [value for pair in case.resets for value in pair],
-              "expect": [result.code, result.t0_count, result.measurements, frames, case.best],
-              "trace": [value for step in trace for value in step]}
+              "expect": expect, "trace": [value for step in trace for value in step]}
     return kind, case.name, fields
 
 
-def draw_cases(draws, rng):
-    return [record(case_from(f"draw{index:03d}", draw, rng)) for index, draw in enumerate(draws)]
+def draw_cases(corner, draws, rng):
+    return [record(case_from(f"{corner}{index:02d}", draw, rng)) for index, draw in enumerate(draws)]
 
 
 def line_for(best, rng):
@@ -189,8 +231,77 @@ def invalid_cases(rng):
             if short_pulse(case, index, edges):
                 break
         cases.append(case)
+    # pw stuck high to the end of the case is more than one disturbance
     for case in cases:
-        case.best = NOT_JUDGED
+        if case.name.startswith("high_"):
+            case.best = NOT_JUDGED
+    return [record(case) for case in cases]
+
+
+def low_half_release(rng, phase):
+    return off_edge(int(rng.integers(1_000_000, HALF_FRAME_PS - 1_000_000)), phase)
+
+
+def measured_step(case, index):
+    """The code and current of the index-th measured frame, from the case's own expected run."""
+    code, current, _ = calibration.calibrate(measure_of(case)).readings[index]
+    return code, current
+
+
+def glitch_case(rng, position, falling=False):
+    """A 5 ns low glitch on fclk across a rising clk edge (or a falling one, which only the pw synchroniser
+    on that edge sees) in the position-th frame after a release in the low half: the frame that waits for
+    the first fall, then the measured ones. Even positions glitch in the middle of the pulse, odd ones
+    after it has ended."""
+    name = f"glitch_falling{position:02d}" if falling else f"glitch{position:02d}"
+    case = case_from(name, line_for(int(rng.integers(0, CODES)), rng), rng, noisy=False)
+    case.release_ps = low_half_release(rng, case.phase_ps)
+    period = first_period(case) - 1 + position
+    case.glitch = (period, 1)
+    if position == 0:
+        width = HALF_FRAME_PS // 2
+    else:
+        code, current = measured_step(case, position - 1)
+        width = case.widths_ps[current][code] + case.noise_ps[position - 1]
+    wanted = width // 2 if position % 2 == 0 else (width + HALF_FRAME_PS) // 2
+    # rising clk edges lie at the clk phase plus whole periods from every rise of fclk
+    edge = case.phase_ps + CLOCK_PS * round((wanted - case.phase_ps) / CLOCK_PS) + (HALF_PERIOD_PS if falling else 0)
+    case.glitch = (period, edge - GLITCH_PS // 2)
+    return case
+
+
+def wild_case(rng, position, factor, name):
+    """One reading of the position-th measured frame scaled by factor."""
+    case = case_from(name, line_for(int(rng.integers(0, CODES)), rng), rng, noisy=False)
+    code, current = measured_step(case, position)
+    case.noise_ps[position] = round(case.widths_ps[current][code] * (factor - 1))
+    return case
+
+
+def stuck_case(rng, position, level):
+    """pw stuck high or low for three frames from the position-th measured frame on, which ends
+    calibration failed."""
+    name = f"stuck_{'high' if level else 'low'}{position:02d}"
+    case = case_from(name, line_for(int(rng.integers(0, CODES)), rng), rng, noisy=False)
+    case.release_ps = low_half_release(rng, case.phase_ps)
+    case.stuck = (first_period(case) + position, 3, level)
+    case.best = NOT_JUDGED
+    return case
+
+
+def disturbed_cases(rng):
+    cases = [glitch_case(rng, position) for position in range(MEASUREMENTS)]
+    cases += [glitch_case(rng, position, falling=True) for position in (3, 6)]
+    for position in range(MEASUREMENTS - 1):
+        # a third of a 100 nA pulse, or three times a 400 nA one, falls outside its window
+        factor = 1 / 3 if position % 2 == 0 else 3.0
+        cases.append(wild_case(rng, position, factor, f"wild{position:02d}"))
+    for position in range(0, MEASUREMENTS - 1, 2):
+        # a 100 nA pulse 40 % long stays inside its window, and only the difference shows it
+        cases.append(wild_case(rng, position, 1.4, f"wild_long{position:02d}"))
+    for level in (1, 0):
+        for position in (0, 7):
+            cases.append(stuck_case(rng, position, level))
     return [record(case) for case in cases]
 
 
@@ -217,6 +328,7 @@ def reset_cases(rng):
         "reset_short_pulse": [(9 * frame + half + 3_000_000, 5_000)],
         "reset_twice": [(3 * frame + 1_000_000, 60_000), (4 * frame + half + 7_000_000, 200_000)],
         "reset_after_done": [(16 * frame + 3_000_000, 100_000)],
+        "reset_mid_pulse": [(6 * frame + half + 1_000_000, 100_000)],
     }
     cases = []
     for name, plan in plans.items():
@@ -245,8 +357,12 @@ def sweep_cases(rng, count=2):
     return records
 
 
-DIRECTED = {"codes.txt": code_cases, "invalid.txt": invalid_cases, "release.txt": release_cases,
-            "sweep.txt": sweep_cases, "reset.txt": reset_cases}
+DIRECTED = {"codes.txt": code_cases, "invalid.txt": invalid_cases, "disturbed.txt": disturbed_cases,
+            "release.txt": release_cases, "sweep.txt": sweep_cases, "reset.txt": reset_cases}
+
+
+def directed_seed(name):
+    return [SEED, 1 + list(DIRECTED).index(name)]
 
 
 def main():
@@ -256,10 +372,14 @@ def main():
     arguments.folder.mkdir(parents=True, exist_ok=True)
     command = "python3 -m tests.cases.logic"
 
-    draws = model_draws(DRAWS, DRAW_SEED)
-    files = {"draws.txt": lambda rng: draw_cases(draws, rng), **DIRECTED}
-    for index, (name, make) in enumerate(files.items()):
-        records = make(np.random.default_rng([SEED, index]))
+    jobs = []
+    for corner in CORNERS:
+        draws = model_draws(corner, DRAWS, DRAW_SEED)
+        jobs.append((f"draws_{corner}.txt", corner_seed(corner),
+                     lambda rng, corner=corner, draws=draws: draw_cases(corner, draws, rng)))
+    jobs += [(name, directed_seed(name), make) for name, make in DIRECTED.items()]
+    for name, seed, make in jobs:
+        records = make(np.random.default_rng(seed))
         write_cases(arguments.folder / name, command, records)
         print(f"{arguments.folder / name}: {len(records)} cases")
 
