@@ -37,9 +37,7 @@ flow-picture:
 crossings: layout
 	signoff sim crossings/crossings.toml channel trim linearity cal -j $(JOBS) --out build/crossings
 
-logic_cases: layout
-	signoff sim $(CONFIG) cal --corner typ -j 1 --out build/cal_typ
-	cp build/cal_typ/spec/cal/typ/model.json tests/cases/model_typ.json
+logic_cases:
 	$(PYTHON) -m tests.cases.logic
 
 range: layout

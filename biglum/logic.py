@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/logic"
 BENCHES = ROOT / "benches/logic"
 DESIGN = ROOT / "rtl/biglum_cal.sv"
-CORNERS = ("typ",)
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 DRAW_FILES = tuple(f"draws_{corner}.txt" for corner in CORNERS)
 LOGIC_FILES = DRAW_FILES + ("codes.txt", "invalid.txt", "disturbed.txt", "release.txt", "sweep.txt")
 RESET_FILES = ("reset.txt",)
@@ -218,8 +218,9 @@ def main():
     folder = (arguments.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    logic = run_bench("logic_bench", folder, arguments.cases, LOGIC_FILES, LOGIC_FIGURES)
-    reset = run_bench("reset_bench", folder, arguments.cases, RESET_FILES, RESET_FIGURES)
+    cases = arguments.cases.resolve()
+    logic = run_bench("logic_bench", folder, cases, LOGIC_FILES, LOGIC_FIGURES)
+    reset = run_bench("reset_bench", folder, cases, RESET_FILES, RESET_FIGURES)
 
     print(f"failures = {logic['failures'] + reset['failures']}")
     print(f"misses = {logic['misses'] + reset['misses']}")
