@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from biglum import calibration
-from biglum.logic import LogicError, read_cases, read_figures, write_cases
+from biglum.logic import CORNERS, MEASUREMENTS, LogicError, misses_requirement, read_cases, read_figures, write_cases
 from cases import logic as generator
 from cases.logic import HALF_FRAME_PS, Case, LineChannel, expected, record, widths_of
 
@@ -22,7 +22,7 @@ def stand_in():
 def stand_in_case(noise=None, release=15_000_000):
     # the first clk edge comes 5 ns after the rise of pw, so every reading is width / 10 ns rounded
     channel = stand_in()
-    return Case("stand_in", 5_000, release, widths_of(channel), noise or [0] * 12, best=channel.best_code)
+    return Case("stand_in", 5_000, release, widths_of(channel), noise or [0] * MEASUREMENTS, best=channel.best_code)
 
 
 def test_stand_in_best_code():
@@ -35,11 +35,12 @@ def test_stand_in_calibrates_to_its_best_code():
     result, frames, trace = expected(stand_in_case())
     assert (result.code, result.t0_count, result.measurements, frames) == (20, 50, 12, 12)
     assert trace == [(16, 1, 340), (16, 4, 123), (24, 1, 360), (24, 4, 128), (20, 1, 350), (20, 4, 125),
-                     (22, 1, 355), (22, 4, 126), (21, 1, 353), (21, 4, 126), (20, 1, 350), (20, 4, 125)]
+                     (22, 1, 355), (22, 4, 126), (21, 1, 353), (21, 4, 126), (20, 1, 350), (20, 4, 125),
+                     (-1, -1, -1)]
 
 
 def test_noise_lands_on_its_own_measurement():
-    noise = [0] * 12
+    noise = [0] * MEASUREMENTS
     noise[1] = 10_000
     noise[2] = -10_000
     _, _, trace = expected(stand_in_case(noise))
@@ -54,7 +55,7 @@ def test_release_in_the_low_half_waits_a_frame():
 def test_record_carries_the_expected_values():
     kind, name, fields = record(stand_in_case())
     assert (kind, name) == ("calibration", "stand_in")
-    assert fields["expect"] == [20, 50, 12, 12, 20]
+    assert fields["expect"] == [20, 50, 0, 12, 12, 20, 0]
     assert fields["width1"][20] == 3_500_000
     assert fields["width4"][20] == 1_250_000
 
@@ -64,25 +65,104 @@ def test_a_pulse_on_a_clk_edge_moves_one_ps_later():
     assert generator.off_edge(10_000_000 + 1_230_001 + 5_000, 5_000) == 11_235_001
 
 
-def test_a_dark_or_missing_pulse_stops_the_search():
-    for mode, index in ((generator.DARK, 0), (generator.LOW, 0), (generator.DARK, 7), (generator.HIGH, 10)):
-        case = stand_in_case()
-        case.modes[index] = mode
-        result, frames, _ = expected(case)
-        assert (result.code, result.t0_count, result.measurements, frames) == (16, 255, index + 1, index + 1)
+@pytest.mark.parametrize("mode, index", [(generator.DARK, 0), (generator.LOW, 0), (generator.DARK, 7),
+                                         (generator.LOW, 11)])
+def test_one_missing_pulse_is_measured_again(mode, index):
+    case = stand_in_case()
+    case.modes[index] = mode
+    result, frames, trace = expected(case)
+    assert (result.code, result.t0_count, result.failed, result.measurements, frames) == (20, 50, False, 13, 13)
+    assert trace[index][2] == (-1 if mode == generator.DARK else 0)
+    assert trace[index][:2] == trace[index + 1][:2]
 
 
-@pytest.mark.parametrize("offset, code", [(0, 12), (1, 12), (-1, 13)])
-def test_the_nearer_of_the_last_two_codes_is_kept(offset, code):
-    # dN = 200 + offset + 2 code: a tie at 12 and 13 keeps the lower code
+@pytest.mark.parametrize("first, second", [(0, 1), (3, 9), (10, 11)])
+def test_a_second_missing_pulse_ends_failed(first, second):
+    case = stand_in_case()
+    case.modes[first] = case.modes[second] = generator.DARK
+    result, frames, _ = expected(case)
+    assert (result.code, result.t0_count, result.failed, result.measurements, frames) == (16, 255, True, second + 1,
+                                                                                         second + 1)
+
+
+def test_pw_stuck_high_ends_failed_on_the_next_frame():
+    case = stand_in_case()
+    case.modes[4] = generator.HIGH
+    result, _, _ = expected(case)
+    assert (result.code, result.t0_count, result.failed, result.measurements) == (16, 255, True, 6)
+
+
+def test_a_retry_with_a_waited_frame_ends_within_14_frames():
+    case = stand_in_case(release=5_000_000)
+    case.modes[11] = generator.DARK
+    result, frames, _ = expected(case)
+    assert (result.measurements, frames) == (13, 14)
+
+
+@pytest.mark.parametrize("offset, code", [(0, 13), (1, 12), (-1, 13), (2, 12)])
+def test_the_fitted_line_gives_the_code_rounded_half_up(offset, code):
+    # dN = 200 + offset + 2 code reaches 225 at code (25 - offset) / 2
     def measure(trial, current, index):
         n4 = 100 + trial
         return n4 if current == 4 else n4 + 200 + offset + 2 * trial
 
     result = calibration.calibrate(measure)
     n4 = 100 + code
-    assert result.code == code
+    assert (result.code, result.measurements, result.failed) == (code, 12, False)
+    assert result.readings[-1][0] == code
     assert result.t0_count == (4 * n4 - (n4 + 200 + offset + 2 * code) + 1) // 3
+
+
+def test_the_refit_over_six_readings_keeps_its_own_code():
+    # a corrective pair that reads 6 half periods high pulls the line by one code
+    def measure(trial, current, index):
+        n4 = 100 + trial
+        extra = 6 if index >= 10 and current == 1 else 0
+        return n4 if current == 4 else n4 + 200 + 2 * trial + extra
+
+    sums = calibration.Sums()
+    result = calibration.calibrate(measure)
+    for index in range(0, 12, 2):
+        (code, _, single), (_, _, quadruple) = result.readings[index:index + 2]
+        sums.add(code, single - quadruple)
+    assert result.readings[10][0] == 13
+    assert result.code == sums.target_code() == 12
+
+
+def test_the_sums_give_the_least_squares_crossing():
+    sums = calibration.Sums()
+    for code, difference in ((16, 240), (8, 218), (12, 229), (10, 224), (11, 226)):
+        sums.add(code, difference)
+    slope, intercept = generator.np.polyfit([16, 8, 12, 10, 11], [240, 218, 229, 224, 226], 1)
+    assert sums.target_code() == int((225 - intercept) / slope + 0.5)
+
+
+def test_falling_readings_end_failed():
+    def measure(trial, current, index):
+        return 100 if current == 4 else 300 + 40 - trial
+
+    result = calibration.calibrate(measure)
+    assert (result.code, result.t0_count, result.failed, result.measurements) == (16, 255, True, 10)
+
+
+@pytest.mark.parametrize("single, quadruple, valid", [
+    (200, 50, True), (199, 49, False), (480, 150, True), (481, 150, False), (350, 200, True), (349, 200, False),
+    (250, 50, True), (249, 49, False), (600, 300, True), (601, 301, False)])
+def test_reading_windows(single, quadruple, valid):
+    def measure(trial, current, index):
+        if index < 2:
+            return single if current == 1 else quadruple
+        return 100 + trial if current == 4 else 300 + 2 * trial + 25
+
+    result = calibration.calibrate(measure)
+    assert (result.readings[1][2] == quadruple and result.readings[2][1] == 1) == valid
+
+
+@pytest.mark.parametrize("expect, miss", [
+    ([20, 50, 0, 12, 12, 20, 0], 0), ([21, 50, 0, 12, 12, 20, 0], 0), ([22, 50, 0, 12, 12, 20, 0], 1),
+    ([16, 255, 1, 2, 2, 20, 0], 1), ([16, 255, 1, 2, 2, -1, 0], 0), ([20, 50, 0, 13, 15, 20, 0], 1)])
+def test_a_case_held_to_its_best_code_that_misses_is_flagged(expect, miss):
+    assert misses_requirement(expect) == miss
 
 
 @pytest.mark.parametrize("release_ns, clock_ns, frames", [
@@ -104,12 +184,19 @@ def test_committed_directed_cases_match_their_generator(tmp_path):
         assert written == (ROOT / "tests/cases/logic" / name).read_text().splitlines()[1:], name
 
 
-def test_committed_draws_match_the_model(tmp_path):
-    draws = generator.model_draws(generator.DRAWS, generator.DRAW_SEED)
-    write_cases(tmp_path / "draws.txt", "test",
-                generator.draw_cases(draws, generator.np.random.default_rng([generator.SEED, 0])))
-    written = (tmp_path / "draws.txt").read_text().splitlines()[1:]
-    assert written == (ROOT / "tests/cases/logic/draws.txt").read_text().splitlines()[1:]
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_draws_match_the_model(tmp_path, corner):
+    draws = generator.model_draws(corner, generator.DRAWS, generator.DRAW_SEED)
+    name = f"draws_{corner}.txt"
+    write_cases(tmp_path / name, "test",
+                generator.draw_cases(corner, draws, generator.np.random.default_rng(generator.corner_seed(corner))))
+    written = (tmp_path / name).read_text().splitlines()[1:]
+    assert written == (ROOT / "tests/cases/logic" / name).read_text().splitlines()[1:]
+
+
+def test_draws_cover_every_corner():
+    assert set(CORNERS) == {"typ", "slow_cold", "slow_hot", "fast_hot"}
+    assert not (ROOT / "tests/cases/logic/draws.txt").exists()
 
 
 # case files and bench output
@@ -121,7 +208,7 @@ def good_case_file(path):
 
 def test_case_file_reads_back(tmp_path):
     (kind, name, fields), = read_cases(good_case_file(tmp_path / "cases.txt"))
-    assert (kind, name, fields["expect"]) == ("calibration", "stand_in", [20, 50, 12, 12, 20])
+    assert (kind, name, fields["expect"]) == ("calibration", "stand_in", [20, 50, 0, 12, 12, 20, 0])
 
 
 @pytest.mark.parametrize("damage", ["missing", "header", "truncated", "word", "field", "range"])
@@ -205,7 +292,7 @@ def test_command_fails_on_a_bench_without_its_result_lines(tmp_path):
     tools = fake_tools(tmp_path / "bin", "cases = 292\\nfailures = 0\\n")
     run = run_command(tmp_path, ROOT / "tests/cases/logic", tools)
     assert run.returncode != 0
-    assert "printed no frames, code_err_lsb" in run.stderr
+    assert "printed no misses, frames, move_cycles, code_err_lsb" in run.stderr
     assert "failures =" not in run.stdout
 
 
