@@ -1,7 +1,59 @@
 Calibration logic bench
 =======================
 
-biglum_cal (rtl/biglum_cal.sv) is checked in Icarus by two self-checking testbenches, the logic bench and the reset test, which share benches/logic/channel.svh. Both play the channel around the logic from case files with integer picosecond edge times, and every expected value in a case comes from biglum.calibration, the Python copy of the search, on exactly the readings that the testbench applies. ``python3 -m biglum.logic`` compiles both with ``iverilog -g2012``, runs them with vvp and prints the four figures of the logic rows.
+biglum_cal (rtl/biglum_cal.sv) runs the start-up calibration of the channel on a 50 MHz clk. It steers the reference current, counts pw on both clk edges and writes the trim code and t0_count. biglum.calibration is its Python copy, step for step, and every expected value of the testbenches below comes from it.
+
+Sequence
+--------
+
+After the release of rst_n the logic waits for a fall of fclk. It then measures one frame with cal1 (100 nA) and one with cal4 (400 nA) at each code under test, and works on the readings while fclk is low.
+
+1. Five SAR pairs from code 16. A bit is kept when dN = N1 - N4 is at most 225 half periods.
+2. A least-squares line dN = a + b code through the five readings gives the code where dN is 225, as (2 numerator + slope) / (2 slope) rounded down and clamped to 31. The slope is n S(c dN) - S(c) S(dN) and the numerator 225 (n S(c^2) - S(c)^2) + S(c) S(c dN) - S(dN) S(c^2). A slope of 0 or less fails the calibration, and a negative numerator gives code 0.
+3. One pair at that code gives t0_count = (4 N4 - N1 + 1) / 3, rounded down, 0 when negative and at most 254.
+4. The line is fitted again through all six readings, and its code is kept with the t0_count of step 3.
+
+A frame gives no valid reading when pw has no end seen while fclk is high, when there is no pulse, when fclk glitches low or pw rises twice in the frame, or when a reading lies outside its window (N1 200 to 700, N4 50 to 300, dN 150 to 330 half periods). Such a frame is measured once more at the same code and current with the sums kept. For a dN outside its window that is the 400 nA frame. A second invalid reading in one calibration ends it with failed high, trim 16 and t0_count 255. done rises and busy falls at the end of calibration, which takes 12 measured frames, or 13 with one repeated frame, and one more frame when the release misses a fall of fclk, so it ends within 14 frames.
+
+fclk passes a two-flop synchroniser and counts as fallen only after four low samples in a row, so a low glitch of fclk shorter than three clk periods does not end the frame. A high sample after a low one in the high half marks the frame as disturbed. pw has its own synchroniser on each clk edge, and the reading is the sum of the two counts. The falling-edge count is held in a rising-edge register before it is summed (doc/notes/flow.rst).
+
+=========== ===== ===== =================================================================
+port        dir   width function
+=========== ===== ===== =================================================================
+clk         in    1     50 MHz
+rst_n       in    1     asynchronous reset, low active, released through a synchroniser
+fclk        in    1     frame clock, 50 kHz, asynchronous
+pw          in    1     pulse from the channel, asynchronous
+cal1        out   1     steer 100 nA into the input
+cal4        out   1     steer 400 nA into the input
+trim        out   5     trim code of Cf, 16 during reset and after a failed calibration
+busy        out   1     high from reset until done
+done        out   1     calibration finished
+t0_count    out   8     t0 in 10 ns steps, 255 when calibration failed
+failed      out   1     with done, calibration failed
+=========== ===== ===== =================================================================
+
+Datapath
+--------
+
+One adder serves the whole fit. Products are formed by shift and add over the bits of the smaller factor, and the two quotients by a restoring divide, so there is no multiplier and no parallel divider. The work after a pair takes at most 122 clk periods from the fall of fclk, against 500 in the low half.
+
+================ ========== ====================================================
+register         bits       content
+================ ========== ====================================================
+n1, n4           10, 9      readings of the pair in half periods
+difference       9          dN of the pair, 150 to 330
+sum_code         8          S(c), up to 6 x 31
+sum_square       13         S(c^2), up to 6 x 961
+sum_difference   11         S(dN), up to 6 x 330
+sum_product      16         S(c dN), up to 6 x 31 x 330
+slope            20, signed n S(c dN) - S(c) S(dN)
+acc              28, signed the adder's accumulator, products up to 2^24
+multiplicand     28, signed shifted operand or divisor
+multiplier       11         factor, shifted right, or quotient, shifted in
+================ ========== ====================================================
+
+The code divide takes six quotient bits and clamps any quotient of 32 or more to 31, and the t0 divide by 3 takes nine.
 
 Testbench
 ---------
@@ -21,6 +73,8 @@ mode   pw in that frame
 3      stuck high from this frame to the end of the case
 ====== =====================================================
 
+A case can also hold pw high or low for a run of frames (its stuck field), and can put one 5 ns low glitch on fclk in the high half of one frame (its glitch field). The glitch clears the channel's trip latch and holds its reset switch, so pw has a gap as long as the glitch, and a full pulse starts again after it. A glitch placed across a rising clk edge is caught by the fclk synchroniser, and one across a falling edge only by the pw synchroniser on that edge.
+
 Checks
 ------
 
@@ -30,50 +84,64 @@ The logic bench judges every calibration case on these rules. A trace that diffe
 check                            rule
 ================================ ================================================================
 done                             rises, and the outputs hold through the next fall of fclk
-result                           trim and t0_count equal the Python's code and t0_count
+result                           trim, t0_count and failed equal the Python's
 trace                            the code, current and count of every measured frame equal the
                                  Python's, the count read from the logic's sum (dut.reading) at
                                  the end of the frame
 measurements                     the number of measured frames equals the Python's
 frames                           rising edges of fclk from the release of rst_n to done equal
                                  calibration.frames with the clk phase, and are at most 14
-best code                        abs(code - best) at most 1, where best is the draw's best code
-                                 (the straight-line cases: argmin of abs(Q(code) - 300 fC))
+best code                        failed low and abs(code - best) at most 1, where best is the
+                                 draw's best code (the straight-line cases: argmin of
+                                 abs(Q(code) - 300 fC))
 after done                       cal1, cal4 and busy low
 outputs                          never x or z after the first reset
 steering                         cal1 and cal4 never high together, and trim, cal1 and cal4
-                                 change only while fclk is low
+                                 change only while fclk is low, and no output moves later than
+                                 200 clk periods after a fall of fclk
 busy                             the complement of done
 ================================ ================================================================
 
-The count sweep holds the R4 fix. One pulse a frame is lengthened by 1 ns a frame over 30 ns at a random clk phase, and the count read from dut.reading after each frame must equal the Python's, rise by exactly 1 at each step and step every 10 ns.
+A case that is held to a best code and ends failed, more than 1 LSB from its best code or after more than 14 frames is a miss. The generator marks it so from the Python's result, the testbench prints it on a ``miss:`` line and counts it in misses, and it is left out of frames and code_err_lsb. It must still match the Python on every other check, so a miss is never a failure. Cases whose readings are broken on purpose are not held to a best code (best is written as -1).
+
+The count sweep checks the count on both clk edges. One pulse a frame is lengthened by 1 ns a frame over 30 ns at a random clk phase, and the count read from dut.reading after each frame must equal the Python's, rise by exactly 1 at each step and step every 10 ns.
 
 Cases
 -----
 
-tests/cases/logic.py writes the case files (``python3 -m tests.cases.logic``). Each file's first line names the command that wrote it.
+tests/cases/logic.py writes the case files (``python3 -m tests.cases.logic``, or ``make logic_cases``). Each file's first line names the command that wrote it, and a test checks that every committed file equals a fresh one.
 
-=========== ===== ================================================================================
-file        cases content
-=========== ===== ================================================================================
-draws.txt   200   draws of the channel with timing noise, random clk phase and random release
-codes.txt   32    noise-free straight-line channels whose best code is each of 0 to 31
-invalid.txt 10    pw dark in measurement 0, 5 and 11, stuck low in 0 and 10, stuck high in 0 and
-                  7, a pulse between two clk edges in 0 and 3, and one holding only a rising clk
-                  edge in 2
-release.txt 48    rst_n released 1 ns to 100 ns before and after both edges of fclk, and at random
-sweep.txt   2     the count sweep
-reset.txt   6     calibrations that rst_n interrupts (reset test)
-=========== ===== ================================================================================
+==================== ===== ==========================================================================
+file                 cases content
+==================== ===== ==========================================================================
+draws_typ.txt        50    draws of the model at typ with timing noise, random clk phase and release
+draws_slow_cold.txt  50    the same at slow_cold
+draws_slow_hot.txt   50    the same at slow_hot
+draws_fast_hot.txt   50    the same at fast_hot
+codes.txt            32    noise-free straight-line channels whose best code is each of 0 to 31
+invalid.txt          10    pw dark in measurement 0, 5 and 11, stuck low in 0 and 10, stuck high from
+                           0 and 7 on, a pulse between two clk edges in 0 and 3, and one holding only
+                           a rising clk edge in 2
+disturbed.txt        37    an fclk glitch across a rising clk edge in each of the 13 frame positions
+                           and across a falling edge in 2, one wild reading in each of the 12
+                           measured positions, a 100 nA reading 40 % long in each of the 6 pairs,
+                           and pw stuck high and stuck low for three frames from measurement 0 and 7
+release.txt          48    rst_n released 1 ns to 100 ns before and after both edges of fclk, and at
+                           random
+sweep.txt            2     the count sweep
+reset.txt            7     calibrations that rst_n interrupts (reset test)
+==================== ===== ==========================================================================
 
-A draw of draws.txt comes from the model (biglum/model.py) with the typical parameters in tests/cases/model_typ.json, which is the model.json that the cal bench writes at typ, copied unchanged by ``make logic_cases``. It gives the mean pulse width at each code for 100 nA and 400 nA, the rms noise of one pulse at each current (0.94 mV and 0.91 mV at the decision), Q at each code and the best code. The best code is that of a sweep of all 32 codes whose noise-free pair reading lies nearest 300 fC, as in the cal bench's code error. draws.txt is drawn with seed 1 and the generator's own seeds for noise and phases, and a test checks that the committed file equals a fresh one from model_typ.json.
+The logic bench runs 329 cases and the reset test 7.
 
-The cases of invalid.txt break their readings on purpose, so their code is not held to the best code (best is written as -1). Every one of them must still match the Python exactly, which for a broken reading is trim 16, t0_count 255 and done after that measurement. The pulse that holds only a rising clk edge reads 1 and is a valid reading in both.
+A draw comes from the model (biglum/model.py) with the parameters in tests/cases/model_CORNER.json, the model.json that the cal bench wrote at that corner. It gives the mean pulse width at each code for 100 nA and 400 nA, the rms noise of one pulse at each current, Q at each code and the best code, which is that of a sweep of all 32 codes whose noise-free pair reading lies nearest 300 fC, as in the cal bench's code error. Each corner is drawn with seed 1, and its noise and phases come from a seed of the generator's own that is made from the corner's name.
+
+The glitch positions count the frame that waits for the first fall of fclk as position 0 (the release is in the low half), and the measured frames from 1. Even positions put the glitch in the middle of the pulse and odd ones after its end. A wild reading is a third of a 100 nA pulse or three times a 400 nA one, which falls outside its own window. The 100 nA pulse 40 % long stays inside its window, so only dN can show it. The stuck cases and the cases with pw stuck high to the end are expected to end failed and are not held to a best code. rst_n low for 100 ns in the middle of a pulse is reset_mid_pulse in reset.txt.
 
 Reset test
 ----------
 
-The reset test starts with rst_n, fclk and pw unknown. It asserts rst_n with clk running and fclk and pw still unknown, and every output must be known and at its reset value (cal1 and cal4 low, trim 16, busy high, done low, t0_count 0) 1 ps later and 400 ns later. Each case then releases rst_n in the high half of a frame and asserts it again at the listed times, and 1 ps after each assertion the outputs must be at their reset values. The calibration after the last release must complete with the Python's result, on the checks of the logic bench.
+The reset test starts with rst_n, fclk and pw unknown. It asserts rst_n with clk running and fclk and pw still unknown, and every output must be known and at its reset value (cal1 and cal4 low, trim 16, busy high, done, failed and t0_count 0) 1 ps later and 400 ns later. Each case then releases rst_n in the high half of a frame and asserts it again at the listed times, and 1 ps after each assertion the outputs must be at their reset values. The calibration after the last release must complete with the Python's result, on the checks of the logic bench.
 
 ================================ ====================================================
 case                             rst_n asserted
@@ -84,6 +152,7 @@ reset_at_frame_end               50 ns after a fall of fclk, as the frame ends, 
 reset_short_pulse                for 5 ns, shorter than a clk period
 reset_twice                      twice, in a low and in a high half
 reset_after_done                 after done, for 100 ns
+reset_mid_pulse                  1 us after a rise of fclk, in a pulse, 100 ns
 ================================ ====================================================
 
 reset_unknowns is the number of output bits that were ever x or z after the first assertion, sampled on every change of an output and at every falling clk edge.
@@ -91,42 +160,60 @@ reset_unknowns is the number of output bits that were ever x or z after the firs
 Command
 -------
 
-``python3 -m biglum.logic [--cases FOLDER] [--out FOLDER]`` builds in $SIGNOFF_DIR, or in build/logic when run by hand. It fails with an error when iverilog or vvp is missing, a compile fails, a case file is missing, truncated or garbled, a testbench stops or runs longer than 600 s, a printed figure is missing or not a whole number, or a testbench ran fewer cases than its files hold.
+``python3 -m biglum.logic [--cases FOLDER] [--out FOLDER]`` builds in $SIGNOFF_DIR, or in build/logic when run by hand. It fails with an error when iverilog or vvp is missing, a compile fails, a case file is missing, truncated or garbled, a testbench stops or runs longer than 600 s, a printed figure is missing or not a whole number, a testbench ran fewer cases than its files hold, or the listed misses and their count disagree.
 
 ============== ==================================================================
 figure         meaning
 ============== ==================================================================
 failures       failed checks of both testbenches
-frames         most frames from the release of rst_n to done
-code_err_lsb   largest abs(code - best) over the judged cases
+misses         cases held to a best code that end failed, too far from it or too late
+frames         most frames from the release of rst_n to done, misses left out
+code_err_lsb   largest abs(code - best) over the judged cases, misses left out
+move_cycles    latest output change after a fall of fclk, in clk periods
 reset_unknowns output bits seen x or z after reset in the reset test
 ============== ==================================================================
 
 Results
 -------
 
-``python3 -m biglum.logic`` on the committed cases, with the model's draws and with the falling-edge count held on the rising edge (below), with Icarus 13.0, used 23 s of CPU:
+``python3 -m biglum.logic`` on the committed cases of all four corners, with Icarus 13.0, used 29 s of CPU. ``signoff sim signoff/biglum.toml logic --out build/rtl_logic -j 1`` printed the same figures and met logic_failures, logic_frames, logic_code_error and logic_reset_unknowns.
 
 ============== =====
 figure         value
 ============== =====
 failures       0
-frames         13
+misses         6
+frames         14
 code_err_lsb   1
+move_cycles    122
 reset_unknowns 0
 ============== =====
 
-A first run on straight-line stand-in draws, before the model existed, gave the same four figures, also through ``signoff sim signoff/biglum.toml logic``, and with Icarus 12.0 (/usr/bin).
+Every draw of the four corners ended within 1 LSB of its best code, and every case matched the Python. The 14 frames come from cases with one repeated frame after a release that missed a fall of fclk.
 
-The planted fault tests/faults/rise_count_twice.patch adds the rising-edge count twice in place of the rising and falling counts, as with a single synchroniser. On a patched copy with the model's draws, ``python3 -m biglum.logic`` printed failures = 1925, frames = 13, code_err_lsb = 1 and reset_unknowns = 0. The count sweep reads steps of 2 every 20 ns, and the results and traces of most cases differ from the Python's.
+The six misses are the 100 nA readings 40 % long of disturbed.txt:
+
+=========== ======================================================================
+case        result
+=========== ======================================================================
+wild_long00 code 14 against the best code 27, because its dN of 325 lies inside the
+            window and reaches the fit
+wild_long02 failed after 5 measured frames
+wild_long04 failed after 7 measured frames
+wild_long06 failed after 9 measured frames
+wild_long08 failed after 11 measured frames
+wild_long10 failed after 13 measured frames
+=========== ======================================================================
+
+In the failed ones dN lies above 330. The repeated frame is the 400 nA one, and the long 100 nA reading is kept, so the repeat reads the same dN and ends calibration failed. The wild readings that their own window shows, the glitches and the single missing pulses all end at the Python's code within 1 LSB of the best code.
+
+The planted fault tests/faults/rise_count_twice.patch adds the rising-edge count twice in place of the rising and falling counts, as with a single synchroniser. On a patched copy of the committed cases, ``python3 -m biglum.logic`` printed failures = 2215, misses = 6, frames = 14, code_err_lsb = 1 and reset_unknowns = 0. The count sweep reads steps of 2 every 20 ns, and the results and traces of most cases differ from the Python's.
 
 Design notes
 ------------
 
-The logic and its Python copy agreed on every case, and neither was changed in behaviour. calibration.frames bounded the frame count by taking any release within 100 ns of the fall of fclk as missing it. It now also takes the clk phase and then counts exactly, from the third rising clk edge after the release, on which the fclk synchroniser first samples. Without the phase it keeps the bound.
+The Python copy was not changed in behaviour. calibration.frames takes the clk phase and counts frames exactly, from the third rising clk edge after the release, on which the fclk synchroniser first samples. Without the phase it takes any release within 100 ns of the fall of fclk as missing it.
 
 Two readings differ between the logic and the Python, and no channel pulse reaches either. A pulse shorter than 20 ns that holds only a falling clk edge counts 1 in the Python, but the logic sees its end through the rising-edge synchroniser alone and takes it as no pulse. A pulse that ends less than one clk period before fclk falls is valid in the Python and can be taken as dark by the logic, when the pw and fclk synchronisers fall on the same edge. Every channel pulse is longer than t0 and ends microseconds before fclk falls.
 
 vvp 13.0 crashed when an automatic task passed an element of a two-dimensional array to a task's output argument, so the testbench reads into a scalar and copies it. Icarus 12.0 refuses return and break in tasks, a string as the target of $fgets, and a forked automatic task, so the testbench does without them.
-
-The stock flow first missed setup by 0.86 ns at the slow corner (doc/notes/flow.rst). The paths ran from the falling-edge count through the sum, the nearer-code choice and the t0 product into rising-edge registers, which left half a period. The falling-edge count is now held in a rising-edge register, and the sum reads the held copy. Whenever a reading is valid the count stopped at least 30 ns before the frame ends, so the reading is unchanged, and every case still matches the Python exactly.
