@@ -39,7 +39,7 @@ While fclk is low the reset switch holds out at VCM. The rising edge of fclk rai
 
 cells/core.spice (ota, reset_switch, cf_array) and cells/biglum.spice join the leaves. The core is drawn as one cell by layout/core.py (`make layout`) and is listed in signoff/biglum.toml with its layout, so every bench that instantiates it simulates the netlist that Magic extracts from build/layout/core.gds. signoff/core.toml checks the drawn core with DRC, LVS, extraction, a release-charge row on the extracted core alone and the project's own measurement of two of the kit's rules (biglum/rules.py). The transistor benches drive the trim and steering pins from sources, as the calibration logic would.
 
-The calibration logic biglum_cal (rtl/biglum_cal.sv) is synthesisable SystemVerilog: a two-flop synchroniser on fclk, one synchroniser on each clk edge for pw with the two counts added, a five-step SAR search with one corrective pair, and t0_count from the kept code's pair. doc/datasheet.rst gives its ports and sequence. Its self-checking testbench and reset test run in Icarus around the model (`python3 -m biglum.logic`, doc/notes/logic.rst), and the stock OpenROAD flow takes it to a routed block on sg13g2_stdcell (`make flow`, doc/notes/flow.rst).
+The calibration logic biglum_cal (rtl/biglum_cal.sv) is synthesisable SystemVerilog: a two-flop synchroniser on fclk, one synchroniser on each clk edge for pw with the two counts added, a five-step SAR search whose readings give a least-squares line, one pair at the line's code, and t0_count from that pair. A frame without a valid reading is measured once more, and a second one ends calibration with the failed output high. doc/datasheet.rst gives its ports and sequence. Its self-checking testbench and reset test run in Icarus around the model (`python3 -m biglum.logic`, doc/notes/logic.rst), and the stock OpenROAD flow takes it to a routed block on sg13g2_stdcell (`make flow`, doc/notes/flow.rst).
 
 The model (biglum/model.py, doc/notes/model.rst) describes the channel at one corner as PW = Q(code)/I + t0 + d(I) with a 10 ns count, and takes every parameter from transistor runs that the cal bench (biglum/cal.py) makes at that corner on the extracted core. The cal bench runs the logic's search in the model over 1000 seeded mismatch draws and then measures the core at the model's code.
 
@@ -137,7 +137,7 @@ doc/datasheet.rst gives the ports, the sequence, the operating conditions and th
 | crossings | channel, trim, linearity and cal at the four crossings of the ranges | no |
 | range | the channel at 0 nA, 10 nA, 2 uA and 10 uA at typ, each followed by a 250 nA frame | no |
 | cosim | the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ | no |
-| logic_cases | the cal bench at typ, whose model.json becomes tests/cases/model_typ.json, then the logic bench's cases | no |
+| logic_cases | the logic bench's cases, from the committed model parameters of all four corners | no |
 | datasheet | doc/pw_current.png, doc/q_code.png and doc/calibrated_q.png from the run folders of `make test` | no |
 | tables | the gm/ID and comparator delay tables in sizing/tables | no |
 
