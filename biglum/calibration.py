@@ -113,9 +113,19 @@ def calibrate(measure):
             retries -= 1
 
     def read_pair(code):
+        nonlocal retries
         single = read(code, 1, lambda value: SINGLE_WINDOW[0] <= value <= SINGLE_WINDOW[1])
-        quadruple = read(code, 4, lambda value: QUADRUPLE_WINDOW[0] <= value <= QUADRUPLE_WINDOW[1]
-                         and DIFFERENCE_WINDOW[0] <= single - value <= DIFFERENCE_WINDOW[1])
+        quadruple = read(code, 4, lambda value: QUADRUPLE_WINDOW[0] <= value <= QUADRUPLE_WINDOW[1])
+        if DIFFERENCE_WINDOW[0] <= single - quadruple <= DIFFERENCE_WINDOW[1]:
+            return single, quadruple
+
+        # the 100 nA pulse is four times as long as the 400 nA one, so it is the likelier to have been
+        # disturbed, and it is the one measured again
+        if retries == 0:
+            raise Failed(f"difference of readings {len(readings) - 2} and {len(readings) - 1} not valid")
+        retries -= 1
+        single = read(code, 1, lambda value: SINGLE_WINDOW[0] <= value <= SINGLE_WINDOW[1]
+                      and DIFFERENCE_WINDOW[0] <= value - quadruple <= DIFFERENCE_WINDOW[1])
         return single, quadruple
 
     sums = Sums()

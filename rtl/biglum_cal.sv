@@ -156,6 +156,7 @@ module biglum_cal (
     step_t  step;
     logic   loading;
     logic   retried;
+    logic   single_again;
     logic [2:0]  pairs;
     logic [9:0]  n1;
     logic [8:0]  n4;
@@ -251,6 +252,7 @@ module biglum_cal (
             step <= IDLE;
             loading <= 1'b0;
             retried <= 1'b0;
+            single_again <= 1'b0;
             pairs <= '0;
             n1 <= '0;
             n4 <= '0;
@@ -281,7 +283,11 @@ module biglum_cal (
             if (step == IDLE) begin
                 if (frame_end) begin
                     if (!cal4) begin
-                        if (single_valid) begin
+                        if (single_valid && single_again) begin
+                            n1 <= reading[9:0];
+                            single_again <= 1'b0;
+                            next_step(DIFFERENCE);
+                        end else if (single_valid) begin
                             n1 <= reading[9:0];
                             cal1 <= 1'b0;
                             cal4 <= 1'b1;
@@ -326,8 +332,17 @@ module biglum_cal (
                         if (difference_valid) begin
                             difference <= acc[8:0];
                             next_step(SUM_CODE);
-                        end else
-                            reading_invalid();
+                        end else if (retried)
+                            finish_failed();
+                        else begin
+                            // the 100 nA pulse is four times longer, so it is the likelier to have been
+                            // disturbed; it is measured again and n4 kept
+                            retried <= 1'b1;
+                            single_again <= 1'b1;
+                            cal1 <= 1'b1;
+                            cal4 <= 1'b0;
+                            step <= IDLE;
+                        end
                     SUM_CODE: begin
                         sum_code <= acc[7:0];
                         next_step(SUM_DIFFERENCE);

@@ -155,7 +155,21 @@ def test_reading_windows(single, quadruple, valid):
         return 100 + trial if current == 4 else 300 + 2 * trial + 25
 
     result = calibration.calibrate(measure)
-    assert (result.readings[1][2] == quadruple and result.readings[2][1] == 1) == valid
+    assert (len(result.readings) > 2 and result.readings[2][0] != calibration.MID_CODE) == valid
+
+
+@pytest.mark.parametrize("single", [481, 260, 700, 250])
+def test_difference_out_of_window_measures_the_single_again(single):
+    def measure(trial, current, index):
+        if index == 0:
+            return single
+        return 100 + trial if current == 4 else 300 + 2 * trial + 25
+
+    clean = calibration.calibrate(lambda trial, current, index: measure(trial, current, index + 1))
+    result = calibration.calibrate(measure)
+    assert result.readings[2][:2] == (calibration.MID_CODE, 1)
+    assert (result.code, result.t0_count, result.failed) == (clean.code, clean.t0_count, False)
+    assert result.measurements == clean.measurements + 1
 
 
 @pytest.mark.parametrize("expect, miss", [

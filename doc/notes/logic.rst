@@ -13,7 +13,7 @@ After the release of rst_n the logic waits for a fall of fclk. It then measures 
 3. One pair at that code gives t0_count = (4 N4 - N1 + 1) / 3, rounded down, 0 when negative and at most 254.
 4. The line is fitted again through all six readings, and its code is kept with the t0_count of step 3.
 
-A frame gives no valid reading when pw has no end seen while fclk is high, when there is no pulse, when fclk glitches low or pw rises twice in the frame, or when a reading lies outside its window (N1 200 to 700, N4 50 to 300, dN 150 to 330 half periods). Such a frame is measured once more at the same code and current with the sums kept. For a dN outside its window that is the 400 nA frame. A second invalid reading in one calibration ends it with failed high, trim 16 and t0_count 255. done rises and busy falls at the end of calibration, which takes 12 measured frames, or 13 with one repeated frame, and one more frame when the release misses a fall of fclk, so it ends within 14 frames.
+A frame gives no valid reading when pw has no end seen while fclk is high, when there is no pulse, when fclk glitches low or pw rises twice in the frame, or when a reading lies outside its window (N1 200 to 700, N4 50 to 300, dN 150 to 330 half periods). Such a frame is measured once more at the same code and current with the sums kept. For a dN outside its window the 100 nA frame is measured again and N4 kept, because the 100 nA pulse is four times as long and so the likelier to have been disturbed. A 400 nA reading that its own window passes but that puts dN out of its window therefore ends calibration failed. A second invalid reading in one calibration ends it with failed high, trim 16 and t0_count 255. done rises and busy falls at the end of calibration, which takes 12 measured frames, or 13 with one repeated frame, and one more frame when the release misses a fall of fclk, so it ends within 14 frames.
 
 fclk passes a two-flop synchroniser and counts as fallen only after four low samples in a row, so a low glitch of fclk shorter than three clk periods does not end the frame. A high sample after a low one in the high half marks the frame as disturbed. pw has its own synchroniser on each clk edge, and the reading is the sum of the two counts. The falling-edge count is held in a rising-edge register before it is summed (doc/notes/flow.rst).
 
@@ -176,13 +176,13 @@ reset_unknowns output bits seen x or z after reset in the reset test
 Results
 -------
 
-``python3 -m biglum.logic`` on the committed cases of all four corners, with Icarus 13.0, used 29 s of CPU. ``signoff sim signoff/biglum.toml logic --out build/rtl_logic -j 1`` printed the same figures and met logic_failures, logic_frames, logic_code_error and logic_reset_unknowns.
+``python3 -m biglum.logic`` on the committed cases of all four corners, with Icarus 13.0, used 26 s of CPU. ``signoff sim signoff/biglum.toml logic --out build/rtl_logic -j 1`` printed the same figures and met logic_failures, logic_frames, logic_code_error and logic_reset_unknowns.
 
 ============== =====
 figure         value
 ============== =====
 failures       0
-misses         6
+misses         1
 frames         14
 code_err_lsb   1
 move_cycles    122
@@ -191,23 +191,9 @@ reset_unknowns 0
 
 Every draw of the four corners ended within 1 LSB of its best code, and every case matched the Python. The 14 frames come from cases with one repeated frame after a release that missed a fall of fclk.
 
-The six misses are the 100 nA readings 40 % long of disturbed.txt:
+The one miss is wild_long00 of disturbed.txt, a 100 nA reading 40 % long in the first pair at code 16. It ends at code 14 against the best code 27, because its dN of 325 lies inside the window, clears the MSB and reaches the fit. The other long 100 nA readings put dN above 330 and are measured again, and the wild readings that their own window shows, the glitches and the single missing pulses all end at the Python's code within 1 LSB of the best code. In a first cut the repeated frame after a dN outside its window was the 400 nA one with the long 100 nA reading kept, so the repeat read the same dN and five of these cases ended failed (six misses in all).
 
-=========== ======================================================================
-case        result
-=========== ======================================================================
-wild_long00 code 14 against the best code 27, because its dN of 325 lies inside the
-            window and reaches the fit
-wild_long02 failed after 5 measured frames
-wild_long04 failed after 7 measured frames
-wild_long06 failed after 9 measured frames
-wild_long08 failed after 11 measured frames
-wild_long10 failed after 13 measured frames
-=========== ======================================================================
-
-In the failed ones dN lies above 330. The repeated frame is the 400 nA one, and the long 100 nA reading is kept, so the repeat reads the same dN and ends calibration failed. The wild readings that their own window shows, the glitches and the single missing pulses all end at the Python's code within 1 LSB of the best code.
-
-The planted fault tests/faults/rise_count_twice.patch adds the rising-edge count twice in place of the rising and falling counts, as with a single synchroniser. On a patched copy of the committed cases, ``python3 -m biglum.logic`` printed failures = 2215, misses = 6, frames = 14, code_err_lsb = 1 and reset_unknowns = 0. The count sweep reads steps of 2 every 20 ns, and the results and traces of most cases differ from the Python's.
+The planted fault tests/faults/rise_count_twice.patch adds the rising-edge count twice in place of the rising and falling counts, as with a single synchroniser. On a patched copy of the committed cases, ``python3 -m biglum.logic`` printed failures = 2223, misses = 1, frames = 14, code_err_lsb = 1 and reset_unknowns = 0. The count sweep reads steps of 2 every 20 ns, and the results and traces of most cases differ from the Python's.
 
 Design notes
 ------------
