@@ -53,7 +53,7 @@ Start-up and calibration
 3. After the release the logic waits for a fall of fclk, then measures one frame with cal1 and one with cal4 at each trial code of a five-step SAR search, starting at code 16. A bit is kept when dN = N1 - N4 is at most 225 half periods, which is Q (1/100 nA - 1/400 nA) at 300 fC.
 4. A least-squares line dN = a + b code through the five readings gives the code where dN is 225, rounded and clamped to 0 to 31. One pair is measured at that code, and t0_count = (4 N4 - N1)/3 comes from it.
 5. The line is fitted again through all six readings, and its nearest code is kept.
-6. done rises at the end of the twelfth measured frame, 12 or 13 frames after the release depending on its phase, and busy falls.
+6. done rises at the end of the twelfth measured frame, 12 or 13 frames after the release depending on its phase, and busy falls. A repeated frame (below) adds one, so calibration ends within 14 frames.
 
 The logic keeps the running sums of the code, its square, dN and code times dN. One adder forms the products by shift and add and the quotients by a restoring divide while fclk is low, so there is no multiplier and no parallel divider.
 
@@ -67,7 +67,7 @@ N4, 400 nA           50 to 300
 dN = N1 - N4         150 to 330
 ==================== ================================
 
-No code at any corner gives a dN outside its window. The frame without a valid reading is measured once more at the same code and current with the sums kept, so a single disturbance costs one frame and calibration still ends within 14. A second invalid reading ends calibration with failed high, trim 16, t0_count 255 and done high.
+No code at any corner gives a dN outside its window. The frame without a valid reading is measured once more at the same code and current with the sums kept (for a dN outside its window, the 100 nA frame, which is four times as long and so the likelier to be disturbed), so a single disturbance costs one frame and calibration still ends within 14. A second invalid reading ends calibration with failed high, trim 16, t0_count 255 and done high.
 
 Operating conditions
 --------------------
