@@ -3,6 +3,8 @@ PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
+# release of rst_n in make cosim, in seconds; empty keeps cosim/cosim.toml's
+RELEASE =
 
 .PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings flow flow-picture logic_cases range cosim datasheet clean
 
@@ -41,6 +43,9 @@ logic_cases: layout
 	signoff sim $(CONFIG) cal --corner typ -j 1 --out build/cal_typ
 	cp build/cal_typ/spec/cal/typ/model.json tests/cases/model_typ.json
 	$(PYTHON) -m tests.cases.logic
+
+cosim: setup
+	signoff sim cosim/cosim.toml cosim --corner typ --schematic -j 1 $(if $(RELEASE),--at release=$(RELEASE)) --out build/cosim$(if $(RELEASE),_$(RELEASE))
 
 range: layout
 	signoff sim records/records.toml range --corner typ -j 1 --out build/range

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from biglum.bench import main_guard, parameter, report, run_folder
-from biglum.fit import WaveformError, load_columns, pulses, q_from_pair
+from biglum.fit import WaveformError, crossings, load_columns, pulses, q_from_pair
 
 ROOT = Path(__file__).resolve().parent.parent
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
@@ -20,9 +20,12 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 
 TRIM = [f"trim{bit}" for bit in range(4, -1, -1)]
 T0_COUNT = [f"t0_count{bit}" for bit in range(7, -1, -1)]
+STEERING = ["cal1", "cal4", *TRIM]
+
+# biglum_cal's ports in order, buses most significant bit first
 LOGIC_INPUTS = ["clk", "rst_n", "fclk", "pw"]
 LOGIC_OUTPUTS = ["cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT]
-RECORDED = ["rst_n", "fclk", "pw", "cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT]
+RECORDED = ["rst_n", "fclk", "pw", *LOGIC_OUTPUTS]
 
 RAMP_S = 10e-6
 LED_A = 250e-9
@@ -48,24 +51,39 @@ class Trace:
             raise LogicError(f"no value before {time:.6g} s")
         return self.values[index]
 
+    def edges(self, start, end, after, until):
+        previous = np.concatenate(([np.nan], self.values[:-1]))
+        times = self.times[(previous == start) & (self.values == end)]
+        return times[(times > after) & (times <= until)]
+
     def rises(self, after=-math.inf, until=math.inf):
         """Times where the value goes from 0 to 1, after < t <= until."""
-        previous = np.concatenate(([np.nan], self.values[:-1]))
-        times = self.times[(previous == 0) & (self.values == 1)]
-        return times[(times > after) & (times <= until)]
+        return self.edges(0, 1, after, until)
+
+    def falls(self, after=-math.inf, until=math.inf):
+        """Times where the value goes from 1 to 0, after < t <= until."""
+        return self.edges(1, 0, after, until)
+
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: {what} missing")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError(f"{path}: {what} unreadable ({error})") from None
 
 
 def read_vcd(path, names):
     """One-bit traces of an ngspice eprvcd file, in seconds, with x and z as nan."""
     path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: logic record missing")
     identifiers = {}
     scale = None
     changes = {}
     now = None
     header = True
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(read_text(path, "logic record").splitlines(), 1):
         words = line.split()
         if not words:
             continue
@@ -125,6 +143,25 @@ def bus(traces, bits, time):
     return value
 
 
+# channel waveform
+
+def channel_waveform(path, vdd):
+    """The pw pulses of the run, and the rises of the comparator's trip."""
+    try:
+        time, vectors = load_columns(path, ["pw", "trip"])
+    except FileNotFoundError:
+        raise
+    except OSError as error:
+        raise WaveformError(f"{path}: waveform unreadable ({error})") from None
+    trip_times, trip_sense = crossings(time, vectors["trip"], vdd / 2)
+    return pulses(time, vectors["pw"], vdd / 2), trip_times[trip_sense == 1]
+
+
+def check_tripped(pulse, trip_rises):
+    if not np.any((trip_rises > pulse.start) & (trip_rises <= pulse.end)):
+        raise WaveformError(f"the pw pulse at {pulse.start:.6g} s ended without a trip")
+
+
 # calibration figures
 
 def frame_steps(found, traces):
@@ -139,7 +176,7 @@ def frame_steps(found, traces):
     return steps
 
 
-def calibration_figures(found, traces, release, unit_current):
+def calibration_figures(found, trip_rises, traces, release, unit_current):
     """Code, frames, t0_count, Q at the kept code and the lit pulses that follow done."""
     rises = traces["done"].rises(after=release)
     if len(rises) == 0:
@@ -148,9 +185,15 @@ def calibration_figures(found, traces, release, unit_current):
     if traces["busy"].at(done) != 0:
         raise LogicError(f"busy still high when done rose at {done:.6g} s")
     code = bus(traces, TRIM, done)
+
+    # whole frames begun after the release, each begun by a fall of fclk
+    frame_starts = traces["fclk"].falls(after=release, until=done)
+    if len(frame_starts) == 0:
+        raise LogicError(f"done rose at {done:.6g} s with no fall of fclk after the release")
     figures = {"cal_code": code,
-               "cal_frames": len(traces["fclk"].rises(after=release, until=done)),
+               "cal_frames": len(frame_starts) - 1,
                "t0_count": bus(traces, T0_COUNT, done),
+               "release_us": release * 1e6,
                "done_us": done * 1e6}
 
     steps = frame_steps(found, traces)
@@ -159,6 +202,8 @@ def calibration_figures(found, traces, release, unit_current):
     quadruple = [pulse for pulse, cal1, cal4, _ in measured if cal4 and not cal1]
     if not single or not quadruple:
         raise LogicError(f"no 100 nA and 400 nA pulse pair at the kept code {code}")
+    for pulse in (single[-1], quadruple[-1]):
+        check_tripped(pulse, trip_rises)
     q, t0 = q_from_pair(unit_current, single[-1].width, 4 * unit_current, quadruple[-1].width)
     figures |= {"pw1_us": single[-1].width * 1e6, "pw4_us": quadruple[-1].width * 1e6,
                 "q_fc": q * 1e15, "t0_us": t0 * 1e6}
@@ -169,6 +214,7 @@ def calibration_figures(found, traces, release, unit_current):
     for index, (pulse, cal1, cal4, lit_code) in enumerate(lit[:LED_FRAMES], 1):
         if cal1 or cal4 or lit_code != code:
             raise LogicError(f"steering or code moved after done, at {pulse.start:.6g} s")
+        check_tripped(pulse, trip_rises)
         figures[f"pw250_{index}_us"] = pulse.width * 1e6
     return figures
 
@@ -178,8 +224,9 @@ def calibration_figures(found, traces, release, unit_current):
 def build_library(folder):
     """Verilate the wrapper and biglum_cal with ngspice's vlnggen script into folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    run = subprocess.run(["ngspice", str(VLNGGEN), "--", "-j", "1", "--top-module", TOP, *map(str, SOURCES)],
-                         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
+    command = ["ngspice", str(VLNGGEN), "--", "-j", "1", "--top-module", TOP, f"-GOUTPUTS={len(LOGIC_OUTPUTS)}",
+               *map(str, SOURCES)]
+    run = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
     (folder / "vlnggen.log").write_text(run.stdout + run.stderr)
     # vlnggen names the library after a .v source, and after nothing for .sv sources
     unnamed = folder / ".so"
@@ -190,13 +237,30 @@ def build_library(folder):
     return library
 
 
-# deck
+# stimulus and deck
 
 def digital(names):
     return " ".join(f"{name}_d" for name in names)
 
 
-def deck(library, release, clock_start, stop, window, ramp):
+def clock_stimulus(clock_start, stop, count_period, release):
+    """d_source lines for clk and rst_n: clk from clock_start to stop, rst_n high from the release on."""
+    edges = [(clock_start + half * count_period / 2, "1s" if half % 2 == 0 else "0s")
+             for half in range(math.ceil((stop - clock_start) / (count_period / 2)))]
+    events = sorted([(time, "clk", state) for time, state in edges] + [(release, "rst_n", "1s")])
+    states = {"clk": "0s", "rst_n": "0s"}
+    lines = ["0 0s 0s"]
+    for time, name, state in events:
+        if time <= 0:
+            raise ValueError(f"{name} changes at {time:g} s, where the stimulus starts")
+        if time == float(lines[-1].split()[0]):
+            raise ValueError(f"clk and rst_n change together at {time:g} s")
+        states[name] = state
+        lines.append(f"{time:.12g} {states['clk']} {states['rst_n']}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(library, stimulus, stop, window, ramp):
     def level(name):
         return f"pwl(0 0 {RAMP_S:g} {{{name}}})" if ramp else f"{{{name}}}"
 
@@ -218,18 +282,14 @@ def deck(library, release, clock_start, stop, window, ramp):
              f"iref vbench iref {level('iref')}",
              "riref iref 0 10g",
              "",
-             "* clocks through kit inverters, fclk low for the first half frame",
-             "* clk starts one frame before the release, because at 50 mhz it sets the time step of the whole run",
+             "* frame clock through kit inverters, low for the first half frame",
              "vfclk fclk_source 0 pulse(0 {vdd} {0.5/f_frame} 2n 2n {0.5/f_frame-2n} {1/f_frame})",
              "xfclk1 fclk_bar fclk_source vbench 0 sg13g2_inv_1",
              "xfclk2 fclk fclk_bar vbench 0 sg13g2_inv_2",
-             f"vclk clk_source 0 pulse(0 {{vdd}} {{{clock_start:.10g}+0.5/f_count}} 0.1n 0.1n {{0.5/f_count-0.1n}} {{1/f_count}})",
-             "xclk1 clk_bar clk_source vbench 0 sg13g2_inv_1",
-             "xclk2 clk clk_bar vbench 0 sg13g2_inv_2",
              "",
-             "* reset, released once the references have settled",
-             f"vrst_n rst_n_source 0 pwl(0 0 {release:g} 0 {release + 0.1e-9:.10g} {{vdd}})",
-             "xrst_n rst_n rst_n_source vbench 0 sg13g2_buf_1",
+             "* count clock and reset, digital with exact edges, since they drive the logic alone",
+             f"aclock [{digital(['clk', 'rst_n'])}] clock",
+             f'.model clock d_source(input_file="{stimulus}")',
              "",
              "* photodiode, dark until done lights the led",
              "cpd in 0 {cpd}",
@@ -237,27 +297,26 @@ def deck(library, release, clock_start, stop, window, ramp):
              "vpd in pd_sense 0",
              f"gled pd_sense 0 led 0 {{{LED_A:g}/vdd}}",
              "",
-             "* calibration logic",
-             f"asense [clk rst_n fclk pw_load] [{digital(LOGIC_INPUTS)}] sense",
+             "* calibration logic, reading fclk where the channel reads it",
+             f"asense [fclk pw_load] [{digital(['fclk', 'pw'])}] sense",
              ".model sense adc_bridge(in_low={vdd/2} in_high={vdd/2})",
              f"alogic [{digital(LOGIC_INPUTS)}] [{digital(LOGIC_OUTPUTS)}] biglum_cal",
              f'.model biglum_cal d_cosim(simulation="{library}")',
-             f"adrive [{digital(['cal1', 'cal4', *TRIM, 'done'])}] "
-             f"[{' '.join(f'{name}_source' for name in ['cal1', 'cal4', *TRIM])} led] drive",
-             "* 0.1 ns edges as from the flops, because slow edges held the kit buffers at their threshold",
+             f"adrive [{digital([*STEERING, 'done'])}] [{' '.join(f'{name}_source' for name in STEERING)} led] drive",
+             "* 0.1 ns edges as from the flops into the kit buffers, which set the edges that reach the channel",
              ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)",
              "",
-             "* logic pins through kit buffers",
-             *[f"x{name} {name} {name}_source vbench 0 sg13g2_buf_1" for name in ["cal1", "cal4", *TRIM]],
+             "* steering and trim through kit buffers",
+             *[f"x{name} {name} {name}_source vbench 0 sg13g2_buf_1" for name in STEERING],
              "",
              "xdut vdd 0 in vcm vth iref fclk cal1 cal4 trim0 trim1 trim2 trim3 trim4 pw biglum",
              "xload pw_load pw vbench 0 sg13g2_buf_1",
              "",
              ".control",
              "set num_threads=1",
-             "save v(pw)",
+             "save v(pw) v(xdut.trip)",
              f"tran 2n {stop:.10g} {window:.10g} 20n" + (" uic" if ramp else ""),
-             "wrdata pw.txt v(pw)",
+             "wrdata pw.txt v(pw) v(xdut.trip)",
              f"eprvcd {digital(RECORDED)} > logic.vcd",
              ".endc",
              ".end"]
@@ -270,40 +329,59 @@ def timing(release, period, frames):
     return release + frames * period + period / 4, (math.floor(release / period - 0.5) + 0.25) * period
 
 
+def clock_start(release, period, count_period):
+    """clk starts one frame before the release, a quarter count period off the release's edge."""
+    return max(count_period / 4, release - period + count_period / 4)
+
+
+def ngspice_errors(*outputs):
+    """Lines of ngspice's stdout and stderr that void a run."""
+    return [line.strip() for output in outputs for line in output.splitlines()
+            if line.strip().lower().startswith("error") or "timestep too small" in line.lower()]
+
+
+def run_ngspice(folder, deck_name):
+    """Run a deck in folder on one thread, and return its CPU time; any error on stdout or stderr fails."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                         text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "run.log").write_text(run.stdout)
+    (folder / "run.err").write_text(run.stderr)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    failed = ngspice_errors(run.stdout, run.stderr)
+    if run.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {run.returncode}"
+        raise RuntimeError(f"ngspice failed in {folder} after {cpu:.0f} s of CPU: {reason}")
+    return cpu
+
+
 def simulate(folder, release, frames, ramp):
     library = build_library(folder / "verilator")
     period = 1 / parameter("f_frame")
+    count_period = 1 / parameter("f_count")
     stop, window = timing(release, period, frames)
-    clock_start = max(0.0, release - period)
-    (folder / "run.sp").write_text(deck(library, release, clock_start, stop, window, ramp))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    failed = [line for line in run.stdout.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if run.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {folder} after {cpu:.0f} s of CPU: {failed[0] if failed else run.returncode}")
-    return cpu
+    stimulus = folder / "clock.txt"
+    stimulus.write_text(clock_stimulus(clock_start(release, period, count_period), stop, count_period, release))
+    (folder / "run.sp").write_text(deck(library, stimulus, stop, window, ramp))
+    return run_ngspice(folder, "run.sp")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--release", type=float, default=1e-3, help="release of rst_n (s)")
     parser.add_argument("--frames", type=int, default=CAL_FRAMES + LED_FRAMES, help="frames run after the release")
     parser.add_argument("--operating-point", action="store_true", help="start from the DC operating point, not a ramp")
     options = parser.parse_args()
 
     folder = run_folder()
-    cpu = simulate(folder, options.release, options.frames, not options.operating_point)
+    release = parameter("release")
+    cpu = simulate(folder, release, options.frames, not options.operating_point)
     report({"cpu_s": cpu})
 
     vdd = parameter("vdd")
-    time, vectors = load_columns(folder / "pw.txt", ["pw"])
-    found = pulses(time, vectors["pw"], vdd / 2)
+    found, trip_rises = channel_waveform(folder / "pw.txt", vdd)
     traces = logic_record(folder / "logic.vcd")
-    report(calibration_figures(found, traces, options.release, parameter("iref")))
+    report(calibration_figures(found, trip_rises, traces, release, parameter("iref")))
 
 
 if __name__ == "__main__":
