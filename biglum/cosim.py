@@ -24,7 +24,7 @@ STEERING = ["cal1", "cal4", *TRIM]
 
 # biglum_cal's ports in order, buses most significant bit first
 LOGIC_INPUTS = ["clk", "rst_n", "fclk", "pw"]
-LOGIC_OUTPUTS = ["cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT]
+LOGIC_OUTPUTS = ["cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT, "failed"]
 RECORDED = ["rst_n", "fclk", "pw", *LOGIC_OUTPUTS]
 
 RAMP_S = 10e-6
@@ -176,26 +176,42 @@ def frame_steps(found, traces):
     return steps
 
 
-def calibration_figures(found, trip_rises, traces, release, unit_current):
-    """Code, frames, t0_count, Q at the kept code and the lit pulses that follow done."""
+def done_figures(traces, release):
+    """The time done rose, and the code, frames, t0_count and failed there."""
     rises = traces["done"].rises(after=release)
     if len(rises) == 0:
         raise LogicError("done never rose after the release of rst_n")
     done = rises[0]
     if traces["busy"].at(done) != 0:
         raise LogicError(f"busy still high when done rose at {done:.6g} s")
-    code = bus(traces, TRIM, done)
+
+    # failed must read 0 from the release to the end of the record
+    flag = traces["failed"]
+    later = flag.values[flag.times > release]
+    if np.any(np.isnan(later)):
+        raise LogicError("failed unknown after the release of rst_n")
+    failed = int(bus(traces, ["failed"], done) or np.any(later == 1))
 
     # whole frames begun after the release, each begun by a fall of fclk
     frame_starts = traces["fclk"].falls(after=release, until=done)
     if len(frame_starts) == 0:
         raise LogicError(f"done rose at {done:.6g} s with no fall of fclk after the release")
-    figures = {"cal_code": code,
-               "cal_frames": len(frame_starts) - 1,
-               "t0_count": bus(traces, T0_COUNT, done),
-               "release_us": release * 1e6,
-               "done_us": done * 1e6}
+    return done, {"cal_code": bus(traces, TRIM, done),
+                  "cal_frames": len(frame_starts) - 1,
+                  "t0_count": bus(traces, T0_COUNT, done),
+                  "failed": failed,
+                  "release_us": release * 1e6,
+                  "done_us": done * 1e6}
 
+
+def check_calibrated(figures):
+    if figures["failed"]:
+        raise LogicError(f"the calibration failed, with code {figures['cal_code']} and t0_count "
+                         f"{figures['t0_count']} at done")
+
+
+def pulse_figures(found, trip_rises, traces, done, code, unit_current):
+    """Q from the last pulse pair at the kept code, and the lit pulses that follow done."""
     steps = frame_steps(found, traces)
     measured = [step for step in steps if step[0].end < done and step[3] == code]
     single = [pulse for pulse, cal1, cal4, _ in measured if cal1 and not cal4]
@@ -205,8 +221,8 @@ def calibration_figures(found, trip_rises, traces, release, unit_current):
     for pulse in (single[-1], quadruple[-1]):
         check_tripped(pulse, trip_rises)
     q, t0 = q_from_pair(unit_current, single[-1].width, 4 * unit_current, quadruple[-1].width)
-    figures |= {"pw1_us": single[-1].width * 1e6, "pw4_us": quadruple[-1].width * 1e6,
-                "q_fc": q * 1e15, "t0_us": t0 * 1e6}
+    figures = {"pw1_us": single[-1].width * 1e6, "pw4_us": quadruple[-1].width * 1e6,
+               "q_fc": q * 1e15, "t0_us": t0 * 1e6}
 
     lit = [step for step in steps if step[0].start > done]
     if len(lit) < LED_FRAMES:
@@ -219,14 +235,23 @@ def calibration_figures(found, trip_rises, traces, release, unit_current):
     return figures
 
 
+def calibration_figures(found, trip_rises, traces, release, unit_current):
+    """Every figure of the run, failing on a failed calibration."""
+    done, figures = done_figures(traces, release)
+    check_calibrated(figures)
+    return figures | pulse_figures(found, trip_rises, traces, done, figures["cal_code"], unit_current)
+
+
 # shared library
 
 def build_library(folder):
     """Verilate the wrapper and biglum_cal with ngspice's vlnggen script into folder."""
     folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     command = ["ngspice", str(VLNGGEN), "--", "-j", "1", "--top-module", TOP, f"-GOUTPUTS={len(LOGIC_OUTPUTS)}",
                *map(str, SOURCES)]
     run = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
+    cpu = cpu_since(before)
     (folder / "vlnggen.log").write_text(run.stdout + run.stderr)
     # vlnggen names the library after a .v source, and after nothing for .sv sources
     unnamed = folder / ".so"
@@ -234,7 +259,7 @@ def build_library(folder):
         raise RuntimeError(f"vlnggen built no library, see {folder / 'vlnggen.log'}")
     library = folder / f"{TOP}.so"
     unnamed.replace(library)
-    return library
+    return library, cpu
 
 
 # stimulus and deck
@@ -340,15 +365,19 @@ def ngspice_errors(*outputs):
             if line.strip().lower().startswith("error") or "timestep too small" in line.lower()]
 
 
+def cpu_since(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def run_ngspice(folder, deck_name):
     """Run a deck in folder on one thread, and return its CPU time; any error on stdout or stderr fails."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
                          text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = cpu_since(before)
     (folder / "run.log").write_text(run.stdout)
     (folder / "run.err").write_text(run.stderr)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     failed = ngspice_errors(run.stdout, run.stderr)
     if run.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit status {run.returncode}"
@@ -357,14 +386,14 @@ def run_ngspice(folder, deck_name):
 
 
 def simulate(folder, release, frames, ramp):
-    library = build_library(folder / "verilator")
+    library, build_cpu = build_library(folder / "verilator")
     period = 1 / parameter("f_frame")
     count_period = 1 / parameter("f_count")
     stop, window = timing(release, period, frames)
     stimulus = folder / "clock.txt"
     stimulus.write_text(clock_stimulus(clock_start(release, period, count_period), stop, count_period, release))
     (folder / "run.sp").write_text(deck(library, stimulus, stop, window, ramp))
-    return run_ngspice(folder, "run.sp")
+    return {"build_cpu_s": build_cpu, "cpu_s": run_ngspice(folder, "run.sp")}
 
 
 def main():
@@ -375,13 +404,15 @@ def main():
 
     folder = run_folder()
     release = parameter("release")
-    cpu = simulate(folder, release, options.frames, not options.operating_point)
-    report({"cpu_s": cpu})
+    report(simulate(folder, release, options.frames, not options.operating_point))
 
     vdd = parameter("vdd")
     found, trip_rises = channel_waveform(folder / "pw.txt", vdd)
     traces = logic_record(folder / "logic.vcd")
-    report(calibration_figures(found, trip_rises, traces, release, parameter("iref")))
+    done, figures = done_figures(traces, release)
+    report(figures)
+    check_calibrated(figures)
+    report(pulse_figures(found, trip_rises, traces, done, figures["cal_code"], parameter("iref")))
 
 
 if __name__ == "__main__":

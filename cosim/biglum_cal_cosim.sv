@@ -18,6 +18,6 @@ module biglum_cal_cosim #(
 
     // port order, so a new output is one more name here
     assign outputs = {calibration.cal1, calibration.cal4, calibration.trim, calibration.busy, calibration.done,
-                      calibration.t0_count};
+                      calibration.t0_count, calibration.failed};
 
 endmodule
