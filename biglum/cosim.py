@@ -28,6 +28,8 @@ LOGIC_OUTPUTS = ["cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT, "failed"]
 RECORDED = ["rst_n", "fclk", "pw", *LOGIC_OUTPUTS]
 
 RAMP_S = 10e-6
+BUFFER_RISE_S = 34.0e-12 / 0.8
+BUFFER_FALL_S = 28.5e-12 / 0.8
 LED_A = 250e-9
 LED_FRAMES = 3
 CAL_FRAMES = 14
@@ -327,12 +329,13 @@ def deck(library, stimulus, stop, window, ramp):
              ".model sense adc_bridge(in_low={vdd/2} in_high={vdd/2})",
              f"alogic [{digital(LOGIC_INPUTS)}] [{digital(LOGIC_OUTPUTS)}] biglum_cal",
              f'.model biglum_cal d_cosim(simulation="{library}")',
-             f"adrive [{digital([*STEERING, 'done'])}] [{' '.join(f'{name}_source' for name in STEERING)} led] drive",
-             "* 0.1 ns edges as from the flops into the kit buffers, which set the edges that reach the channel",
-             ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)",
              "",
-             "* steering and trim through kit buffers",
-             *[f"x{name} {name} {name}_source vbench 0 sg13g2_buf_1" for name in STEERING],
+             "* steering and trim straight from the bridges",
+             "* The ramps are the 10-90 % edges of sg13g2_buf_1 at these pins (cosim/buffer_edges.sp) made linear.",
+             "* Bridges with 0.1 ns edges into kit buffers stopped runs with timestep too small on steering edges.",
+             f"adrive [{digital([*STEERING, 'done'])}] [{' '.join(STEERING)} led] drive",
+             f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={BUFFER_RISE_S:g} "
+             f"t_fall={BUFFER_FALL_S:g})",
              "",
              "xdut vdd 0 in vcm vth iref fclk cal1 cal4 trim0 trim1 trim2 trim3 trim4 pw biglum",
              "xload pw_load pw vbench 0 sg13g2_buf_1",

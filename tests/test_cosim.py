@@ -6,8 +6,8 @@ import pytest
 
 from biglum import cosim
 from biglum.cosim import (LOGIC_INPUTS, LOGIC_OUTPUTS, RECORDED, ROOT, LogicError, bus, calibration_figures,
-                          channel_waveform, clock_start, clock_stimulus, deck, logic_record, ngspice_errors,
-                          run_ngspice, timing)
+                          channel_waveform, check_calibrated, clock_start, clock_stimulus, deck, done_figures,
+                          logic_record, ngspice_errors, run_ngspice, timing)
 from biglum.fit import WaveformError
 from waveforms import FRAME, T0, pulse_train, trip_train, write_wrdata
 
@@ -36,7 +36,7 @@ def code_changes(time, code, bits):
     return [(time, f"{bits}{bit}", (code >> bit) & 1) for bit in range(5 if bits == "trim" else 8)]
 
 
-def calibration_run(tmp_path, done_frame=5, untripped=(0,)):
+def calibration_run(tmp_path, done_frame=5, untripped=(0,), failed=()):
     """A dark frame that fclk ends, two pulse pairs (code 16 at 320 fC, then code 9 at 297 fC), done, then three
     frames at 250 nA."""
     changes = [(RELEASE, "rst_n", 1), (1e-9, "busy", 1)] + code_changes(1e-9, 16, "trim")
@@ -48,6 +48,7 @@ def calibration_run(tmp_path, done_frame=5, untripped=(0,)):
     if done_frame is not None:
         changes += [(done_frame * FRAME, "cal4", 0), (done_frame * FRAME, "busy", 0), (done_frame * FRAME, "done", 1)]
         changes += code_changes(done_frame * FRAME, 60, "t0_count")
+    changes += list(failed)
     write_vcd(tmp_path / "logic.vcd", changes)
 
     widths = [9.8e-6, width(320e-15, 100e-9), width(320e-15, 400e-9), width(297e-15, 100e-9),
@@ -67,6 +68,7 @@ def test_known_calibration_is_read(tmp_path):
     assert figures["cal_frames"] == 4
     assert figures["done_us"] == pytest.approx(5 * FRAME * 1e6)
     assert figures["t0_count"] == 60
+    assert figures["failed"] == 0
     assert figures["q_fc"] == pytest.approx(297, abs=0.3)
     assert figures["t0_us"] == pytest.approx(T0 * 1e6, abs=0.005)
     lit = width(297e-15, 250e-9) * 1e6
@@ -84,6 +86,24 @@ def test_too_few_lit_pulses_fail(tmp_path):
     found, trip_rises, traces = calibration_run(tmp_path)
     with pytest.raises(LogicError, match="2 pulses after done"):
         calibration_figures(found[:-1], trip_rises, traces, RELEASE, 100e-9)
+
+
+@pytest.mark.parametrize("time", [5 * FRAME, 7 * FRAME])
+def test_failed_calibration_fails_the_run(tmp_path, time):
+    found, trip_rises, traces = calibration_run(tmp_path, failed=[(time, "failed", 1)])
+    _, figures = done_figures(traces, RELEASE)
+    assert figures["failed"] == 1
+    assert figures["cal_code"] == 9 and figures["t0_count"] == 60
+    with pytest.raises(LogicError, match="calibration failed"):
+        check_calibrated(figures)
+    with pytest.raises(LogicError, match="calibration failed"):
+        calibration_figures(found, trip_rises, traces, RELEASE, 100e-9)
+
+
+def test_unknown_failed_fails(tmp_path):
+    found, trip_rises, traces = calibration_run(tmp_path, failed=[(6 * FRAME, "failed", "x")])
+    with pytest.raises(LogicError, match="failed unknown"):
+        calibration_figures(found, trip_rises, traces, RELEASE, 100e-9)
 
 
 @pytest.mark.parametrize("frame", [4, 6])
@@ -243,7 +263,7 @@ def test_clock_starts_after_time_zero_for_an_early_release():
     assert events[1][0] == pytest.approx(5e-9)
 
 
-def test_deck_feeds_clk_digitally_and_steers_through_kit_buffers(tmp_path, monkeypatch):
+def test_deck_feeds_clk_digitally_and_steers_with_kit_buffer_edges(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     text = deck(tmp_path / "logic.so", tmp_path / "clock.txt", 600e-6, 245e-6, True)
@@ -253,8 +273,11 @@ def test_deck_feeds_clk_digitally_and_steers_through_kit_buffers(tmp_path, monke
     assert re.search(r"^asense \[fclk pw_load\] \[fclk_d pw_d\] sense$", text, re.M)
     assert re.search(rf"^alogic \[{' '.join(f'{name}_d' for name in LOGIC_INPUTS)}\] \[[^]]*\] biglum_cal$", text,
                      re.M)
-    for name in cosim.STEERING:
-        assert re.search(rf"^x{name} {name} {name}_source vbench 0 sg13g2_buf_1$", text, re.M), name
+    pins = " ".join(cosim.STEERING)
+    assert re.search(rf"^adrive \[{' '.join(f'{name}_d' for name in cosim.STEERING)} done_d\] \[{pins} led\] drive$",
+                     text, re.M)
+    assert "t_rise=4.25e-11 t_fall=3.5625e-11" in text
+    assert "_source vbench 0 sg13g2_buf_1" not in text
     assert "save v(pw) v(xdut.trip)" in text and "set num_threads=1" in text
 
 
@@ -263,3 +286,21 @@ def test_window_starts_in_a_low_half_before_the_release():
         stop, window = timing(release, FRAME, 17)
         assert window == pytest.approx(start, rel=1e-9)
         assert stop == pytest.approx(release + 17 * FRAME + FRAME / 4, rel=1e-9)
+
+
+@pytest.mark.parametrize("failed", [(), ((7 * FRAME, "failed", 1),)])
+def test_run_reports_its_figures_and_fails_on_failed(tmp_path, monkeypatch, capsys, failed):
+    calibration_run(tmp_path, failed=failed)
+    monkeypatch.setattr(cosim, "simulate", lambda *arguments: {"build_cpu_s": 20.0, "cpu_s": 300.0})
+    monkeypatch.setattr("sys.argv", ["biglum.cosim"])
+    for name, value in {"DIR": tmp_path, "RELEASE": RELEASE, "VDD": 1.2, "IREF": 100e-9}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    if failed:
+        with pytest.raises(LogicError, match="calibration failed"):
+            cosim.main()
+    else:
+        cosim.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["cpu_s"] == "300" and printed["failed"] == ("1" if failed else "0")
+    assert printed["cal_code"] == "9" and printed["t0_count"] == "60"
+    assert ("q_fc" in printed) == (not failed)
