@@ -53,18 +53,11 @@ class Trace:
             raise LogicError(f"no value before {time:.6g} s")
         return self.values[index]
 
-    def edges(self, start, end, after, until):
-        previous = np.concatenate(([np.nan], self.values[:-1]))
-        times = self.times[(previous == start) & (self.values == end)]
-        return times[(times > after) & (times <= until)]
-
     def rises(self, after=-math.inf, until=math.inf):
         """Times where the value goes from 0 to 1, after < t <= until."""
-        return self.edges(0, 1, after, until)
-
-    def falls(self, after=-math.inf, until=math.inf):
-        """Times where the value goes from 1 to 0, after < t <= until."""
-        return self.edges(1, 0, after, until)
+        previous = np.concatenate(([np.nan], self.values[:-1]))
+        times = self.times[(previous == 0) & (self.values == 1)]
+        return times[(times > after) & (times <= until)]
 
 
 def read_text(path, what):
@@ -194,12 +187,12 @@ def done_figures(traces, release):
         raise LogicError("failed unknown after the release of rst_n")
     failed = int(bus(traces, ["failed"], done) or np.any(later == 1))
 
-    # whole frames begun after the release, each begun by a fall of fclk
-    frame_starts = traces["fclk"].falls(after=release, until=done)
-    if len(frame_starts) == 0:
-        raise LogicError(f"done rose at {done:.6g} s with no fall of fclk after the release")
+    # frames counted as the logic bench counts them, by the rises of fclk from the release to done
+    frames = len(traces["fclk"].rises(after=release, until=done))
+    if frames == 0:
+        raise LogicError(f"done rose at {done:.6g} s with no rise of fclk after the release")
     return done, {"cal_code": bus(traces, TRIM, done),
-                  "cal_frames": len(frame_starts) - 1,
+                  "cal_frames": frames,
                   "t0_count": bus(traces, T0_COUNT, done),
                   "failed": failed,
                   "release_us": release * 1e6,

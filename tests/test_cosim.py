@@ -65,7 +65,7 @@ def test_known_calibration_is_read(tmp_path):
     found, trip_rises, traces = calibration_run(tmp_path)
     figures = calibration_figures(found, trip_rises, traces, RELEASE, 100e-9)
     assert figures["cal_code"] == 9
-    assert figures["cal_frames"] == 4
+    assert figures["cal_frames"] == 5
     assert figures["done_us"] == pytest.approx(5 * FRAME * 1e6)
     assert figures["t0_count"] == 60
     assert figures["failed"] == 0
