@@ -160,4 +160,17 @@ Below about 32 nA the comparator does not trip within the half frame, and pw end
 Power-up run in co-simulation
 -----------------------------
 
-``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 1 ms to done and three frames at 250 nA (doc/notes/cosim.rst). Its one full run used 3 h 8 min of CPU without finishing, so no result is recorded. The calibration itself is covered by the logic bench around the model and by the cal bench on the extracted core at the model's code.
+``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA (doc/notes/cosim.rst). The run at commit e57c1c5 used 190 s of CPU on one thread and ended as follows.
+
+==================== ==========================
+figure               result
+==================== ==========================
+kept code            17
+frames to done       13
+Q at the kept code   299.23 fC
+t0_count             72
+failed               0
+PW at 250 nA         1.9172 us in three frames
+==================== ==========================
+
+The release at 250 us follows the start-up bench's settling with margin, and is earlier than the 1 ms that the sequence above asks for. The same run with rst_n released at 1 ms (``make cosim RELEASE=1e-3``) ended with the same figures. Its done rose 262.4 us after the release against 252.4 us, because that release just misses a fall of fclk.

@@ -1,9 +1,83 @@
 Power-up run in co-simulation
 =============================
 
-``make cosim`` runs cosim/cosim.toml through ``signoff sim ... cosim --corner typ --schematic``. biglum/cosim.py builds biglum_cal with Verilator through ngspice's vlnggen script (cosim/biglum_cal_cosim.sv gives d_cosim one input and one output vector), and simulates the whole channel on its schematic at typ. The supply and reference ramp from 0 over 10 us, rst_n is released at 1 ms, clk and fclk come through kit inverters, the photodiode is dark while busy is high, and three frames at 250 nA follow done. The transient runs to 1.345 ms with a 20 ns step limit. The run records the final code, the frames from the release to done, Q from the last pulse pair at the kept code, t0_count, the three 250 nA widths and the CPU time.
+``make cosim`` runs ``signoff sim cosim/cosim.toml cosim --corner typ --schematic -j 1 --out build/cosim``, and fails when the run fails. The bench command, biglum/cosim.py, builds biglum_cal with Verilator through ngspice's vlnggen script and simulates the whole channel on its schematic at typ with the logic in d_cosim. cosim/biglum_cal_cosim.sv gives d_cosim one input vector and one output vector, because vlnggen reorders the ports of the top module. ``make cosim RELEASE=1e-3`` releases rst_n at 1 ms and writes build/cosim_1e-3. The run is not part of CI.
+
+Set-up
+------
+
+The supply, VCM, Vth and the 100 nA reference ramp from 0 over 10 us, as in the start-up bench. The transient uses the options of cosim/cosim.toml (gear, reltol 1e-4), a 20 ns step limit, and stops a quarter frame after 17 frames from the release.
+
+================== ==========================================================================================
+signal             source
+================== ==========================================================================================
+fclk               50 kHz pulse through two kit inverters, to the channel and, through an adc bridge, the logic
+clk                50 MHz d_source with exact edges into d_cosim alone, from one frame before the release
+rst_n              d_source, low until the release (release in cosim/cosim.toml, 250 us)
+pw                 to the logic through the kit buffer load and an adc bridge
+cal1, cal4, trim   dac bridges straight onto the pins, 42.5 ps rise and 35.6 ps fall
+photodiode         dark until done, then 250 nA from the done output
+================== ==========================================================================================
+
+The count clock drives no analog block, so it reaches d_cosim as a digital source. As an analog waveform through kit inverters it cost some 50 time points a period, and an earlier full run in that form used 3 h 8 min of CPU without reaching its end.
+
+The release at 250 us is about 1.5 times the slowest settling of the start-up bench (163.5 us at slow_cold, 110.8 us at typ). It lies 2.3 ns before a rise of fclk at the logic, so the logic waits half a frame for the first fall.
+
+The bridge edges are the 10-90 % times of sg13g2_buf_1 at the steering and trim pins, divided by 0.8 for a linear ramp. ``signoff sim cosim/cosim.toml buffer_edges --corner typ --schematic -j 1 --out build/cosim_edges`` (cosim/buffer_edges.sp, every pin both ways from a kit buffer) read at most 34.0 ps rising (trim0) and 28.5 ps falling (trim0).
+
+Checks and figures
+------------------
+
+The run fails when ngspice exits with a non-zero status, or prints on stdout or stderr a line that begins with "error" or holds "timestep too small". It also fails when done never rises, busy is high at done, failed is high or unknown at any time after the release, the kept code has no 100 nA and 400 nA pair, a pulse that is read ended without a comparator trip, or fewer than three 250 nA pulses follow done with the steering off and the code held.
+
+=============== ==================================================================================
+figure          meaning
+=============== ==================================================================================
+cal_code        trim when done rises
+cal_frames      rises of fclk from the release of rst_n to done, as the logic bench counts them
+t0_count        t0_count when done rises
+failed          1 when failed is high at done or at any time after the release
+done_us         time of the rise of done
+pw1_us, pw4_us  the last 100 nA and 400 nA widths at the kept code
+q_fc, t0_us     Q and t0 from that pair
+pw250_N_us      the three widths at 250 nA after done
+build_cpu_s     CPU time of the Verilator build
+cpu_s           CPU time of ngspice
+=============== ==================================================================================
 
 Result
 ------
 
-A short version (rst_n at 20 us from the DC operating point, a few frames) was used to bring the set-up up. The full run was started once, on rtl/biglum_cal.sv as it stood before the falling-edge count was held on the rising edge, which leaves every valid reading unchanged. It had used 3 h 8 min of CPU on one thread without reaching its end when the work stopped, so no code, frame count, Q or t0_count has been recorded from it. The digital events of the 50 MHz clock hold the step near the clk edges for the whole 1.345 ms, which makes the run far longer than the channel bench's 1 s of CPU per us. The run stays open in signoff/pending.
+Both runs were made on the same set-up and RTL (the calibration logic with the fitted line and the failed output), at commit e57c1c5.
+
+=================== ============ =======================
+figure              make cosim   make cosim RELEASE=1e-3
+=================== ============ =======================
+release (us)        250          1000
+cal_code            17           17
+cal_frames          13           13
+t0_count            72           72
+failed              0            0
+done_us             502.39       1262.4
+pw1_us              3.7124       3.7124
+pw4_us              1.4682       1.4682
+q_fc                299.23       299.23
+t0_us               0.72014      0.72016
+pw250_1_us          1.9172       1.9172
+pw250_2_us          1.9172       1.9172
+pw250_3_us          1.9172       1.9172
+build_cpu_s         7.4          7.2
+cpu_s               190.5        379.8
+simulated (us)      595          1345
+=================== ============ =======================
+
+In the run at 250 us the five SAR pairs were measured at codes 16, 24, 20, 18 and 17 (295.7, 324.2, 309.9, 302.8 and 299.2 fC from each pair), the fitted line gave code 17, and the sixth pair at 17 was kept, in 12 measured frames after the frame that waits for the first fall of fclk. ngspice used 0.32 s of CPU per simulated us over the whole run, and printed no error or time-step warning on either stream.
+
+With the release at 1 ms, which falls 2.2 ns before a fall of fclk, the logic misses that fall and waits for the next one. It measured the same codes with the same widths, so the code, frames, t0_count, Q and the widths match the run at 250 us. ngspice used 0.28 s of CPU per simulated us. Taken together, the two runs give about 0.25 s per us before the count clock starts and 0.36 s per us after it, so the analog channel, not the count clock, takes most of the CPU.
+
+Failures and attempts
+---------------------
+
+The first ``make cosim`` at typ on this RTL (commit 264e471) fed the bridges with 0.1 ns edges into kit buffers in front of the pins. ngspice stopped at 320.106 us with "Timestep too small; trouble with node vcm", on the fall of cal1 and rise of cal4 that start the second 400 nA frame, after 103 s of CPU. The same deck with the bridges straight onto the pins at the buffer's edges passed that edge, and that is the set-up above.
+
+A run with the release at 1 ms on the RTL before the fitted line and the failed output (commit 73608a4, bridges into kit buffers) reached done with code 17, t0_count 72, Q 299.23 fC and three 250 nA widths of 1.9172 us in 393 s of CPU.

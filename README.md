@@ -122,9 +122,9 @@ The drawn core's own configuration, signoff/core.toml, ends SIGNOFF PASS.
 | wide_line_space_margin (um) | at least 0 | 0.16 |
 | fault miller_plates_swapped | caught | caught by lvs |
 
-The biglum run ends SIGNOFF OPEN with 40 of 42 rows met. signoff/pending lists the two rows that are not met, decision_noise and cal_code_error (which misses at fast_hot through that noise and the 10 ns count), each with its reason and attempts, and the unfinished d_cosim run. Every part of the specification is built. Three planted faults are caught in the biglum run: tests/faults/boost_gate_swap.patch (the gates of the OTA's two boost switches swapped) by ota_bandwidth, tests/faults/four_unit_on_en1.patch (the fourth 4x mirror unit steered by en1) by q_calibrated_high at 403.4 fC, and tests/faults/rise_count_twice.patch (the logic adds the rising-edge count twice) by logic_failures at 1925. The layout fault tests/faults/miller_plates_swapped.patch draws the Miller capacitor with its plates swapped and is caught by LVS in signoff/core.toml.
+The biglum run ends SIGNOFF OPEN with 40 of 42 rows met. signoff/pending lists the two rows that are not met, decision_noise and cal_code_error (which misses at fast_hot through that noise and the 10 ns count), each with its reason and attempts. Every part of the specification is built. Three planted faults are caught in the biglum run: tests/faults/boost_gate_swap.patch (the gates of the OTA's two boost switches swapped) by ota_bandwidth, tests/faults/four_unit_on_en1.patch (the fourth 4x mirror unit steered by en1) by q_calibrated_high at 403.4 fC, and tests/faults/rise_count_twice.patch (the logic adds the rising-edge count twice) by logic_failures at 1925. The layout fault tests/faults/miller_plates_swapped.patch draws the Miller capacitor with its plates swapped and is caught by LVS in signoff/core.toml.
 
-doc/datasheet.rst gives the ports, the sequence, the operating conditions and the results with their curves. Outside CI, the whole-channel benches and the cal bench were run once at the crossings of the specification's ranges (`make crossings`, doc/notes/channel.rst and doc/notes/model.rst), and the out-of-range inputs at typ (`make range`). The power-up calibration in co-simulation (`make cosim`) ran once without finishing, and stays in signoff/pending (doc/notes/cosim.rst).
+doc/datasheet.rst gives the ports, the sequence, the operating conditions and the results with their curves. Outside CI, the whole-channel benches and the cal bench were run once at the crossings of the specification's ranges (`make crossings`, doc/notes/channel.rst and doc/notes/model.rst), and the out-of-range inputs at typ (`make range`). The power-up calibration in co-simulation (`make cosim`) ran at typ to code 17 in 13 frames with Q 299.23 fC and failed low, in 190 s of CPU, and with rst_n released at 1 ms to the same result (doc/notes/cosim.rst).
 
 ## Make targets
 
