@@ -174,7 +174,7 @@ Below about 32 nA the comparator does not trip within the half frame, and pw end
 Power-up run in co-simulation
 -----------------------------
 
-``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA (doc/notes/cosim.rst). The run at commit e57c1c5 used 190 s of CPU on one thread and ended as follows.
+``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA (doc/notes/cosim.rst). The run at commit 96ff29d used 171 s of CPU for ngspice on one thread and 6.5 s for the Verilator build, and ended as follows.
 
 ==================== ==========================
 figure               result
@@ -187,4 +187,4 @@ failed               0
 PW at 250 nA         1.9172 us in three frames
 ==================== ==========================
 
-The release at 250 us follows the start-up bench's settling with margin, and is earlier than the 1 ms that the sequence above asks for. The same run with rst_n released at 1 ms (``make cosim RELEASE=1e-3``) ended with the same figures. Its done rose 262.4 us after the release against 252.4 us, because that release just misses a fall of fclk.
+The release at 250 us follows the start-up bench's settling with margin, as the sequence above asks. The same run with rst_n released at 1 ms (``make cosim RELEASE=1e-3``) ended with the same figures (at commit e57c1c5, whose logic differed only in the frame repeated after a dN outside its window). Its done rose 262.4 us after the release against 252.4 us, because that release just misses a fall of fclk.
