@@ -288,7 +288,7 @@ def ambient_limit(parameters):
     while ambient < AMBIENT_LIMIT_A:
         trial = ambient + AMBIENT_STEP_A
         _, figures = model.run(parameters, DRAWS, SEED, ambient_a=trial)
-        if figures["model_q_min_fc"] < 291 or figures["model_q_max_fc"] > 309:
+        if figures["model_failed_draws"] or figures["model_q_min_fc"] < 291 or figures["model_q_max_fc"] > 309:
             return ambient
         ambient = trial
     return ambient
@@ -301,8 +301,8 @@ def main():
     parameters.save(run_folder() / "model.json")
 
     outcomes, figures = model.run(parameters, DRAWS, SEED)
-    np.savetxt(run_folder() / "calibrated.txt", [[o.code, o.best, o.q_fc, o.frames] for o in outcomes],
-               fmt=["%d", "%d", "%.4f", "%d"], header="code best q_fc frames")
+    np.savetxt(run_folder() / "calibrated.txt", [[o.code, o.best, o.q_fc, o.frames, o.failed] for o in outcomes],
+               fmt=["%d", "%d", "%.4f", "%d", "%d"], header="code best q_fc frames failed")
 
     code = model.nominal_code(parameters)
     ((width_1x, width_4x),) = pair_widths(header, netlist, "chosen", [code])

@@ -52,8 +52,8 @@ def calibrated(folder):
     if not path.exists():
         raise FileNotFoundError(f"{path}: calibrated draws missing")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 4 or len(data) == 0 or not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: expected rows of code, best, q_fc and frames")
+    if data.shape[1] != 5 or len(data) == 0 or not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: expected rows of code, best, q_fc, frames and failed")
     return data[:, 2]
 
 

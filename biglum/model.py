@@ -256,8 +256,7 @@ def run(parameters, count, seed, ambient_a=0.0, noise_scale=1.0, search=calibrat
     rng = np.random.default_rng(seed + 1)
     outcomes = [calibrate(draw, rng, noise_scale=noise_scale, search=search)
                 for draw in draws(parameters, count, seed, ambient_a)]
-    if any(outcome.failed for outcome in outcomes):
-        raise ModelError(f"{sum(o.failed for o in outcomes)} of {count} draws ended without a valid reading")
+    # a failed calibration leaves trim 16, and counts with the Q and code error of that code
     charges = np.array([outcome.q_fc for outcome in outcomes])
     errors = np.array([abs(outcome.code - outcome.best) for outcome in outcomes])
     return outcomes, {
@@ -266,6 +265,7 @@ def run(parameters, count, seed, ambient_a=0.0, noise_scale=1.0, search=calibrat
         "model_frames": max(outcome.frames for outcome in outcomes),
         "model_code_err_lsb": int(errors.max()),
         "model_draws_2lsb": int(np.count_nonzero(errors >= 2)),
+        "model_failed_draws": sum(outcome.failed for outcome in outcomes),
         "model_charge_code_err_lsb": max(abs(outcome.code - outcome.nearest) for outcome in outcomes),
     }
 
@@ -274,7 +274,8 @@ def doubled_noise(parameters, count, seed):
     """Code error and the count of draws 2 LSB or more from the best code, with the decision noise doubled."""
     _, figures = run(parameters, count, seed, noise_scale=2.0)
     return {"model_code_err_2x_noise_lsb": figures["model_code_err_lsb"],
-            "model_draws_2lsb_2x_noise": figures["model_draws_2lsb"]}
+            "model_draws_2lsb_2x_noise": figures["model_draws_2lsb"],
+            "model_failed_draws_2x_noise": figures["model_failed_draws"]}
 
 
 def lsb_half_periods(parameters):

@@ -75,9 +75,8 @@ def test_run_over_draws_with_noise_stays_near_the_target():
 
 
 def test_a_dark_channel_fails_the_calibration():
-    channel = parameters(iref_a=1e-12)
-    with pytest.raises(model.ModelError):
-        model.run(channel, 3, 1)
+    _, figures = model.run(parameters(iref_a=1e-12), 3, 1)
+    assert figures["model_failed_draws"] == 3
 
 
 @pytest.mark.parametrize("change", [dict(q_code0_fc=float("nan")), dict(swing_v=-0.3),
@@ -197,12 +196,14 @@ def test_doubled_noise_is_the_run_with_twice_the_noise_voltages():
     doubled = model.doubled_noise(channel, 100, 5)
     _, figures = model.run(louder, 100, 5)
     assert doubled == {"model_code_err_2x_noise_lsb": figures["model_code_err_lsb"],
-                       "model_draws_2lsb_2x_noise": figures["model_draws_2lsb"]}
+                       "model_draws_2lsb_2x_noise": figures["model_draws_2lsb"],
+                       "model_failed_draws_2x_noise": figures["model_failed_draws"]}
 
 
 def test_doubled_noise_on_a_quiet_channel_finds_no_miss():
     assert model.doubled_noise(parameters(), 20, 5) == {"model_code_err_2x_noise_lsb": 0,
-                                                        "model_draws_2lsb_2x_noise": 0}
+                                                        "model_draws_2lsb_2x_noise": 0,
+                                                        "model_failed_draws_2x_noise": 0}
 
 
 def test_loud_noise_leaves_draws_two_codes_away():
@@ -217,3 +218,19 @@ def test_loud_noise_leaves_draws_two_codes_away():
 def test_a_bad_noise_scale_is_refused():
     with pytest.raises(model.ModelError):
         model.run(parameters(), 3, 1, noise_scale=float("nan"))
+
+
+def test_a_failed_calibration_counts_at_code_16():
+    # the fourth 4x unit on the 1x steering gives 200 nA and 300 nA, so dN falls below its window
+    broken = parameters(ratio_1x=2.0, ratio_4x=0.75)
+    outcomes, figures = model.run(broken, 20, 7)
+    assert figures["model_failed_draws"] == 20
+    assert all(outcome.code == calibration.MID_CODE and outcome.t0_count == calibration.T0_FAILED
+               for outcome in outcomes)
+    assert figures["model_q_max_fc"] == pytest.approx(250.0 + 16 * 3.6)
+    assert figures["model_code_err_lsb"] >= 2
+
+
+def test_a_sound_channel_has_no_failed_draw():
+    _, figures = model.run(parameters(), 20, 7)
+    assert figures["model_failed_draws"] == 0
