@@ -82,7 +82,7 @@ photodiode capacitance                     28 pF
 VCM, Vth                                   0.4 V, 0.7 V
 reference current                          100 nA, source impedance at least 10 Gohm
 frame clock, count clock                   50 kHz, 50 MHz
-dark and ambient current in calibration    at most 1.0 nA (below)
+dark and ambient current in calibration    at most 1.2 nA (below)
 ========================================== ======================================================
 
 The VCM source's noise reaches the decision exactly as the OTA's input noise does, 28 to 29 times over. The decision-noise figures below include a VCM source of 1 kohm with 10 pF (4.1 nV/sqrt(Hz) at 27 C, 4.5 nV/sqrt(Hz) at 85 C), and a VCM source must be no noisier than that, with no flicker noise of its own above 1 kHz. Vth enters the decision once. The benches drive it through 1 kohm with 10 pF (20 uV rms), and a Vth source of up to 0.1 mV rms adds under 1 % to the decision noise.
@@ -90,58 +90,59 @@ The VCM source's noise reaches the decision exactly as the OTA's input noise doe
 Dark and ambient current
 ------------------------
 
-A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.0 nA, the smallest of the three corners' figures in the results table (1.0, 1.1 and 1.0 nA at typ, slow_cold and fast_hot). The plan's 0.3 nA budget therefore leaves a factor of three.
+A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.2 nA, the smallest of the four corners' figures in the results table (1.4, 1.4, 1.2 and 1.7 nA at typ, slow_cold, slow_hot and fast_hot). The plan's 0.3 nA budget therefore leaves a factor of four.
 
 Results
 -------
 
-Every figure comes from the signoff run of ``make test`` on a clean clone (``.ci/run``), at typ, slow_cold and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
+Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 221a58d, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
 
-============================================ ================ ========= ========= ========= =========
-figure                                       limit            typ       slow_cold fast_hot  source
-============================================ ================ ========= ========= ========= =========
-calibrated Q, least of 1000 draws (fC)       at least 291     295.0     293.3     293.6     model
-calibrated Q, greatest of 1000 draws (fC)    at most 309      305.7     304.9     304.9     model
-calibration frames, most                     at most 14       13        13        13        model
-code from the best of a sweep (LSB)          at most 1        1         1         2         model, unmet
-Q at the model's code (fC)                   291 to 309       297.6     300.5     297.8     ext.
-model PW against transistors at 100 nA (%)   -2 to 2          0.16      0.04      0.21      model, ext.
-dark and ambient current for 3 % (nA)                         1.0       1.1       1.0       model
-Q at code 0 (fC)                             at most 285      249.7     271.9     228.2     ext.
-Q at code 31 (fC)                            at least 315     364.4     397.9     331.6     ext.
-Q at code 16, untrimmed (fC)                                  308.2     336.4     280.7     ext.
-untrimmed spread at code 16 (sigma/mean)                      0.0044    0.0044    0.0043    ext., 10 draws
-fit residual, 50 nA to 500 nA (% of PW)      at most 1.5      0.11      0.06      0.19      ext.
-t0 (us)                                      at most 1        0.76      0.84      0.69      ext.
-PW at 250 nA, code 16 (us)                   1.164 to 2.236   1.994                         ext.
-power at 250 nA (uW)                         at most 770      602.7                         ext.
-OTA phase margin in reset (deg)              at least 55      72.8      91.8      67.8      ext.
-OTA bandwidth in integration (MHz)           at least 15      21.8      21.7      21.9      sch.
-decision noise, estimate (mV)                at most 0.8      0.94      0.81      1.10      ext., unmet
-timing noise at 50 nA, estimate (% of PW)    stretch 0.3      0.32      0.27      0.37      ext., unmet
-input node leakage (pA)                      at most 300      59.8      18.5      224.0     sch.
-start-up settling (us)                       at most 1000     110.8     163.5     125.1     ext.
-mirror 1x and 4x ratio sigma, 100 draws      at most 0.003    0.0016,                       sch.
+============================================ ================ ======== ========= ======== ======== ==========
+figure                                       limit            typ      slow_cold slow_hot fast_hot source
+============================================ ================ ======== ========= ======== ======== ==========
+calibrated Q, least of 1000 draws (fC)       at least 291     295.0    295.5     296.4    295.1    model
+calibrated Q, greatest of 1000 draws (fC)    at most 309      303.5    303.5     304.3    302.6    model
+calibration frames, most                     at most 14       13       13        13       13       model
+code from the best of a sweep (LSB)          at most 1        1        1         1        1        model
+draws whose calibration failed               0                0        0         0        0        model
+Q at the model's code (fC)                   291 to 309       301.2    300.5     301.2    301.0    ext.
+model PW against transistors at 100 nA (%)   -2 to 2          0.06     -0.01     0.01     0.03     model, ext.
+dark and ambient current for 3 % (nA)                         1.4      1.4       1.2      1.7      model
+Q at code 0 (fC)                             at most 285      249.7    271.9     273.0    228.2    ext.
+Q at code 31 (fC)                            at least 315     364.4    397.9     397.9    331.6    ext.
+Q at code 16, untrimmed (fC)                                  308.2    336.4     336.7    280.7    ext.
+untrimmed spread at code 16 (sigma/mean)                      0.0044   0.0044              0.0043   ext., 10 draws
+fit residual, 50 nA to 500 nA (% of PW)      at most 1.5      0.11     0.06      0.13     0.19     ext.
+t0 (us)                                      at most 1        0.76     0.84      1.15     0.69     ext., unmet
+PW at 250 nA, code 16 (us)                   1.164 to 2.236   1.994                                ext.
+power at 250 nA (uW)                         at most 770      602.7                                ext.
+OTA phase margin in reset (deg)              at least 55      72.8     91.8      76.9     67.8     ext.
+OTA bandwidth in integration (MHz)           at least 15      21.8     21.7      17.2     21.9     sch.
+decision noise, estimate (mV)                at most 0.8      0.94     0.81      0.96     1.10     ext., unmet
+timing noise at 50 nA, estimate (% of PW)    stretch 0.3      0.32     0.27      0.32     0.37     ext., unmet
+input node leakage (pA)                      at most 300      59.8     18.5      38.9     224.0    sch.
+start-up settling (us)                       at most 1000     110.8    163.5     133.5    125.1    ext.
+mirror 1x and 4x ratio sigma, 100 draws      at most 0.003    0.0016,                              sch.
                                                               0.0012
-logic failures, frames, code error (LSB)     0, 14, 1         0, 13, 1                      logic
-reset unknowns                               0                0                             logic
-flow violations                              0                0                             logic
-setup slack, 5 % derate (ns)                 at least 0       6.39                          logic
-hold slack, 5 % derate (ns)                  at least 0       0.12                          logic
-============================================ ================ ========= ========= ========= =========
+logic failures, frames, code error (LSB)     0, 14, 1         0, 14, 1                             logic
+reset unknowns                               0                0                                    logic
+flow violations                              0                0                                    logic
+setup slack, 5 % derate (ns)                 at least 0       8.35                                 logic
+hold slack, 5 % derate (ns)                  at least 0       0.12                                 logic
+============================================ ================ ======== ========= ======== ======== ==========
 
-The decision noise and, through it, the code error at fast_hot miss their rows. Both stay listed in signoff/pending with their attempts (doc/notes/ota.rst, doc/notes/model.rst). Calibrated Q still holds 3 % in every draw at every corner.
+The decision noise misses its row at every corner and t0 misses at slow_hot, where the reset switch's trailing release, timed by a starved PMOS, takes 869 ns. Both stay listed in signoff/pending with their reasons (doc/notes/ota.rst, doc/notes/reset_switch.rst). Calibrated Q holds 3 % in every draw at every corner, and every draw ends within 1 LSB of its best code. The logic bench's 14 frames come from cases with one repeated frame after a release that missed a fall of fclk. Its one listed miss, a 100 nA reading 40 % long whose dN stays inside its window, is described in doc/notes/logic.rst.
 
 Curves
 ------
 
 .. image:: pw_current.png
 
-PW against input current at the three corners, with the residual of the fit PW = Q/I + t0 (linearity bench, extracted core, trim code 16).
+PW against input current at the four corners, with the residual of the fit PW = Q/I + t0 (linearity bench, extracted core, trim code 16).
 
 .. image:: q_code.png
 
-Q against trim code at the three corners: the model's line from the code 0 and code 31 pulse pairs of the cal bench, and the trim bench's pairs at codes 0, 16 and 31 (extracted core).
+Q against trim code at the four corners: the model's Q per code and the cal bench's pulse pairs at codes 0, 15, 16 and 31 (extracted core) that it follows, with the distance from the straight line between codes 0 and 31 below.
 
 .. image:: calibrated_q.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. The rows below hold those that the calibration's line search, its handling of a disturbed frame and the co-simulation close (U2 to U6 and V3). The others (U1, U7, U8, V1, V2, V4 and V5) belong to the release timed from the bias, the core's redraw and the power-down mode, which are not built yet, and U1 stays in signoff/pending as the t0 row at slow_hot. Each case below was then run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order. Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so.
+The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. The rows below hold those that the calibration's line search, its handling of a disturbed frame and the co-simulation close (U2 to U6 and V3). The others (U1, U7, U8, V1, V2, V4 and V5) belong to the release timed from the bias, the core's redraw and the power-down mode, which are not built yet, and U1 stays in signoff/pending as the t0 row at slow_hot. Each case below was then run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T, and at the four corners for the U and V rows (commit 221a58d). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so.
 
 .. list-table::
    :header-rows: 1
@@ -131,22 +131,22 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - cal_code_error read 2 LSB at fast_hot. 2 to 6 draws of 1000 ended two codes from the best over draw seeds 7 to 16, and the search still missed with the noise scaled to 0.5 mV, because one 10 ns count is 0.4 LSB.
      - serious
      - The final code from a least-squares line through the five SAR readings, one pair at the fitted code for t0, and the line fitted again through all six readings. Running sums and one shared adder in the logic, no multiplier.
-     - Rows cal_code_error (cal, model, four corners) and logic_code_error (logic bench). biglum/search_study.py over seeds 7 to 16 at four corners, with the noise doubled too (doc/notes/model.rst).
+     - Row cal_code_error (cal, model): 1 LSB at all four corners, no draw 2 LSB away. Row logic_code_error: 1 LSB. biglum/search_study.py over seeds 7 to 16: no draw 2 LSB away at any corner, and 15 of 10000 at fast_hot with the noise doubled (doc/notes/model.rst).
    * - U3
      - make cosim ran nothing and exited 0, because a merge dropped its rule. clk through kit inverters cost about 38 s of CPU per us. With 0.1 ns bridge edges a run stopped with Timestep too small at node vcm, and the wrapper read only stdout.
      - serious
      - The rule restored. clk is a digital source into d_cosim. The steering and trim bridges have the edges of the kit buffer. ngspice's stderr is read for errors.
-     - make cosim once at typ, its result in the datasheet (doc/notes/cosim.rst). tests/test_cosim.py on the wrapper's parsing.
+     - make cosim at typ: code 17 in 13 frames, Q 299.23 fC, t0_count 72, failed low, 171 s of ngspice CPU; with rst_n at 1 ms the same result (doc/notes/cosim.rst). tests/test_cosim.py on the wrapper's parsing.
    * - U4
      - The model took Q as a line between codes 0 and 31, while code 16 reads 0.24 to 0.37 LSB above it and the 15 to 16 step about 0.82 LSB.
      - moderate
      - The cal bench measures pairs at codes 0, 15, 16 and 31, the model's Q per code follows the binary array through them, and the best code of the sweep comes from that Q.
-     - Cal bench at four corners (q16_above_line_lsb, step_15_16_lsb). tests/test_model.py and tests/test_cal.py. The datasheet's Q against code curve with the measured points.
+     - Cal bench at four corners: code 16 lies 0.13 to 0.25 LSB below the line and the MSB step is 0.81 to 0.85 LSB (q16_above_line_lsb, step_15_16_lsb). tests/test_model.py and tests/test_cal.py. The datasheet's Q against code curve with the measured points.
    * - U5
      - One 5 ns glitch on fclk caught by a clk edge ended calibration at once with trim 16, and done rose with only t0_count 255 to tell it.
      - moderate
      - A frame with no valid reading is measured once more with the sums kept. A second one ends calibration with the new output failed high, trim 16 and t0_count 255.
-     - Logic bench cases: rst_n low 100 ns mid-pulse, an fclk glitch in every frame position, pw stuck high and stuck low for three frames, one wild reading in every frame position. The reset test fails on an unknown failed.
+     - Logic bench, 329 cases: rst_n low 100 ns mid-pulse, an fclk glitch in every frame position, pw stuck high and stuck low for three frames, one wild reading in every frame position. logic_failures 0, and one listed miss (a 100 nA reading 40 % long whose dN stays inside its window, doc/notes/logic.rst). The reset test fails on an unknown failed. Row cal_failed_draws: 0 at every corner.
    * - U6
      - biglum/bench.py accepted a pulse that the fall of fclk ended as a valid width, so a pair row could pass on a pulse with no trip.
      - moderate
@@ -156,4 +156,4 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - A restart of the whole search after a failed reading in the thirteenth frame would end at frame 25, against 14.
      - serious
      - Only the failed frame is repeated, once, with the sums kept. A dN outside 150 to 330 half periods counts as a failed reading, so no wild value reaches the fit.
-     - Logic bench: logic_frames over every case, including a missing pulse and a wild reading in every frame position.
+     - Row logic_frames: 14 over every case, including a missing pulse and a wild reading in every frame position.

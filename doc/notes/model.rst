@@ -63,25 +63,37 @@ With the line no draw ends 2 LSB away at any corner at the estimated noise, and 
 Results
 -------
 
-The signoff run of ``make test`` on a clean clone (cal bench, 1000 draws at each corner):
+The signoff run of ``.ci/run`` on a clean clone at commit 221a58d (cal bench, 1000 draws at each corner):
 
-=========================== ======== ========== ========== =========
-figure                       limit    typ        slow_cold  fast_hot
-=========================== ======== ========== ========== =========
-model_q_min_fc               291      295.0      293.3      293.6
-model_q_max_fc               309      305.7      304.9      304.9
-model_frames                 14       13         13         13
-model_code_err_lsb           1        1          1          2
-model_charge_code_err_lsb             2          2          2
-model code                            13         7          21
-core_q_fc                    291-309  297.6      300.5      297.8
-pw_agree_pct                 +-2      0.16       0.04       0.21
-ambient_limit_na                      1.0        1.1        1.0
-=========================== ======== ========== ========== =========
+============================== ======== ========== ========== ========== ==========
+figure                          limit    typ        slow_cold  slow_hot   fast_hot
+============================== ======== ========== ========== ========== ==========
+model_q_min_fc                  291      295.0      295.5      296.4      295.1
+model_q_max_fc                  309      303.5      303.5      304.3      302.6
+model_frames                    14       13         13         13         13
+model_code_err_lsb              1        1          1          1          1
+model_draws_2lsb                         0          0          0          0
+model_failed_draws              0        0          0          0          0
+model_code_err_2x_noise_lsb              2          1          1          1
+model_draws_2lsb_2x_noise                1          0          0          0
+model_charge_code_err_lsb                1          1          1          1
+lsb_half_periods                         2.78       3.05       3.02       2.50
+q16_above_line_lsb                       -0.19      -0.13      -0.20      -0.25
+step_15_16_lsb                           0.82       0.85       0.84       0.81
+model code                               14         7          7          22
+core_q_fc                       291-309  301.2      300.5      301.2      301.0
+pw_agree_pct                    +-2      0.062      -0.007     0.010      0.033
+ambient_limit_na                         1.4        1.4        1.2        1.7
+============================== ======== ========== ========== ========== ==========
 
-One cal run, ``signoff sim signoff/biglum.toml cal --corner CORNER --samples 0 -j 1``, took 276 s of CPU at slow_cold and 210 s at fast_hot. A first typ run with 24 seeded transistor draws took 583 s, when each draw deck ran two operating points and two DC sweeps. Each draw is now one two-point DC sweep (5 s), and 20 draws are run.
+The doubled-noise figures are the same 1000 draws with the decision noise doubled, and have no row. Code 16 lies 0.13 to 0.25 LSB below the straight line from code 0 to code 31, and the MSB step is 0.81 to 0.85 LSB, as the trim bench reads too.
 
 ambient_limit_na is the largest current added to the input node during calibration, in 0.1 nA steps, for which every draw still calibrates within 3 % of 300 fC.
+
+Failed calibrations
+-------------------
+
+A draw whose calibration ends with failed high keeps trim 16 and t0_count 255, as the logic does, and counts in every figure with the Q and the code error of code 16. model_failed_draws counts such draws and is held to 0 by the project row cal_failed_draws. The model first refused a run with any failed draw as an error, which was right while a failure could only come from a broken input. With the windows on each reading a broken mirror ends every draw failed: on the planted fault tests/faults/four_unit_on_en1.patch, cal1 steers 200 nA and cal4 300 nA, and dN falls below 150 half periods. The first clean-clone run with the windows therefore gave no value for q_calibrated_high under that fault, and the fault was reported as not caught. With failed draws counted, ``signoff sim signoff/biglum.toml cal --corner typ -j 1`` on a patched copy printed model_failed_draws = 1000 and q_calibrated_high 312.4 fC, so the row misses again, together with cal_code_error (15 LSB) and cal_failed_draws.
 
 Code error
 ----------

@@ -91,3 +91,8 @@ The integral of the current into b gave 1.18 fC at fast_hot with a 0.2 ns maximu
 The switch has three devices where one NMOS and one PMOS were planned. The ports and the function are unchanged.
 
 With the boost capacitor in the reset loop and the first cut's release delay (112 ns at fast_hot against a boosted loop time constant of 64 ns), the main NMOS's charge would not be taken back before the trailing device opens. The delay capacitor was made four times larger (28 um square), which gives 430 ns at fast_hot. The release charge stays under 0.7 fC at the three corners, and t0 grows by the added delay (0.79 us at slow_cold).
+
+Release at slow_hot
+-------------------
+
+At the fourth corner of the limits, slow_hot (ss, 1.14 V, 85 C, wcs passives), the starved 0.15/4 PMOS charges the release capacitor slowest. In the clean-clone run at commit 221a58d the switch bench read a release delay of 869 ns there (release_delay_ns), and the linearity bench on the extracted core read t0 = 1.154 us against 1 us. The t0 row is listed in signoff/pending. No attempt at a mend has been made yet. The planned one times the release from a bias current, so that the delay hardly moves with process and temperature.
