@@ -3,9 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from biglum.fit import WaveformError, crossings, load_columns, pulses
+from biglum.fit import WaveformError, load_columns, pulses, rises, tripped
 
 
 def run_folder():
@@ -33,14 +31,12 @@ def frame_pulses(path, columns, count, vdd, untripped=()):
     if len(found) != count:
         raise WaveformError(f"{path}: {len(found)} pw pulses, expected {count}")
     period = 1 / parameter("f_frame")
-    trip_times, trip_sense = crossings(time, vectors["trip"], vdd / 2)
-    trip_rises = trip_times[trip_sense == 1]
+    trip_rises = rises(time, vectors["trip"], vdd / 2)
     for frame, pulse in enumerate(found):
         phase = pulse.start - frame * period
         if not 0.5 * period < phase < period:
             raise WaveformError(f"{path}: pulse {frame + 1} starts at {pulse.start:.4g} s, outside its frame's high half")
-        tripped = np.any((trip_rises > pulse.start) & (trip_rises <= pulse.end))
-        if not tripped and frame not in untripped:
+        if not tripped(pulse, trip_rises) and frame not in untripped:
             raise WaveformError(f"{path}: pulse {frame + 1} ended at {pulse.end:.4g} s without a trip")
     return found, time, vectors
 

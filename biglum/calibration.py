@@ -101,31 +101,36 @@ def calibrate(measure):
     readings = []
     retries = RETRIES
 
-    def read(code, current, valid):
+    def spend_retry(what):
         nonlocal retries
+        if retries == 0:
+            raise Failed(f"{what} not valid")
+        retries -= 1
+
+    def read(code, current, valid):
         while True:
             value = measure(code, current, len(readings))
             readings.append((code, current, value))
             if value is not None and valid(value):
                 return value
-            if retries == 0:
-                raise Failed(f"reading {len(readings) - 1} not valid")
-            retries -= 1
+            spend_retry(f"reading {len(readings) - 1}")
+
+    def single_valid(value):
+        return SINGLE_WINDOW[0] <= value <= SINGLE_WINDOW[1]
+
+    def difference_valid(difference):
+        return DIFFERENCE_WINDOW[0] <= difference <= DIFFERENCE_WINDOW[1]
 
     def read_pair(code):
-        nonlocal retries
-        single = read(code, 1, lambda value: SINGLE_WINDOW[0] <= value <= SINGLE_WINDOW[1])
+        single = read(code, 1, single_valid)
         quadruple = read(code, 4, lambda value: QUADRUPLE_WINDOW[0] <= value <= QUADRUPLE_WINDOW[1])
-        if DIFFERENCE_WINDOW[0] <= single - quadruple <= DIFFERENCE_WINDOW[1]:
+        if difference_valid(single - quadruple):
             return single, quadruple
 
         # the 100 nA pulse is four times as long as the 400 nA one, so it is the likelier to have been
         # disturbed, and it is the one measured again
-        if retries == 0:
-            raise Failed(f"difference of readings {len(readings) - 2} and {len(readings) - 1} not valid")
-        retries -= 1
-        single = read(code, 1, lambda value: SINGLE_WINDOW[0] <= value <= SINGLE_WINDOW[1]
-                      and DIFFERENCE_WINDOW[0] <= value - quadruple <= DIFFERENCE_WINDOW[1])
+        spend_retry(f"difference of readings {len(readings) - 2} and {len(readings) - 1}")
+        single = read(code, 1, lambda value: single_valid(value) and difference_valid(value - quadruple))
         return single, quadruple
 
     sums = Sums()

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from biglum.bench import main_guard, parameter, report, run_folder
-from biglum.fit import WaveformError, crossings, load_columns, pulses, q_from_pair
+from biglum.fit import WaveformError, load_columns, pulses, q_from_pair, rises, tripped
 
 ROOT = Path(__file__).resolve().parent.parent
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
@@ -148,12 +148,11 @@ def channel_waveform(path, vdd):
         raise
     except OSError as error:
         raise WaveformError(f"{path}: waveform unreadable ({error})") from None
-    trip_times, trip_sense = crossings(time, vectors["trip"], vdd / 2)
-    return pulses(time, vectors["pw"], vdd / 2), trip_times[trip_sense == 1]
+    return pulses(time, vectors["pw"], vdd / 2), rises(time, vectors["trip"], vdd / 2)
 
 
 def check_tripped(pulse, trip_rises):
-    if not np.any((trip_rises > pulse.start) & (trip_rises <= pulse.end)):
+    if not tripped(pulse, trip_rises):
         raise WaveformError(f"the pw pulse at {pulse.start:.6g} s ended without a trip")
 
 
@@ -228,13 +227,6 @@ def pulse_figures(found, trip_rises, traces, done, code, unit_current):
         check_tripped(pulse, trip_rises)
         figures[f"pw250_{index}_us"] = pulse.width * 1e6
     return figures
-
-
-def calibration_figures(found, trip_rises, traces, release, unit_current):
-    """Every figure of the run, failing on a failed calibration."""
-    done, figures = done_figures(traces, release)
-    check_calibrated(figures)
-    return figures | pulse_figures(found, trip_rises, traces, done, figures["cal_code"], unit_current)
 
 
 # shared library

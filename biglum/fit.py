@@ -66,6 +66,17 @@ def pulses(time, value, level):
     return [Pulse(rise, fall) for rise, fall in zip(times[0::2], times[1::2])]
 
 
+def rises(time, value, level):
+    """Times where value rises through level."""
+    times, sense = crossings(time, value, level)
+    return times[sense == 1]
+
+
+def tripped(pulse, trip_rises):
+    """True where the comparator's trip rose inside the pulse, so that the trip and not fclk ended it."""
+    return bool(np.any((trip_rises > pulse.start) & (trip_rises <= pulse.end)))
+
+
 def mean_between(time, value, start, end):
     """Mean of a waveform over [start, end], by the trapezoid rule on the samples inside."""
     inside = (time >= start) & (time <= end)

@@ -332,16 +332,15 @@ module biglum_cal (
                         if (difference_valid) begin
                             difference <= acc[8:0];
                             next_step(SUM_CODE);
-                        end else if (retried)
-                            finish_failed();
-                        else begin
+                        end else begin
+                            reading_invalid();
                             // the 100 nA pulse is four times longer, so it is the likelier to have been
                             // disturbed; it is measured again and n4 kept
-                            retried <= 1'b1;
-                            single_again <= 1'b1;
-                            cal1 <= 1'b1;
-                            cal4 <= 1'b0;
-                            step <= IDLE;
+                            if (!retried) begin
+                                single_again <= 1'b1;
+                                cal1 <= 1'b1;
+                                cal4 <= 1'b0;
+                            end
                         end
                     SUM_CODE: begin
                         sum_code <= acc[7:0];

@@ -5,14 +5,21 @@ import stat
 import pytest
 
 from biglum import cosim
-from biglum.cosim import (LOGIC_INPUTS, LOGIC_OUTPUTS, RECORDED, ROOT, LogicError, bus, calibration_figures,
+from biglum.cosim import (LOGIC_INPUTS, LOGIC_OUTPUTS, RECORDED, ROOT, LogicError, bus,
                           channel_waveform, check_calibrated, clock_start, clock_stimulus, deck, done_figures,
-                          logic_record, ngspice_errors, run_ngspice, timing)
+                          logic_record, ngspice_errors, pulse_figures, run_ngspice, timing)
 from biglum.fit import WaveformError
 from waveforms import FRAME, T0, pulse_train, trip_train, write_wrdata
 
 RELEASE = 0.1e-6
 PICO = 1e-12
+
+
+def calibration_figures(found, trip_rises, traces, release, unit_current):
+    """The figures in the order that biglum.cosim's main reports them, failing as it does."""
+    done, figures = done_figures(traces, release)
+    check_calibrated(figures)
+    return figures | pulse_figures(found, trip_rises, traces, done, figures["cal_code"], unit_current)
 
 
 def width(charge, current):
