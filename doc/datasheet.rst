@@ -95,7 +95,7 @@ A current Ia on the input node during calibration adds to both steered currents,
 Results
 -------
 
-Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 221a58d, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
+Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit f971ea3, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
 
 ============================================ ================ ======== ========= ======== ======== ==========
 figure                                       limit            typ      slow_cold slow_hot fast_hot source
@@ -127,8 +127,8 @@ mirror 1x and 4x ratio sigma, 100 draws      at most 0.003    0.0016,           
 logic failures, frames, code error (LSB)     0, 14, 1         0, 14, 1                             logic
 reset unknowns                               0                0                                    logic
 flow violations                              0                0                                    logic
-setup slack, 5 % derate (ns)                 at least 0       8.35                                 logic
-hold slack, 5 % derate (ns)                  at least 0       0.12                                 logic
+setup slack, 5 % derate (ns)                 at least 0       8.51                                 logic
+hold slack, 5 % derate (ns)                  at least 0       0.11                                 logic
 ============================================ ================ ======== ========= ======== ======== ==========
 
 The decision noise misses its row at every corner and t0 misses at slow_hot, where the reset switch's trailing release, timed by a starved PMOS, takes 869 ns. Both stay listed in signoff/pending with their reasons (doc/notes/ota.rst, doc/notes/reset_switch.rst). Calibrated Q holds 3 % in every draw at every corner, and every draw ends within 1 LSB of its best code. The logic bench's 14 frames come from cases with one repeated frame after a release that missed a fall of fclk. Its one listed miss, a 100 nA reading 40 % long whose dN stays inside its window, is described in doc/notes/logic.rst.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. The rows below hold those that the calibration's line search, its handling of a disturbed frame and the co-simulation close (U2 to U6 and V3). The others (U1, U7, U8, V1, V2, V4 and V5) belong to the release timed from the bias, the core's redraw and the power-down mode, which are not built yet, and U1 stays in signoff/pending as the t0 row at slow_hot. Each case below was then run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T, and at the four corners for the U and V rows (commit 221a58d). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so.
+The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. The rows below hold those that the calibration's line search, its handling of a disturbed frame and the co-simulation close (U2 to U6 and V3). The others (U1, U7, U8, V1, V2, V4 and V5) belong to the release timed from the bias, the core's redraw and the power-down mode, which are not built yet, and U1 stays in signoff/pending as the t0 row at slow_hot. Each case below was then run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T, and at the four corners for the U and V rows (commit f971ea3). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so.
 
 .. list-table::
    :header-rows: 1

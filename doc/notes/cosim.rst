@@ -48,7 +48,7 @@ cpu_s           CPU time of ngspice
 Result
 ------
 
-Both runs below were made on the same set-up at commit e57c1c5, whose RTL repeated the 400 nA frame after a dN outside its window. ``make cosim`` was run once more at commit 96ff29d, where that frame is the 100 nA one, and printed the same figures as the first column with 171.0 s of ngspice CPU and 6.5 s for the Verilator build. No reading was rejected in any of these runs, so the change is not exercised here.
+Both runs below were made on the same set-up at commit e57c1c5, whose RTL repeated the 400 nA frame after a dN outside its window. ``make cosim`` was run once more at commit 96ff29d, where that frame is the 100 nA one, and printed the same figures as the first column with 171.0 s of ngspice CPU and 6.5 s for the Verilator build. No reading was rejected in any of these runs, so the change is not exercised here. After the wrapper's trip check moved into biglum/fit.py, ``make cosim`` at commit f971ea3 printed the same figures again, with 218 s of ngspice CPU on a machine loaded by a CI run.
 
 =================== ============ =======================
 figure              make cosim   make cosim RELEASE=1e-3

@@ -63,7 +63,7 @@ With the line no draw ends 2 LSB away at any corner at the estimated noise, and 
 Results
 -------
 
-The signoff run of ``.ci/run`` on a clean clone at commit 221a58d (cal bench, 1000 draws at each corner):
+The signoff run of ``.ci/run`` on a clean clone at commit f971ea3 (cal bench, 1000 draws at each corner):
 
 ============================== ======== ========== ========== ========== ==========
 figure                          limit    typ        slow_cold  slow_hot   fast_hot

@@ -95,4 +95,4 @@ With the boost capacitor in the reset loop and the first cut's release delay (11
 Release at slow_hot
 -------------------
 
-At the fourth corner of the limits, slow_hot (ss, 1.14 V, 85 C, wcs passives), the starved 0.15/4 PMOS charges the release capacitor slowest. In the clean-clone run at commit 221a58d the switch bench read a release delay of 869 ns there (release_delay_ns), and the linearity bench on the extracted core read t0 = 1.154 us against 1 us. The t0 row is listed in signoff/pending. No attempt at a mend has been made yet. The planned one times the release from a bias current, so that the delay hardly moves with process and temperature.
+At the fourth corner of the limits, slow_hot (ss, 1.14 V, 85 C, wcs passives), the starved 0.15/4 PMOS charges the release capacitor slowest. In the clean-clone run at commit f971ea3 the switch bench read a release delay of 869 ns there (release_delay_ns), and the linearity bench on the extracted core read t0 = 1.154 us against 1 us. The t0 row is listed in signoff/pending. No attempt at a mend has been made yet. The planned one times the release from a bias current, so that the delay hardly moves with process and temperature.
