@@ -17,6 +17,11 @@ vfclk fclk_source 0 pwl(0 0 0.2u 0 0.202u {vdd} 3.0u {vdd} 3.002u 0 3.2u 0 3.202
 xfclk1 fclk_bar fclk_source vdd 0 sg13g2_inv_1
 xfclk2 fclk fclk_bar vdd 0 sg13g2_inv_2
 
+* release 50 ns after each rise of fclk, well before each ramp crosses vth, low with fclk
+vrelease release_source 0 pwl(0 0 0.25u 0 0.2501u {vdd} 3.0u {vdd} 3.0001u 0 3.25u 0 3.2501u {vdd}
++ 4.8u {vdd} 4.8001u 0 5.05u 0 5.0501u {vdd} 5.7u {vdd} 5.7001u 0 5.95u 0 5.9501u {vdd})
+xrelease release release_source vdd 0 sg13g2_buf_1
+
 * ramps of 0.05, 0.1 and 0.4 v/us through the 0.7 v threshold
 vramp ramp 0 dc 0.6 pwl(0 0.6 0.4u 0.6 2.8u 0.72 2.9u 0.72 2.905u 0.6
 + 3.4u 0.6 4.6u 0.72 4.7u 0.72 4.705u 0.6
@@ -27,9 +32,9 @@ rramp ramp inp 1k
 ibias iin 0 {iref}
 xbias bias_supply 0 iin vbp vbn bias
 xdut supply 0 inp vth out vbn comparator
-xctrl vdd 0 fclk out pw rst ctrl
+xctrl vdd 0 fclk out release pw rst ctrl
 xpw_load pw_load pw vdd 0 sg13g2_buf_1
-xrst_load vdd 0 vcm vcm rst rst_boost reset_switch
+xrst_load vdd 0 vcm vcm rst release rst_boost reset_switch
 
 * bias units, drains held at the diode voltages
 xprobe_n probe_n vbn 0 0 sg13_lv_nmos w=8u l=8u ng=1
@@ -108,7 +113,7 @@ meas tran idd_tripped avg i(vsupply) from=2.7u to=2.85u
 let idd_ua = idd_tripped*1e6
 let idd_idle_ua = idd_idle*1e6
 
-* ctrl sequence, pw raised by fclk, ended by trip, raised again after fclk low
+* ctrl sequence, pw raised by release, ended by trip, raised again after fclk low
 meas tran pw_armed find v(pw) at=0.3u
 meas tran pw_tripped find v(pw) at=2.85u
 meas tran pw_rearmed find v(pw) at=3.3u

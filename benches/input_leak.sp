@@ -19,7 +19,7 @@ xbias vdd 0 ibias vbp vbn bias
 xmirror vdd 0 iref mirror_out low low ibias mirror
 xota vdd 0 vcm ota_inn ota_out vbp low ota
 rota ota_out out 1k
-xswitch vdd 0 out switch_b low switch_boost reset_switch
+xswitch vdd 0 out switch_b low high switch_boost reset_switch
 xcf vdd 0 cf_top out high high high high high cf_array
 
 .control

@@ -20,14 +20,14 @@ xbias vdd 0 ibias vbp vbn bias
 * integrating copy, switch open, trim code 16
 * The 1 th inductor closes the loop at dc only (open above 0.2 hz) and has no noise. A 1 gohm resistor in its
 * place left a second operating point with out at the rail.
-xintegrate vdd 0 in_integrate out_integrate vcm low vbp low low low low high core
+xintegrate vdd 0 in_integrate out_integrate vcm low high vbp low low low low high core
 cpd_integrate in_integrate 0 {cpd}
 lhold out_integrate in_integrate 1t
 ipd in_integrate 0 dc 0 ac 1
 xload_integrate vdd 0 out_integrate vcm trip_integrate vbn comparator
 
 * reset copy, switch closed, the photodiode node that release freezes
-xreset vdd 0 in_reset out_reset vcm high vbp low low low low high core
+xreset vdd 0 in_reset out_reset vcm high low vbp low low low low high core
 cpd_reset in_reset 0 {cpd}
 ireset in_reset 0 dc 0 ac 1
 xload_reset vdd 0 out_reset vcm trip_reset vbn comparator

@@ -28,14 +28,14 @@ xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 * drawn core in reset, photodiode and comparator on its ports
 * The core's vcm port is the ota's inp and its in port the ota's inn, so in/vcm is the follower's
 * closed loop l/(1 + l) and gives the loop gain without a probe inside the extracted netlist.
-xcore vdd 0 in out vcm rst vbp trim0 trim1 trim2 trim3 trim4 core
+xcore vdd 0 in out vcm rst low vbp trim0 trim1 trim2 trim3 trim4 core
 cpd in 0 {cpd}
 xcomparator vbench 0 out vth trip vbn comparator
 xtrip_load trip_load trip vbench 0 sg13g2_buf_1
 
 * the same loop from the leaf schematics, tian probe at the ota input
 xleaf_ota vdd 0 vcm leaf_inn leaf_out vbp leaf_boost ota
-xleaf_switch vdd 0 leaf_out leaf_in rst leaf_boost reset_switch
+xleaf_switch vdd 0 leaf_out leaf_in rst low leaf_boost reset_switch
 xleaf_cf vbench 0 leaf_in leaf_out trim0 trim1 trim2 trim3 trim4 cf_array
 cleaf_pd leaf_in 0 {cpd}
 xleaf_comparator vbench 0 leaf_out vth leaf_trip vbn comparator

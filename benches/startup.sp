@@ -15,7 +15,7 @@ riref iref 0 10g
 
 cpd in 0 {cpd}
 rpd in vcm_source 1g
-xdut vdd 0 in vcm vth iref 0 0 0 0 0 0 0 0 pw biglum
+xdut vdd 0 in vcm vth iref 0 0 0 0 0 0 0 0 0 pw biglum
 xload pw_load pw vbench 0 sg13g2_buf_1
 
 .control

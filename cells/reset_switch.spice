@@ -1,4 +1,4 @@
-.subckt reset_switch vdd vss a b rst boost
+.subckt reset_switch vdd vss a b rst release boost
 
 * main nmos driver
 xinvert_n rst_bar rst vss vss sg13_lv_nmos w=1u l=0.13u
@@ -6,15 +6,12 @@ xinvert_p rst_bar rst vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmain_drive_n gate_main rst_bar vss vss sg13_lv_nmos w=2u l=0.13u
 xmain_drive_p gate_main rst_bar vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* release delay, starved pull-up into a capacitor
-xdelay_n delay rst vss vss sg13_lv_nmos w=1u l=0.13u
-xdelay_p delay rst vdd vdd sg13_lv_pmos w=0.15u l=4u
-xdelay_cap delay vss cap_cmim w=28u l=28u
-* 430 ns to 620 ns over the corners, six time constants of the boosted reset loop at fast_hot and more elsewhere
-
-* trailing nmos and pmos drivers
-xtrail_drive_n gate_trail delay vss vss sg13_lv_nmos w=1u l=0.13u
-xtrail_drive_p gate_trail delay vdd vdd sg13_lv_pmos w=2u l=0.13u
+* trailing gate, low once release is high with rst low
+* release sits at the top of the stack, so its edge alone opens the trailing devices
+xtrail_drive_n gate_trail release trail_stack vss sg13_lv_nmos w=2u l=0.13u
+xtrail_stack_n trail_stack rst_bar vss vss sg13_lv_nmos w=2u l=0.13u
+xtrail_drive_p gate_trail release vdd vdd sg13_lv_pmos w=2u l=0.13u
+xtrail_close_p gate_trail rst_bar vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpmos_drive_n gate_pmos gate_trail vss vss sg13_lv_nmos w=1u l=0.13u
 xpmos_drive_p gate_pmos gate_trail vdd vdd sg13_lv_pmos w=2u l=0.13u
 

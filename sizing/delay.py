@@ -93,7 +93,8 @@ def deck(corner, tail_ua):
         f"isink iin 0 {tail_ua / TAIL_UNITS / COPY_RATIO * 1e-6:.6g}",
         "xbias vdd 0 iin vbp vbn bias",
         "xdut vdd 0 inp vth out vbn comparator",
-        "xctrl vdd 0 fclk out pw rst ctrl",
+        # release with fclk, since the table is the delay from the crossing to the fall of pw
+        "xctrl vdd 0 fclk out fclk pw rst ctrl",
         "xpw_load pw_load pw vdd 0 sg13g2_buf_1",
         ".control",
         "set num_threads=1",

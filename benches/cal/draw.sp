@@ -22,13 +22,13 @@ xbias vdd 0 ibias vbp vbn bias
 
 * ota offset, the core held in reset on the photodiode
 vcm_source vcm 0 {vcm}
-xreset vdd 0 in_reset out_reset vcm high vbp low low low low high core
+xreset vdd 0 in_reset out_reset vcm high low vbp low low low low high core
 cpd_reset in_reset 0 {cpd}
 
 * comparator offset in unity feedback, where out sits at vth less the trip offset
 vth_source vth 0 {vth}
 xcomparator vdd 0 vth trip trip vbn comparator
-xctrl vdd 0 low trip pw rst ctrl
+xctrl vdd 0 low trip low pw rst ctrl
 
 .control
 set num_threads=1

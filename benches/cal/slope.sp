@@ -13,6 +13,10 @@ vfclk fclk_source 0 pwl(0 0 0.2u 0 0.202u {vdd} 1.8u {vdd} 1.802u 0 2.0u 0 2.002
 xfclk1 fclk_bar fclk_source vdd 0 sg13g2_inv_1
 xfclk2 fclk fclk_bar vdd 0 sg13g2_inv_2
 
+* release 50 ns after each rise of fclk, low with fclk
+vrelease release_source 0 pwl(0 0 0.25u 0 0.2501u {vdd} 1.8u {vdd} 1.8001u 0 2.05u 0 2.0501u {vdd} 2.7u {vdd} 2.7001u 0)
+xrelease release release_source vdd 0 sg13g2_buf_1
+
 * ramps of 0.1 and 0.4 v/us through the threshold, the slopes of 100 na and 400 na on 1 pf
 vramp ramp 0 dc 0.6 pwl(0 0.6 0.4u 0.6 1.6u 0.72 1.7u 0.72 1.705u 0.6 2.2u 0.6 2.5u 0.72 2.6u 0.72 2.605u 0.6)
 rramp ramp inp 1k
@@ -21,9 +25,9 @@ rramp ramp inp 1k
 iin iin 0 {iref}
 xbias vdd 0 iin vbp vbn bias
 xcomparator vdd 0 inp vth out vbn comparator
-xctrl vdd 0 fclk out pw rst ctrl
+xctrl vdd 0 fclk out release pw rst ctrl
 xpw_load pw_load pw vdd 0 sg13g2_buf_1
-xrst_load vdd 0 vcm vcm rst rst_boost reset_switch
+xrst_load vdd 0 vcm vcm rst release rst_boost reset_switch
 
 .control
 set num_threads=1
