@@ -25,8 +25,8 @@ xmain a gate_main b vss sg13_lv_nmos w=48u l=0.13u ng=8
 xtrail a gate_trail b vss sg13_lv_nmos w=8u l=0.13u ng=2
 * 55 ohm together at slow_cold with both ends at 0.4 v
 * The main nmos opens first and the loop takes its charge back through the trailing nmos, so only the trailing device injects onto b.
-xpmos a gate_pmos b a sg13_lv_pmos w=10u l=0.13u ng=2
-* sized so its gate edge cancels the trailing nmos injection
+xpmos a gate_pmos b a sg13_lv_pmos w=11u l=0.13u ng=2
+* sized on the switch bench so its gate edge cancels the trailing nmos injection at the sharp release edge
 * The well sits on a and not on vdd, which removes 35 pa of junction leakage from b at fast_hot.
 
 .ends reset_switch
