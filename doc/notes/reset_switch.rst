@@ -6,62 +6,64 @@ The reset switch shorts the OTA output (a) to the input node (b) while rst is hi
 Design
 ------
 
-The main NMOS (48/0.13) and the trailing NMOS (8/0.13) give 55 ohm together at slow_cold. On release the main NMOS opens first, within a nanosecond of rst falling. Its channel and overlap charge goes onto b, and the boosted OTA loop takes it back through the trailing NMOS, which still conducts with 130 ohm to 390 ohm. The loop crosses at 2.4 MHz to 2.5 MHz with 66 to 84 degrees of phase margin in that state (ota_pm with the main NMOS removed). The trailing NMOS opens 430 ns to 620 ns later, at least six time constants of that loop (387 ns at fast_hot), and only its own charge, a seventh of the total, stays on b.
+The main NMOS (48/0.13) and the trailing NMOS (8/0.13) give 55 ohm together at slow_cold. The main NMOS opens within a nanosecond of rst falling, which ctrl gives at the rise of fclk. Its channel and overlap charge goes onto b, and the boosted OTA loop takes it back through the trailing NMOS, which still conducts with 130 ohm to 390 ohm. In that state the loop crosses at 1.86 MHz to 2.44 MHz with 66 to 72 degrees of phase margin, and six of its time constants are 392 ns to 513 ns (six_tau_ns, worst at slow_hot). The trailing NMOS opens at the rise of release, which the calibration logic gives 28 clk cycles (560 ns) after its synchronised rise of fclk, 600 ns after fclk on the benches. Only the trailing device's own charge, a seventh of the total, stays on b.
 
-The PMOS (10/0.13) opens after the trailing NMOS. Its gate driver is an inverter from the trailing gate, so the PMOS gate rises once the trailing gate has fallen through mid-supply. The positive charge of its rising gate cancels the negative charge of the trailing NMOS. The net charge changes by about 0.5 fC per um of PMOS width. The PMOS well is tied to a, which is never below b by more than the OTA offset. A well on vdd puts 0.92 V across the b-side junction at fast_hot and adds about 35 pA of leakage onto b.
-
-The main NMOS gate is driven by two inverters from rst. The delay is a 0.15/4 PMOS pull-up into a 1.18 pF cap_cmim (28 um square), followed by an inverter to the trailing gate. On closing, a 1/0.13 NMOS discharges the delay node at once, so all three devices turn on within a nanosecond of rst rising.
+The trailing gate is a NAND2 of release and rst_bar, with release on the transistor next to the output, so the release edge alone opens the trailing devices while rst_bar is already high. rst rising closes every device within a nanosecond, whatever release does. The PMOS (11/0.13) opens after the trailing NMOS. Its gate driver is an inverter from the trailing gate, so the positive charge of its rising gate cancels the negative charge of the trailing NMOS. The net charge moves by about 0.5 fC per um of PMOS width. At 10 um the sharp release edge left -0.53, -0.39 and -0.77 fC at typ, slow_hot and fast_hot, and 11 um centres it (results below). The PMOS well is tied to a, which is never below b by more than the OTA offset. A well on vdd puts 0.92 V across the b-side junction at fast_hot and adds about 35 pA of leakage onto b.
 
 boost is one more inverter from the PMOS gate, so it falls after the trailing gate has fallen and the OTA's boost capacitor leaves after the trailing devices have opened. It rises with the other gates when rst rises.
 
-Integration starts when the trailing NMOS opens. The release delay of 430 ns to 620 ns is therefore part of t0, and it shifts with the corner but not with the photocurrent. Until then the photocurrent flows through the switch into the OTA output. t0 rose from 0.37 us to 0.64 us to 0.79 us (linearity bench), against the 1 us row.
+The release was first timed in the cell by a 0.15/4 PMOS pull-up into a 1.18 pF cap_cmim. That delay was 430 ns to 620 ns at three corners and 869 ns at slow_hot, where it put t0 at 1.154 us against 1 us, and it drifted 1.67 ns/C and 0.64 ns/mV at tt, most of t0's drift after calibration. Its slow ramp also sat in the first inverter's high-gain region for 70 ns to 100 ns, where ground bounce could make pw rise twice. Since pw now rises with release and integration starts at the same edge, t0 holds no release delay, and the count of clk cycles does not drift.
 
 The cell carried wire load estimates of 5 fF on the main gate, 3 fF on the trailing and PMOS gates and 10 fF on a, on b and on boost. They were removed when the core was drawn, and the extracted core now gives the wiring (doc/notes/layout.rst).
 
 Ports
 -----
 
-===== ========= =================================================================
-port  direction function
-===== ========= =================================================================
-vdd   supply    1.14 V to 1.32 V
-vss   supply    ground
-a     inout     OTA output
-b     inout     input node
-rst   in        logic level from a kit standard cell, high closes the switch
-boost out       high while the trailing devices conduct, to the OTA's boost input
-===== ========= =================================================================
+======= ========= ===============================================================================
+port    direction function
+======= ========= ===============================================================================
+vdd     supply    1.14 V to 1.32 V
+vss     supply    ground
+a       inout     OTA output
+b       inout     input node
+rst     in        logic level from a kit standard cell, high closes every device
+release in        logic level from the calibration logic, high opens the trailing devices while rst is low
+boost   out       high while the trailing devices conduct, to the OTA's boost input
+======= ========= ===============================================================================
 
 Results
 -------
 
-The bench switch holds four copies of the cell. The first carries 10 uA with b at vcm and rst high, and ron_ohm is the voltage across it over the current. The second has rst low, a at vth through 1 kohm and b at vcm, and leak_off_pa is the magnitude of the current that flows through b. The third is the release. The real OTA drives a and takes boost from the cell, and b carries 28 pF, the Cf array at code 16 to out and the comparator on out, with the bias cell fed by a 100 nA sink. rst comes from a kit inverter and falls at 1 us from the DC operating point. The fourth repeats the third with 500 nA drawn from b, and shows the ramp of out through the release.
+The bench switch holds five copies of the cell. The first carries 10 uA with b at vcm and rst high, and ron_ohm is the voltage across it over the current. The second has rst low and release high, a at vth through 1 kohm and b at vcm, and leak_off_pa is the magnitude of the current that flows through b. The third is the release. The real OTA drives a and takes boost from the cell, and b carries 28 pF, the Cf array at code 16 to out and the comparator on out, with the bias cell fed by a 100 nA sink. rst comes from a kit inverter and falls at 1 us from the DC operating point, and release rises from a kit buffer 600 ns later. The fourth repeats the third with 500 nA drawn from b, and shows the ramp of out through the release. The fifth holds rst low and release low, the state between the two openings, and its loop gain comes from the closed loop in/vcm as in the ota_pm bench. boost_ugf_mhz is its crossover and six_tau_ns six time constants, 6/(2 pi f), which row release_settling holds under the 560 ns of the count.
 
-The release charge follows from charge conservation on the input node. out and in settle within 1.5 us of release, and the leakage currents then ramp them slowly, so a line through 2.5 us and 4 us is extrapolated back to the release instant. q_inject_signed_fc is Cpd times the step of in plus Cf times the step of in minus the step of out, positive for positive charge onto b. Cf is read from a second Cf array at code 16 by its current at 1 MHz (cf_pf). q_inject_fc is the magnitude.
+The release charge follows from charge conservation on the input node. It is taken against the levels before rst falls, so it holds the charge of both openings. out and in settle within 1.5 us of release, and the leakage currents then ramp them slowly, so a line through 3.1 us and 4.6 us is extrapolated back to the release instant. q_inject_signed_fc is Cpd times the step of in plus Cf times the step of in minus the step of out, positive for positive charge onto b. Cf is read from a second Cf array at code 16 by its current at 1 MHz (cf_pf). q_inject_fc is the magnitude.
 
-In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on the 1.03 pF that the 70-unit array had) behind a first-order lag of 0.21 us, the integrating loop at typ, gave 0.453 V/us, 169 ns and 8.6 mV for these three figures against 0.453 V/us, 146 ns and 7.6 mV measured on that array. Out steps by about 3 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
+In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out just before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on the 1.03 pF that the 70-unit array had) behind a first-order lag of 0.21 us, the integrating loop at typ, gave 0.453 V/us, 169 ns and 8.6 mV for these three figures against 0.453 V/us, 146 ns and 7.6 mV measured on that array. Out steps by about 1 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
 
-The figures below come from the signoff run of ``make test`` on a clean clone. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
+The figures below come from ``signoff sim signoff/biglum.toml switch --corner C`` at each corner, with the 11 um PMOS. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
 
-==================== ======= ========= ======== ===========================
-figure               typ     slow_cold fast_hot required
-==================== ======= ========= ======== ===========================
-ron_ohm              29.7    54.5      19.2     at most 75 at slow_cold
-q_inject_fc          0.085   0.076     0.664    under 3
-q_inject_signed_fc   0.085   -0.076    0.664
-leak_off_pa          2.27    0.39      34.2     part of the 300 pA budget
-release_delay_ns     520     620       430      six boosted loop time constants
-cf_pf                0.980   1.074     0.886
-ramp_slope_v_us      0.472   0.438     0.510
-ramp_lag_ns          150     137       167
-ramp_deviation_mv    8.5     6.7       10.8
-==================== ======= ========= ======== ===========================
+==================== ======= ========= ======== ======== ===========================
+figure               typ     slow_cold slow_hot fast_hot required
+==================== ======= ========= ======== ======== ===========================
+ron_ohm              29.7    54.5      48.3     19.1     at most 75 at slow_cold
+q_inject_fc          0.031   0.184     0.073    0.201    at most 3
+q_inject_signed_fc   -0.031  0.184     0.073    -0.201
+leak_off_pa          2.67    0.45      17.3     38.8     part of the 300 pA budget
+boost_ugf_mhz        2.39    2.37      1.86     2.44
+boost_pm_deg         69.0    83.8      71.9     65.7
+six_tau_ns           399     403       513      392      at most 560
+release_ns           600     600       600      600      from the bench's sources
+cf_pf                0.980   1.074     1.075    0.886
+ramp_slope_v_us      0.468   0.434     0.412    0.507
+ramp_lag_ns          169     162       182      177
+ramp_deviation_mv    9.4     7.9       9.9      11.4
+==================== ======= ========= ======== ======== ===========================
 
-The drawn core has its own release-charge row on the extracted core alone (core_release_charge in signoff/core.toml, 0.15, 0.35 and 0.42 fC).
+The drawn core has its own release-charge row on the extracted core alone (core_release_charge in signoff/core.toml).
 
-release_delay_ns runs from rst falling through 0.6 V to the trailing gate falling through 0.6 V. The bench takes 62 s to 65 s of CPU at one corner.
+The crossings below ran on the cell with the analog release delay, which this cell no longer has. They were not repeated after release moved to the logic.
 
-The bench was also run once at the crossings, fast_hot at 1.14 V with ``--at vdd=1.14``, and the other two on copies of the generated deck with the passive corners exchanged. The release delay stays above six time constants of the boosted loop in each case (393 ns, 320 ns and 470 ns from the crossings recorded with the OTA).
+The bench was then run once at the crossings, fast_hot at 1.14 V with ``--at vdd=1.14``, and the other two on copies of the generated deck with the passive corners exchanged. The release delay stayed above six time constants of the boosted loop in each case (393 ns, 320 ns and 470 ns from the crossings recorded with the OTA).
 
 ============================= ======== =========== =========== ================ =================
 case                          ron_ohm  q_inject_fc leak_off_pa release_delay_ns ramp_deviation_mv
