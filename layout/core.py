@@ -34,13 +34,16 @@ BOOST_INVERT_N = (1, 0.13, 1)
 BOOST_INVERT_P = (2, 0.13, 1)
 
 # reset switch sizes
-LOGIC_N = (1, 0.13, 1)
-LOGIC_P = (2, 0.13, 1)
+INVERT_N = (1, 0.13, 1)
+INVERT_P = (2, 0.13, 1)
 MAIN_DRIVE_N = (2, 0.13, 1)
 MAIN_DRIVE_P = (4, 0.13, 1)
-DELAY_N = (1, 0.13, 1)
-DELAY_P = (0.15, 4, 1)
-DELAY_CAP = 28
+TRAIL_DRIVE_N = (2, 0.13, 1)
+TRAIL_STACK_N = (2, 0.13, 1)
+TRAIL_DRIVE_P = (2, 0.13, 1)
+TRAIL_CLOSE_P = (2, 0.13, 1)
+PMOS_DRIVE_N = (1, 0.13, 1)
+PMOS_DRIVE_P = (2, 0.13, 1)
 BOOST_DRIVE_N = (1, 0.13, 1)
 BOOST_DRIVE_P = (2, 0.13, 1)
 MAIN = (48, 0.13, 8)
@@ -63,11 +66,11 @@ VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 VIA_STACK = {METAL1: (VIA1, METAL2), METAL2: (VIA2, METAL3), METAL3: (VIA3, METAL4), METAL4: (VIA4, METAL5)}
 
-PORTS = "vdd vss in out vcm rst vbp trim0 trim1 trim2 trim3 trim4".split()
+PORTS = "vdd vss in out vcm rst release vbp trim0 trim1 trim2 trim3 trim4".split()
 
 # channel order, in between quiet lines
 TRUNKS = """vss in vcm vbp vbp_quiet vdd out zero boost_plate first diode minus_drain plus_drain tail pmos_cascode diode_low copy_low
-cascode_first replica_first driver_low cascode_second replica_second rst rst_bar gate_main delay gate_trail
+cascode_first replica_first driver_low cascode_second replica_second rst rst_bar gate_main release trail_stack gate_trail
 gate_pmos boost boost_bar bottom0 bottom1 bottom2 bottom3 bottom4 trim0 trim0_off trim0_on trim1 trim1_off trim1_on
 trim2 trim2_off trim2_on trim3 trim3_off trim3_on trim4 trim4_off trim4_on""".split()
 WIDE = {"vss": 1.2, "vdd": 1.2, "out": 1.2, "tail": 0.9, "in": 0.9}
@@ -543,20 +546,20 @@ def ota_capacitors():
 
 def switch_blocks():
     blocks = []
-    logic_p = [mos_unit("pmos", LOGIC_P, "rst_bar", "rst", "vdd"),
+    logic_p = [mos_unit("pmos", INVERT_P, "rst_bar", "rst", "vdd"),
                mos_unit("pmos", MAIN_DRIVE_P, "gate_main", "rst_bar", "vdd"),
-               mos_unit("pmos", DELAY_P, "delay", "rst", "vdd"),
-               mos_unit("pmos", LOGIC_P, "gate_trail", "delay", "vdd"),
-               mos_unit("pmos", LOGIC_P, "gate_pmos", "gate_trail", "vdd"),
+               mos_unit("pmos", TRAIL_DRIVE_P, "gate_trail", "release", "vdd"),
+               mos_unit("pmos", TRAIL_CLOSE_P, "gate_trail", "rst_bar", "vdd"),
+               mos_unit("pmos", PMOS_DRIVE_P, "gate_pmos", "gate_trail", "vdd"),
                mos_unit("pmos", BOOST_DRIVE_P, "boost", "gate_pmos", "vdd")]
     logic_p += [mos_unit("pmos", PASS_P, "out", f"trim{bit}_off", f"bottom{bit}") for bit in range(5)]
     blocks.append(mos_row("switch_logic_p", "pmos", "vdd", logic_p))
 
-    logic_n = [mos_unit("nmos", LOGIC_N, "rst_bar", "rst", "vss"),
+    logic_n = [mos_unit("nmos", INVERT_N, "rst_bar", "rst", "vss"),
                mos_unit("nmos", MAIN_DRIVE_N, "gate_main", "rst_bar", "vss"),
-               mos_unit("nmos", DELAY_N, "delay", "rst", "vss"),
-               mos_unit("nmos", LOGIC_N, "gate_trail", "delay", "vss"),
-               mos_unit("nmos", LOGIC_N, "gate_pmos", "gate_trail", "vss"),
+               mos_unit("nmos", TRAIL_DRIVE_N, "gate_trail", "release", "trail_stack"),
+               mos_unit("nmos", TRAIL_STACK_N, "trail_stack", "rst_bar", "vss"),
+               mos_unit("nmos", PMOS_DRIVE_N, "gate_pmos", "gate_trail", "vss"),
                mos_unit("nmos", BOOST_DRIVE_N, "boost", "gate_pmos", "vss")]
     logic_n += [mos_unit("nmos", PASS_N, "out", f"trim{bit}_on", f"bottom{bit}") for bit in range(5)]
     logic_n += [mos_unit("nmos", GROUND, f"bottom{bit}", f"trim{bit}_off", "vss") for bit in range(5)]
@@ -575,7 +578,6 @@ def switch_blocks():
     for bit in range(5):
         inverters += [(f"trim{bit}", f"trim{bit}_off"), (f"trim{bit}_off", f"trim{bit}_on")]
     blocks.append(inverter_row("trim_drivers", inverters))
-    blocks.append(cap_block("switch_delay", DELAY_CAP, 1, 1, "delay", "vss"))
     return blocks
 
 
