@@ -14,12 +14,13 @@ vcm_source vcm_source 0 {vcm}
 rvcm vcm_source vcm 1k
 cvcm vcm 0 10p
 
-* photodiode, 28 pf with a 1 gohm shunt, dark until 3 us and then 250 na
+* photodiode, 28 pf with a 1 gohm shunt, dark until 3.5 us and then 250 na
 cpd in 0 {cpd}
 rpd in vcm_source 1g
-ipd in 0 pwl(0 0 3u 0 3.01u 250n)
+ipd in 0 pwl(0 0 3.5u 0 3.51u 250n)
 
-* trim code 16 and rst through kit cells, release at 1 us
+* trim code 16, rst and release through kit cells
+* rst falls at 1 us and release rises 600 ns later, 30 clk periods as the calibration logic times it.
 xtrim0 trim0 low vbench 0 sg13g2_buf_1
 xtrim1 trim1 low vbench 0 sg13g2_buf_1
 xtrim2 trim2 low vbench 0 sg13g2_buf_1
@@ -27,8 +28,10 @@ xtrim3 trim3 low vbench 0 sg13g2_buf_1
 xtrim4 trim4 vbench vbench 0 sg13g2_buf_1
 vdrive drive 0 pwl(0 0 1u 0 1.002u {vdd})
 xrst rst drive vbench 0 sg13g2_inv_1
+vrelease_drive release_drive 0 pwl(0 0 1.6u 0 1.6001u {vdd})
+xrelease release release_drive vbench 0 sg13g2_buf_1
 
-xdut vdd 0 in out vcm rst vbp trim0 trim1 trim2 trim3 trim4 core
+xdut vdd 0 in out vcm rst release vbp trim0 trim1 trim2 trim3 trim4 core
 
 * comparator input pair gates as the load on out
 xload_plus load_drain out load_tail 0 sg13_lv_nmos w=40u l=2u ng=8
@@ -43,17 +46,17 @@ vswing_probe swing_probe 0 {vth-vcm}
 .control
 set num_threads=1
 save v(out) v(in) v(swing_probe)
-tran 0.2n 4.4u
+tran 0.2n 4.9u
 
-* release at 1 us in the dark, the levels settled at 2.9 us against those before
+* both openings in the dark, the levels settled 1.8 us after release against those before rst falls
 meas tran out_before avg v(out) from=0.9u to=0.99u
 meas tran in_before avg v(in) from=0.9u to=0.99u
-meas tran out_after find v(out) at=2.9u
-meas tran in_after find v(in) at=2.9u
+meas tran out_after find v(out) at=3.4u
+meas tran in_after find v(in) at=3.4u
 
-* ramp slope from 3.4 us to 4.2 us
-meas tran ramp_early find v(out) at=3.4u
-meas tran ramp_late find v(out) at=4.2u
+* ramp slope from 3.9 us to 4.7 us
+meas tran ramp_early find v(out) at=3.9u
+meas tran ramp_late find v(out) at=4.7u
 let cf = 250e-9 * 0.8e-6 / (ramp_late - ramp_early)
 let cf16_ff = cf * 1e15
 let swing = v(swing_probe)[0]
