@@ -53,6 +53,7 @@ CANCEL = (10, 0.13, 2)
 # cf array sizes
 UNIT = 2.77
 UNIT_PITCH = 5.4
+ROW_PITCH = 12.0
 PASS_N = (1, 0.13, 1)
 PASS_P = (2, 0.13, 1)
 GROUND = (1, 0.13, 1)
@@ -371,10 +372,11 @@ def cap_block(name, size, count, columns, top_net, bottom_net):
     return block
 
 
-def interdigitated_row(name, kind, bulk, size, first, second):
+def interdigitated_row(name, kind, bulk, size, first, second, order=(), split=False):
     """Two devices finger by finger as first, second, second, first, with a dummy at each end."""
     units = [first, second, second, first] * (size[2] // 2)
-    return mos_row(name, kind, bulk, [dummy(kind, size, bulk)] + units + [dummy(kind, size, bulk)])
+    return mos_row(name, kind, bulk, [dummy(kind, size, bulk)] + units + [dummy(kind, size, bulk)], order=order,
+                   split=split)
 
 
 def centroid_plan():
@@ -399,10 +401,9 @@ def centroid_plan():
             plan[place] = net
     if done != need:
         sys.exit(f"cf array plan gives {done}, wants {need}")
-    holes = {(middle[0], 0)}
     for r in range(rows):
         for c in range(columns):
-            if (r, c) not in plan and (r, c) not in holes:
+            if (r, c) not in plan:
                 plan[(r, c)] = "vss"
     return plan
 
@@ -413,11 +414,16 @@ def cf_block(name):
     unit = load(device("cmim", w=UNIT, l=UNIT))
     plan = centroid_plan()
     rows, columns = ARRAY
-    middle_row, middle_column = rows // 2, columns // 2
+    middle_column = columns // 2
     tracks = ["out", "bottom0", "bottom1", "bottom2", "bottom3", "bottom4", "vss"]
 
     def corner(r, c):
-        return c * UNIT_PITCH, r * UNIT_PITCH
+        return c * UNIT_PITCH, r * ROW_PITCH
+
+    def bus_level(r):
+        # rows pair up on the gap between them, and the last row takes the gap above it
+        gap = r if r % 2 else r - 1
+        return gap * ROW_PITCH + UNIT + (ROW_PITCH - UNIT) / 2
 
     for (r, c), net in plan.items():
         x, y = corner(r, c)
@@ -448,23 +454,39 @@ def cf_block(name):
             mx + 1.985 + max(0, dx * reach), my + 1.985 + max(0, dy * reach))
         square(cell, TOPVIA1, ex - dx * 0.8, ey - dy * 0.8, 0.42)
 
-    # top plates on in, row strips and one spine
-    for r in range(1, rows - 1):
-        used = [c for (row, c), net in plan.items() if row == r and net != "vss"]
-        x0, y = corner(r, min(used))
-        x1, _ = corner(r, max(used))
-        box(cell, TOPMETAL1, x0 + 0.125, y + UNIT / 2 - 0.82, x1 + UNIT - 0.125, y + UNIT / 2 + 0.82)
-    spine, _ = corner(0, middle_column)
-    box(cell, TOPMETAL1, spine + UNIT / 2 - 0.82, corner(1, 0)[1] + 0.125, spine + UNIT / 2 + 0.82,
-        corner(rows - 2, 0)[1] + UNIT - 0.125)
-    _, exit_row = corner(middle_row, 0)
-    middle = exit_row + UNIT / 2
-    box(cell, TOPMETAL1, -4.6, middle - 0.82, UNIT_PITCH + 0.2, middle + 0.82)
-    box(cell, METAL5, -4.4, middle - 1.0, -2.0, middle + 1.0)
-    square(cell, TOPVIA1, -3.7, middle, 0.42)
-    square(cell, VIA4, -2.5, middle, 0.19)
-    left = -6.0
-    box(cell, METAL4, left, middle - 0.25, -2.355, middle + 0.25)
+    # top plates on in, one stub a unit to a bus over a gap beside its row, buses joined by a spine
+    # Each unit crosses its own bottom plate rim once, so that no strip runs over the rims of a row, and the
+    # buses lie over vss strips in metal5 that keep them off the bottom plate tracks below.
+    stub_x = UNIT / 2
+    for (r, c), net in plan.items():
+        if net == "vss":
+            continue
+        x, y = corner(r, c)
+        level = bus_level(r)
+        edge = y + UNIT - 0.5 if level > y else y + 0.5
+        box(cell, TOPMETAL1, x + stub_x - 0.82, edge, x + stub_x + 0.82, level + (0.82 if level > y else -0.82))
+    for r in range(rows - 1):
+        _, y = corner(r, 0)
+        low, high = y + UNIT + 1.0, y + ROW_PITCH - 1.0
+        box(cell, METAL5, -0.6, low, corner(0, columns - 1)[0] + UNIT + 0.6, high)
+        for c in range(columns):
+            track = corner(0, c)[0] - 0.35 + 0.5 * tracks.index("vss")
+            square(cell, VIA4, track, (low + high) / 2, 0.19)
+            pad(cell, METAL4, track, (low + high) / 2)
+            square(cell, VIA3, track, (low + high) / 2, 0.19)
+    spine = -6.0
+    buses = sorted({bus_level(r) for r in range(1, rows - 1)})
+    for level in buses:
+        used = [c for (row, c), net in plan.items() if 0 < row < rows - 1 and bus_level(row) == level
+                and net != "vss"]
+        box(cell, TOPMETAL1, spine - 1.64, level - 0.82, corner(0, max(used))[0] + stub_x + 0.82, level + 0.82)
+    box(cell, TOPMETAL1, spine - 1.64, min(buses) - 0.82, spine, max(buses) + 0.82)
+    middle = bus_level(rows // 2)
+    box(cell, METAL5, spine - 1.64, middle - 1.0, spine + 0.5, middle + 1.0)
+    square(cell, TOPVIA1, spine - 0.82, middle, 0.42)
+    square(cell, VIA4, spine + 0.1, middle, 0.19)
+    left = spine - 3.0
+    box(cell, METAL4, left, middle - 0.25, spine + 0.245, middle + 0.25)
     block.ports.append(("in", middle))
 
     # column tracks down to one metal4 bus a net
@@ -498,9 +520,12 @@ def ota_blocks():
     blocks.append(mos_row("ota_sources", "pmos", "vdd", sources))
 
     # input pair interdigitated as minus plus plus minus, one finger a unit
+    # The tail runs on a comb under the row and the in bar is the top one with the vcm bar under it, because
+    # the in bar between the two drain bars put 10 fF to 18 fF from each drain onto the input node.
     minus = mos_unit("pmos", INPUT, "minus_drain", "in", "tail", parts=INPUT[2])
     plus = mos_unit("pmos", INPUT, "plus_drain", "vcm", "tail", parts=INPUT[2])
-    blocks.append(interdigitated_row("ota_input", "pmos", "tail", INPUT, minus, plus))
+    blocks.append(interdigitated_row("ota_input", "pmos", "tail", INPUT, minus, plus,
+                                     order=("minus_drain", "plus_drain", "tail", "vcm", "in"), split=True))
 
     cascodes = [dummy("pmos", PMOS_CASCODE, "tail"),
                 mos_unit("pmos", PMOS_CASCODE, "diode", "pmos_cascode", "minus_drain"),

@@ -16,8 +16,7 @@ def test_sections_have_their_unit_counts():
     plan = core.centroid_plan()
     for net, count in core.SECTIONS.items():
         assert sum(1 for value in plan.values() if value == net) == count
-    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 97 - 1
-    assert (5, 0) not in plan
+    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 97
 
 
 def test_every_section_is_centred_on_the_middle_unit():
@@ -52,5 +51,5 @@ def test_active_units_have_a_closed_ring_of_dummies():
     for r, c in active:
         for dr in (-1, 0, 1):
             for dc in (-1, 0, 1):
-                assert (r + dr, c + dc) in plan or (r + dr, c + dc) == (5, 0)
+                assert (r + dr, c + dc) in plan
     assert all(0 < r < 10 and 0 < c < 12 for r, c in active)
