@@ -34,13 +34,16 @@ BOOST_INVERT_N = (1, 0.13, 1)
 BOOST_INVERT_P = (2, 0.13, 1)
 
 # reset switch sizes
-LOGIC_N = (1, 0.13, 1)
-LOGIC_P = (2, 0.13, 1)
+INVERT_N = (1, 0.13, 1)
+INVERT_P = (2, 0.13, 1)
 MAIN_DRIVE_N = (2, 0.13, 1)
 MAIN_DRIVE_P = (4, 0.13, 1)
-DELAY_N = (1, 0.13, 1)
-DELAY_P = (0.15, 4, 1)
-DELAY_CAP = 28
+TRAIL_DRIVE_N = (2, 0.13, 1)
+TRAIL_STACK_N = (2, 0.13, 1)
+TRAIL_DRIVE_P = (2, 0.13, 1)
+TRAIL_CLOSE_P = (2, 0.13, 1)
+PMOS_DRIVE_N = (1, 0.13, 1)
+PMOS_DRIVE_P = (2, 0.13, 1)
 BOOST_DRIVE_N = (1, 0.13, 1)
 BOOST_DRIVE_P = (2, 0.13, 1)
 MAIN = (48, 0.13, 8)
@@ -50,6 +53,7 @@ CANCEL = (10, 0.13, 2)
 # cf array sizes
 UNIT = 2.77
 UNIT_PITCH = 5.4
+ROW_PITCH = 12.0
 PASS_N = (1, 0.13, 1)
 PASS_P = (2, 0.13, 1)
 GROUND = (1, 0.13, 1)
@@ -63,11 +67,11 @@ VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 VIA_STACK = {METAL1: (VIA1, METAL2), METAL2: (VIA2, METAL3), METAL3: (VIA3, METAL4), METAL4: (VIA4, METAL5)}
 
-PORTS = "vdd vss in out vcm rst vbp trim0 trim1 trim2 trim3 trim4".split()
+PORTS = "vdd vss in out vcm rst release vbp trim0 trim1 trim2 trim3 trim4".split()
 
 # channel order, in between quiet lines
 TRUNKS = """vss in vcm vbp vbp_quiet vdd out zero boost_plate first diode minus_drain plus_drain tail pmos_cascode diode_low copy_low
-cascode_first replica_first driver_low cascode_second replica_second rst rst_bar gate_main delay gate_trail
+cascode_first replica_first driver_low cascode_second replica_second rst rst_bar gate_main release trail_stack gate_trail
 gate_pmos boost boost_bar bottom0 bottom1 bottom2 bottom3 bottom4 trim0 trim0_off trim0_on trim1 trim1_off trim1_on
 trim2 trim2_off trim2_on trim3 trim3_off trim3_on trim4 trim4_off trim4_on""".split()
 WIDE = {"vss": 1.2, "vdd": 1.2, "out": 1.2, "tail": 0.9, "in": 0.9}
@@ -368,10 +372,11 @@ def cap_block(name, size, count, columns, top_net, bottom_net):
     return block
 
 
-def interdigitated_row(name, kind, bulk, size, first, second):
+def interdigitated_row(name, kind, bulk, size, first, second, order=(), split=False):
     """Two devices finger by finger as first, second, second, first, with a dummy at each end."""
     units = [first, second, second, first] * (size[2] // 2)
-    return mos_row(name, kind, bulk, [dummy(kind, size, bulk)] + units + [dummy(kind, size, bulk)])
+    return mos_row(name, kind, bulk, [dummy(kind, size, bulk)] + units + [dummy(kind, size, bulk)], order=order,
+                   split=split)
 
 
 def centroid_plan():
@@ -396,10 +401,9 @@ def centroid_plan():
             plan[place] = net
     if done != need:
         sys.exit(f"cf array plan gives {done}, wants {need}")
-    holes = {(middle[0], 0)}
     for r in range(rows):
         for c in range(columns):
-            if (r, c) not in plan and (r, c) not in holes:
+            if (r, c) not in plan:
                 plan[(r, c)] = "vss"
     return plan
 
@@ -410,11 +414,16 @@ def cf_block(name):
     unit = load(device("cmim", w=UNIT, l=UNIT))
     plan = centroid_plan()
     rows, columns = ARRAY
-    middle_row, middle_column = rows // 2, columns // 2
+    middle_column = columns // 2
     tracks = ["out", "bottom0", "bottom1", "bottom2", "bottom3", "bottom4", "vss"]
 
     def corner(r, c):
-        return c * UNIT_PITCH, r * UNIT_PITCH
+        return c * UNIT_PITCH, r * ROW_PITCH
+
+    def bus_level(r):
+        # rows pair up on the gap between them, and the last row takes the gap above it
+        gap = r if r % 2 else r - 1
+        return gap * ROW_PITCH + UNIT + (ROW_PITCH - UNIT) / 2
 
     for (r, c), net in plan.items():
         x, y = corner(r, c)
@@ -445,23 +454,39 @@ def cf_block(name):
             mx + 1.985 + max(0, dx * reach), my + 1.985 + max(0, dy * reach))
         square(cell, TOPVIA1, ex - dx * 0.8, ey - dy * 0.8, 0.42)
 
-    # top plates on in, row strips and one spine
-    for r in range(1, rows - 1):
-        used = [c for (row, c), net in plan.items() if row == r and net != "vss"]
-        x0, y = corner(r, min(used))
-        x1, _ = corner(r, max(used))
-        box(cell, TOPMETAL1, x0 + 0.125, y + UNIT / 2 - 0.82, x1 + UNIT - 0.125, y + UNIT / 2 + 0.82)
-    spine, _ = corner(0, middle_column)
-    box(cell, TOPMETAL1, spine + UNIT / 2 - 0.82, corner(1, 0)[1] + 0.125, spine + UNIT / 2 + 0.82,
-        corner(rows - 2, 0)[1] + UNIT - 0.125)
-    _, exit_row = corner(middle_row, 0)
-    middle = exit_row + UNIT / 2
-    box(cell, TOPMETAL1, -4.6, middle - 0.82, UNIT_PITCH + 0.2, middle + 0.82)
-    box(cell, METAL5, -4.4, middle - 1.0, -2.0, middle + 1.0)
-    square(cell, TOPVIA1, -3.7, middle, 0.42)
-    square(cell, VIA4, -2.5, middle, 0.19)
-    left = -6.0
-    box(cell, METAL4, left, middle - 0.25, -2.355, middle + 0.25)
+    # top plates on in, one stub a unit to a bus over a gap beside its row, buses joined by a spine
+    # Each unit crosses its own bottom plate rim once, so that no strip runs over the rims of a row, and the
+    # buses lie over vss strips in metal5 that keep them off the bottom plate tracks below.
+    stub_x = UNIT / 2
+    for (r, c), net in plan.items():
+        if net == "vss":
+            continue
+        x, y = corner(r, c)
+        level = bus_level(r)
+        edge = y + UNIT - 0.5 if level > y else y + 0.5
+        box(cell, TOPMETAL1, x + stub_x - 0.82, edge, x + stub_x + 0.82, level + (0.82 if level > y else -0.82))
+    for r in range(rows - 1):
+        _, y = corner(r, 0)
+        low, high = y + UNIT + 1.0, y + ROW_PITCH - 1.0
+        box(cell, METAL5, -0.6, low, corner(0, columns - 1)[0] + UNIT + 0.6, high)
+        for c in range(columns):
+            track = corner(0, c)[0] - 0.35 + 0.5 * tracks.index("vss")
+            square(cell, VIA4, track, (low + high) / 2, 0.19)
+            pad(cell, METAL4, track, (low + high) / 2)
+            square(cell, VIA3, track, (low + high) / 2, 0.19)
+    spine = -6.0
+    buses = sorted({bus_level(r) for r in range(1, rows - 1)})
+    for level in buses:
+        used = [c for (row, c), net in plan.items() if 0 < row < rows - 1 and bus_level(row) == level
+                and net != "vss"]
+        box(cell, TOPMETAL1, spine - 1.64, level - 0.82, corner(0, max(used))[0] + stub_x + 0.82, level + 0.82)
+    box(cell, TOPMETAL1, spine - 1.64, min(buses) - 0.82, spine, max(buses) + 0.82)
+    middle = bus_level(rows // 2)
+    box(cell, METAL5, spine - 1.64, middle - 1.0, spine + 0.5, middle + 1.0)
+    square(cell, TOPVIA1, spine - 0.82, middle, 0.42)
+    square(cell, VIA4, spine + 0.1, middle, 0.19)
+    left = spine - 3.0
+    box(cell, METAL4, left, middle - 0.25, spine + 0.245, middle + 0.25)
     block.ports.append(("in", middle))
 
     # column tracks down to one metal4 bus a net
@@ -495,9 +520,12 @@ def ota_blocks():
     blocks.append(mos_row("ota_sources", "pmos", "vdd", sources))
 
     # input pair interdigitated as minus plus plus minus, one finger a unit
+    # The tail runs on a comb under the row and the in bar is the top one with the vcm bar under it, because
+    # the in bar between the two drain bars put 10 fF to 18 fF from each drain onto the input node.
     minus = mos_unit("pmos", INPUT, "minus_drain", "in", "tail", parts=INPUT[2])
     plus = mos_unit("pmos", INPUT, "plus_drain", "vcm", "tail", parts=INPUT[2])
-    blocks.append(interdigitated_row("ota_input", "pmos", "tail", INPUT, minus, plus))
+    blocks.append(interdigitated_row("ota_input", "pmos", "tail", INPUT, minus, plus,
+                                     order=("minus_drain", "plus_drain", "tail", "vcm", "in"), split=True))
 
     cascodes = [dummy("pmos", PMOS_CASCODE, "tail"),
                 mos_unit("pmos", PMOS_CASCODE, "diode", "pmos_cascode", "minus_drain"),
@@ -543,20 +571,20 @@ def ota_capacitors():
 
 def switch_blocks():
     blocks = []
-    logic_p = [mos_unit("pmos", LOGIC_P, "rst_bar", "rst", "vdd"),
+    logic_p = [mos_unit("pmos", INVERT_P, "rst_bar", "rst", "vdd"),
                mos_unit("pmos", MAIN_DRIVE_P, "gate_main", "rst_bar", "vdd"),
-               mos_unit("pmos", DELAY_P, "delay", "rst", "vdd"),
-               mos_unit("pmos", LOGIC_P, "gate_trail", "delay", "vdd"),
-               mos_unit("pmos", LOGIC_P, "gate_pmos", "gate_trail", "vdd"),
+               mos_unit("pmos", TRAIL_DRIVE_P, "gate_trail", "release", "vdd"),
+               mos_unit("pmos", TRAIL_CLOSE_P, "gate_trail", "rst_bar", "vdd"),
+               mos_unit("pmos", PMOS_DRIVE_P, "gate_pmos", "gate_trail", "vdd"),
                mos_unit("pmos", BOOST_DRIVE_P, "boost", "gate_pmos", "vdd")]
     logic_p += [mos_unit("pmos", PASS_P, "out", f"trim{bit}_off", f"bottom{bit}") for bit in range(5)]
     blocks.append(mos_row("switch_logic_p", "pmos", "vdd", logic_p))
 
-    logic_n = [mos_unit("nmos", LOGIC_N, "rst_bar", "rst", "vss"),
+    logic_n = [mos_unit("nmos", INVERT_N, "rst_bar", "rst", "vss"),
                mos_unit("nmos", MAIN_DRIVE_N, "gate_main", "rst_bar", "vss"),
-               mos_unit("nmos", DELAY_N, "delay", "rst", "vss"),
-               mos_unit("nmos", LOGIC_N, "gate_trail", "delay", "vss"),
-               mos_unit("nmos", LOGIC_N, "gate_pmos", "gate_trail", "vss"),
+               mos_unit("nmos", TRAIL_DRIVE_N, "gate_trail", "release", "trail_stack"),
+               mos_unit("nmos", TRAIL_STACK_N, "trail_stack", "rst_bar", "vss"),
+               mos_unit("nmos", PMOS_DRIVE_N, "gate_pmos", "gate_trail", "vss"),
                mos_unit("nmos", BOOST_DRIVE_N, "boost", "gate_pmos", "vss")]
     logic_n += [mos_unit("nmos", PASS_N, "out", f"trim{bit}_on", f"bottom{bit}") for bit in range(5)]
     logic_n += [mos_unit("nmos", GROUND, f"bottom{bit}", f"trim{bit}_off", "vss") for bit in range(5)]
@@ -575,7 +603,6 @@ def switch_blocks():
     for bit in range(5):
         inverters += [(f"trim{bit}", f"trim{bit}_off"), (f"trim{bit}_off", f"trim{bit}_on")]
     blocks.append(inverter_row("trim_drivers", inverters))
-    blocks.append(cap_block("switch_delay", DELAY_CAP, 1, 1, "delay", "vss"))
     return blocks
 
 
