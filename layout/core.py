@@ -48,7 +48,7 @@ BOOST_DRIVE_N = (1, 0.13, 1)
 BOOST_DRIVE_P = (2, 0.13, 1)
 MAIN = (48, 0.13, 8)
 TRAIL = (8, 0.13, 2)
-CANCEL = (10, 0.13, 2)
+CANCEL = (11, 0.13, 2)
 
 # cf array sizes
 UNIT = 2.77
