@@ -2,43 +2,22 @@
 1000 mismatch draws, and the core on transistors is measured at the code that the model picks."""
 import os
 import re
-import subprocess
-import tomllib
-from pathlib import Path
 
 import numpy as np
 
 from biglum import model
-from biglum.bench import frame_pulses, main_guard, parameter, report, run_folder
+from biglum.bench import main_guard, parameter, report, run_folder
 from biglum.fit import q_from_pair
 from biglum.noise import check_operating_point, estimate, load_spectrum
+from biglum.pairs import PDK_ROOT, ROOT, STDCELLS, environment_file, pair_widths, simulate, spice_options
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CAP_MISMATCH = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
-SETTLE_US = 5.0
 DRAWS = 1000
 SEED = 7
 MISMATCH_SEEDS = range(101, 121)
 AMBIENT_STEP_A = 0.1e-9
 AMBIENT_LIMIT_A = 20e-9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def spice_options():
-    with open(ROOT / "signoff/biglum.toml", "rb") as handle:
-        return tomllib.load(handle)["spice"]["options"]
-
-
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"{name} is not set; run this through signoff")
-    path = Path(value)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: {name} missing")
-    return path
 
 
 def mismatch_header(header, seed):
@@ -66,21 +45,6 @@ def deck_body(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include $root")) + "\n"
 
 
-def simulate(name, deck):
-    """Run one deck in its own folder; a stop, an error or a failed measure is a failure."""
-    folder = run_folder() / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if run.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {folder}: {failed[0] if failed else run.returncode}")
-    return folder, run.stdout
-
-
 def printed(text, names, where):
     """Values of `name = number` lines that ngspice printed, each exactly once."""
     values = {}
@@ -97,45 +61,6 @@ def printed(text, names, where):
 def block_deck(header, netlist, body):
     return (f"cal block run\n.include {header}\n.include {netlist}\n.include {STDCELLS}\n"
             f".option {spice_options()}\n" + body + "\n")
-
-
-def step_source(name, levels, period_us, vdd):
-    """A pwl source that takes one level a frame, moving 5 us into the frame's low half."""
-    points = [f"0 {levels[0] * vdd:g}"]
-    for frame in range(1, len(levels)):
-        if levels[frame] != levels[frame - 1]:
-            at = frame * period_us + SETTLE_US
-            points.append(f"{at:g}u {levels[frame - 1] * vdd:g} {at + 0.0001:.4f}u {levels[frame] * vdd:g}")
-    return f"v{name} {name}_source 0 pwl({' '.join(points)})"
-
-
-def pair_deck(header, netlist, codes, vdd, period_us):
-    frames = 2 * len(codes)
-    lines = ["biglum calibration pulse pairs",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {STDCELLS}",
-             f".option {spice_options()}",
-             f".include {ROOT}/cells/biglum.spice",
-             f".include {ROOT}/benches/frame.inc",
-             "ipd pd_sense 0 0"]
-    lines.append(step_source("cal1", [1 - frame % 2 for frame in range(frames)], period_us, vdd))
-    lines.append(step_source("cal4", [frame % 2 for frame in range(frames)], period_us, vdd))
-    for bit in range(5):
-        lines.append(step_source(f"trim{bit}", [(codes[frame // 2] >> bit) & 1 for frame in range(frames)],
-                                 period_us, vdd))
-    lines += [".control", "set num_threads=1", "save v(pw) v(xdut.trip)", f"tran 2n {frames * period_us:g}u 0 20n",
-              "wrdata pairs.txt v(pw) v(xdut.trip)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def pair_widths(header, netlist, name, codes):
-    """PW at 100 nA and at 400 nA (s) for each code, one frame each, steered as calibration does."""
-    vdd = parameter("vdd")
-    period_us = 1e6 / parameter("f_frame")
-    folder, _ = simulate(name, pair_deck(header, netlist, codes, vdd, period_us))
-    found, _, _ = frame_pulses(folder / "pairs.txt", ["pw", "trip"], 2 * len(codes), vdd)
-    return [(found[2 * k].width, found[2 * k + 1].width) for k in range(len(codes))]
 
 
 def cap_units(netlist):

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from biglum import cal, model
-from biglum.cal import (array_shape, cap_coefficient, cap_units, code_charges, mismatch_header, printed,
-                        step_source, true_charge)
+from biglum.cal import array_shape, cap_coefficient, cap_units, code_charges, mismatch_header, printed, true_charge
+from biglum.pairs import step_source
 
 HEADER = """* run at tt, 1.2 V, 27 C
 .lib /kit/models/cornerMOSlv.lib mos_tt
