@@ -16,10 +16,11 @@ vtrim2 trim2_source 0 pwl(0 0 85u 0 85.0001u {vdd})
 vtrim3 trim3_source 0 pwl(0 0 85u 0 85.0001u {vdd})
 vtrim4 trim4_source 0 pwl(0 0 45u 0 45.0001u {vdd})
 
+* the run ends 2.4 us after the last release, once the last 400 nA pulse has tripped
 .control
 set num_threads=1
 save v(pw) v(xdut.trip)
-tran 2n 120u 0 20n
+tran 2n 113u 0 20n
 wrdata pw.txt v(pw) v(xdut.trip)
 .endc
 .end

@@ -1,14 +1,17 @@
+import re
+import tomllib
+
 import numpy as np
 import pytest
 
 import waveforms
-from waveforms import FRAME, Q, T0, pulse_train, trip_train, write_wrdata
+from waveforms import FRAME, Q, ROOT, T0, pulse_train, trip_train, write_wrdata
 
 LINEARITY_CURRENTS = [50e-9, 100e-9, 150e-9, 200e-9, 250e-9, 300e-9, 400e-9, 500e-9, 50e-9]
 
 
-def run_post(module, folder):
-    return waveforms.run_post(module, folder, vdd=1.2, f_frame=50000, iref=1e-7)
+def run_post(module, folder, *arguments):
+    return waveforms.run_post(module, folder, *arguments, vdd=1.2, f_frame=50000, iref=1e-7)
 
 
 def test_trim_post_reads_each_pair(tmp_path):
@@ -23,6 +26,37 @@ def test_trim_post_reads_each_pair(tmp_path):
     for code, charge in zip((0, 16, 31), charges):
         assert figures[f"q_code{code}_fc"] == pytest.approx(charge * 1e15, rel=2e-3)
         assert figures[f"t0_code{code}_us"] == pytest.approx(T0 * 1e6, abs=0.01)
+
+
+def test_trim_post_reads_one_pair_at_the_code_given(tmp_path):
+    widths = [330e-15 / 100e-9 + T0, 330e-15 / 400e-9 + T0]
+    time, value = pulse_train(widths)
+    write_wrdata(tmp_path / "pw.txt", time, value, trip_train(time, widths))
+    run, figures = run_post("biglum.trim", tmp_path, "31")
+    assert run.returncode == 0, run.stderr
+    assert sorted(figures) == ["q_code31_fc", "t0_code31_us"]
+    assert figures["q_code31_fc"] == pytest.approx(330, rel=2e-3)
+    assert figures["t0_code31_us"] == pytest.approx(T0 * 1e6, abs=0.01)
+
+
+def test_trim_post_refuses_a_code_with_the_wrong_pulse_count(tmp_path):
+    widths = [Q / 100e-9 + T0, Q / 400e-9 + T0] * 3
+    time, value = pulse_train(widths)
+    write_wrdata(tmp_path / "pw.txt", time, value, trip_train(time, widths))
+    run, figures = run_post("biglum.trim", tmp_path, "0")
+    assert run.returncode == 1
+    assert "6 pw pulses, expected 2" in run.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("arguments", [("32",), ("-1",), ("0", "0"), ("x",)])
+def test_trim_post_refuses_a_bad_code(tmp_path, arguments):
+    widths = [Q / 100e-9 + T0, Q / 400e-9 + T0]
+    time, value = pulse_train(widths)
+    write_wrdata(tmp_path / "pw.txt", time, value, trip_train(time, widths))
+    run, figures = run_post("biglum.trim", tmp_path, *arguments)
+    assert run.returncode == 1
+    assert not figures
 
 
 def test_linearity_post_fits_the_sweep(tmp_path):
@@ -108,3 +142,18 @@ def test_startup_post_times_the_slowest_line(tmp_path):
     assert run.returncode == 0, run.stderr
     assert figures["settle_iref_us"] == pytest.approx(20 * np.log(0.3 / 0.1e-3), rel=2e-3)
     assert figures["settle_us"] == figures["settle_iref_us"]
+
+
+def test_each_short_trim_deck_sets_the_code_that_its_post_reads():
+    with open(ROOT / "signoff/biglum.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    short = {name: bench for name, bench in benches.items() if name.startswith("trim_code")}
+    assert sorted(short) == ["trim_code0", "trim_code16", "trim_code31"]
+    for name, bench in short.items():
+        code = int(name.removeprefix("trim_code"))
+        assert bench["post"] == f"python3 -m biglum.trim {code}"
+        deck = (ROOT / bench["deck"]).read_text()
+        levels = dict(re.findall(r"(?m)^vtrim(\d) trim\d_source 0 (\S+)$", deck))
+        assert sorted(levels) == ["0", "1", "2", "3", "4"]
+        assert sum(1 << int(bit) for bit, level in levels.items() if level == "{vdd}") == code
+        assert all(level in ("0", "{vdd}") for level in levels.values())

@@ -44,11 +44,11 @@ def write_wrdata(path, time, *vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def run_post(module, folder, **corner):
+def run_post(module, folder, *arguments, **corner):
     """Run a bench post on a folder as signoff would, with the corner's parameters, and read its figures."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
     environment.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in corner.items()})
-    run = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+    run = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
                          capture_output=True, text=True, timeout=60)
     figures = {}
     for line in run.stdout.splitlines():
