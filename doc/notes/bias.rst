@@ -74,7 +74,7 @@ idd_ua            360.3 to 465.9    30.9 (7.5 %)      404.1 to 416.5    3.28 (0.
 gbw_mhz           17.35 to 20.52    0.903 (4.7 %)     18.75 to 19.37    0.157 (0.83 %)
 ================= ================= ================= ================= =================
 
-The nominal figures hardly moved: idd_ua 410.6 uA against 411.5 uA, gbw_mhz 19.03 MHz against 19.03 MHz. The project rows ota_bandwidth_mismatch and ota_phase_margin_mismatch hold the OTA to its limits in 10 draws at each corner:
+The nominal figures hardly moved: idd_ua 410.6 uA against 411.5 uA, gbw_mhz 19.03 MHz against 19.03 MHz. The project rows ota_bandwidth_mismatch and ota_phase_margin_mismatch then held the OTA to its limits in 10 draws at each of three corners:
 
 =========================== ================ ================ ================
 row (10 draws)              typ              slow_cold        fast_hot
@@ -82,6 +82,8 @@ row (10 draws)              typ              slow_cold        fast_hot
 gbw_mhz, at least 15        18.80 to 19.23   18.40 to 18.86   19.11 to 19.50
 pm_deg, at least 55         77.1 to 77.9     84.2 to 85.1     66.9 to 67.6
 =========================== ================ ================ ================
+
+The two rows now run at typ and at the corner where each was worst in the clean-clone run at f971ea3, slow_hot for the bandwidth and fast_hot for the phase margin. The draws of that run are in the channel benches note (doc/notes/channel.rst, Trim decks under mismatch).
 
 The cell's extra 35 uA raise the channel's power at 250 nA from 559.5 uW to 601.7 uW (``signoff sim signoff/biglum.toml channel --corner typ``), against 770 uW. The start-up run still settles in 110.8 us at typ and 163.5 us at slow_cold, set by the mirror's reference line.
 

@@ -40,7 +40,7 @@ edges of 0.1 ns                                  1, 3, 4, 5, 7, 9   ran, 31 s to
 
 The trim bench and the cal command now drive cal1, cal4 and trim0 to trim4 with edges of 0.1 ns, as the calibration logic's flops will. The kit buffers then switch within the short steps that follow each source breakpoint. The 10 ns ramp was no real edge, because it held each buffer at its threshold for several nanoseconds. With the first bias cell, the nominal Q did not move (254.56, 310.65 and 364.12 fC at codes 0, 16 and 31 at typ, as before the change). trtol=1 stays in the options.
 
-The project rows q_lowest_code_mismatch, q_highest_code_mismatch and q_untrimmed_spread run the trim bench in 10 seeded draws at each corner (``signoff sim signoff/biglum.toml trim --corner CORNER --samples 10 -j 2``), so a draw that stops fails. Every draw simulated:
+The project rows q_lowest_code_mismatch, q_highest_code_mismatch and q_untrimmed_spread then ran the trim bench in 10 seeded draws at each corner (``signoff sim signoff/biglum.toml trim --corner CORNER --samples 10 -j 2``), so a draw that stops fails. Every draw simulated:
 
 ============================== ================== ================== ==================
 figure, 10 draws               typ                slow_cold          fast_hot
@@ -84,3 +84,72 @@ Extracted core in the channel benches
 -------------------------------------
 
 The core is listed in signoff/biglum.toml with its layout, and no deck includes cells/core.spice any more, so the core that a bench instantiates comes from signoff's cells.spice only. In the signoff run of ``make test`` on a clean clone, the run folders of channel, trim, linearity, noise, ota_pm, startup and cal at typ hold a cells.spice whose only core subcircuit begins ``* core, extracted by Magic``. The deck that the cal command writes for itself (cal/typ/ends/run.sp) includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST (that cells.spice), the kit's standard cells, cells/biglum.spice and benches/frame.inc, and nothing else. ngspice keeps the first of two definitions of a subcircuit with only a warning, which is why the schematic core is not included as well.
+
+Trim decks under mismatch
+-------------------------
+
+The trim bench (benches/trim.sp) keeps its six frames, the pairs at codes 0, 16 and 31 that the rows q_lowest_code, q_highest_code and q_untrimmed read at every corner. It now ends at 113 us, 2.4 us after its last release, where the 400 nA pulse at code 31 has tripped by 111.7 us at slow_cold on the schematic.
+
+The project's mismatch rows read one pair each, so each has a deck of its own with that pair alone (benches/trim_code0.sp, trim_code16.sp and trim_code31.sp, benches trim_code0, trim_code16 and trim_code31). cal1 is on in the first frame and cal4 in the second, moved at 25 us with 0.1 ns edges as in the trim deck, and the trim code is held for the whole run. The transient ends at 33 us, 2.4 us after the second release. The post is biglum.trim with the code as its argument. A draw that stops, a pulse that is still high at the end and a pulse that fclk ended each fail the draw, and every draw is judged. A bench whose rows all have samples gets no nominal run: ``signoff sim signoff/biglum.toml trim_code0 --corner typ --schematic --samples 2`` made the runs typ_sample_1 and typ_sample_2 only. A draw of the one-pair deck gives exactly the figure of the same draw of the six-frame deck, because the seed and the devices are the same (238.78 fC to 239.10 fC at code 0 and 348.68 fC to 349.00 fC at code 31 for the first two draws at typ on the schematic, in both decks).
+
+Each mismatch row runs at typ and at the corner where it was worst in the clean-clone run at commit f971ea3. For the rows with a limit that is the corner whose nominal figure lay nearest the limit. The spread has no limit, and it runs where the draws spread most.
+
+========================= =================================== ====== ========= ======== ======== ==============
+row                       figure at f971ea3                   typ    slow_cold slow_hot fast_hot corners now
+========================= =================================== ====== ========= ======== ======== ==============
+q_lowest_code_mismatch    q_lowest_code (fC, at most 285)     249.7  271.9     273.0    228.2    typ, slow_hot
+q_highest_code_mismatch   q_highest_code (fC, at least 315)   364.4  397.9     397.9    331.6    typ, fast_hot
+q_untrimmed_spread        spread of the draws (stretch)       0.0044 0.0044    not run  0.0043   typ, slow_cold
+ota_bandwidth_mismatch    ota_bandwidth (MHz, at least 15)    21.8   21.7      17.2     21.9     typ, slow_hot
+ota_phase_margin_mismatch ota_phase_margin (deg, at least 55) 72.8   91.8      76.9     67.8     typ, fast_hot
+========================= =================================== ====== ========= ======== ======== ==============
+
+slow_hot was not among the mismatch corners before, so q_lowest_code_mismatch and ota_bandwidth_mismatch are judged there for the first time. The draws of the run at f971ea3, on the extracted core for the trim rows and ota_pm and on the schematic for ota, are kept here for the corners that no longer run them.
+
+=================================== ============== ============== ======== ==============
+row, least and greatest of 10 draws typ            slow_cold      slow_hot fast_hot
+=================================== ============== ============== ======== ==============
+q_lowest_code_mismatch (fC)         248.9 to 252.2 271.2 to 274.7 not run  227.4 to 230.6
+q_highest_code_mismatch (fC)        363.2 to 368.3 396.8 to 402.1 not run  330.3 to 335.1
+q_untrimmed_spread (sigma/mean)     0.0044         0.0044         not run  0.0043
+ota_bandwidth_mismatch (MHz)        21.70 to 21.96 21.55 to 21.82 not run  21.71 to 21.99
+ota_phase_margin_mismatch (deg)     72.6 to 72.9   90.7 to 93.8   not run  67.7 to 67.9
+=================================== ============== ============== ======== ==============
+
+At the new corners, on the schematic with the logic-timed release at commit fa44d4b, 10 draws of trim_code0 at slow_hot all simulated and read 260.70 fC to 264.27 fC, and 10 draws of the ota bench at slow_hot read 17.05 MHz to 17.25 MHz. 10 draws of trim_code31 at fast_hot all simulated and read 313.06 fC to 317.51 fC, seven of them under 315 fC, and the nominal trim deck reads 314.85 fC there. The schematic core lacks the 36.9 fF of wiring across Cf that the extracted core has, and the fixed units were counted with that wiring (doc/notes/cf_array.rst), so the schematic is no stand-in for this row. On the extracted core the same draws read 330.3 fC to 335.1 fC at f971ea3. The row can be judged again once the redrawn core with its release pin is extracted.
+
+CPU time
+~~~~~~~~
+
+The CPU times below are the user and system time of ``/usr/bin/time -v`` around ``signoff sim signoff/biglum.toml BENCH --corner typ --schematic``, with ``--samples 0`` for the nominal run and ``--samples 2`` for draws (signoff takes no single sample), on a machine that other jobs shared. Where two decks were compared, ngspice was also run alone on the two decks side by side.
+
+======================================= =============== ================= ===============
+run at typ, schematic                   signoff sim (s) ngspice alone (s) time points
+======================================= =============== ================= ===============
+six-frame trim deck to 120 us, nominal  80.9            65.7, 69.2        10165
+six-frame trim deck to 120 us, one draw 63.8            64.9, 65.9        10121
+six-frame trim deck to 113 us, nominal  75.7, 82.5      72.0              9815
+one-pair deck to 33 us, one draw        22.0 to 24.2    21.9              2875
+drift, three one-pair runs              67 to 76                          about 2870 each
+======================================= =============== ================= ===============
+
+The six-frame draw is the run with two draws (208.4 s) less the nominal run. The one-pair draw takes 0.35 of a six-frame draw. The shorter nominal deck saves 3.4 % of the time points, which is less than the spread of the CPU time between runs. The one-pair draws at the other corners took 22.1 s to 22.9 s each.
+
+Two other settings of the one-pair deck at code 0 were timed with ngspice alone. A maximum step of 100 ns in place of 20 ns took 16.1 s against 20.9 s and 1669 time points against 2889, with Q 238.631 fC against 238.634 fC and both widths about 0.1 ns longer. No maximum step took 92.4 s and 17577 time points. The decks keep the trim deck's 20 ns, so that the draws and the nominal runs are computed alike.
+
+The clean-clone run at f971ea3 took 193 CPU minutes on the slower of two machines, 164 of them in simulation, and the trim bench's 34 runs of the six-frame deck took 96 of those, 2.82 minutes a run. With the run counts above, and the costs in units of a six-frame run, CI on that machine changes as follows.
+
+============================================= ===== ============== =======
+runs in CI                                    count six-frame runs minutes
+============================================= ===== ============== =======
+trim deck, nominal and 30 draws (before)      34    34             96
+trim deck, nominal                            4     3.9            11
+one-pair decks, 10 draws at two corners a row 60    21.0           59
+drift, three one-pair runs a corner           12    4.2            12
+ota and ota_pm, 10 draws fewer each           -20   -0.7           -2
+every other bench, unchanged                                       68
+simulation in all, before                                          164
+simulation in all, now                                             148
+============================================= ===== ============== =======
+
+The trim rows alone take the simulation from 164 to 136 minutes, and the drift bench adds 12. With the 29 minutes outside simulation, CI would take about 177 CPU minutes on the slower machine (about 117 on the faster one, by the ratio 128 to 193 of the two clean-clone runs), which is still over the 150 of the budget. These are estimates from the run counts. CI was not run. The 100 ns maximum step above would take about 16 more minutes from the one-pair draws and the drift runs, and the rest must come from the other benches.
