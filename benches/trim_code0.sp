@@ -19,7 +19,7 @@ vtrim4 trim4_source 0 0
 .control
 set num_threads=1
 save v(pw) v(xdut.trip)
-tran 2n 33u 0 20n
+tran 2n 33u 0 100n
 wrdata pw.txt v(pw) v(xdut.trip)
 .endc
 .end
