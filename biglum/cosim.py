@@ -24,13 +24,17 @@ STEERING = ["cal1", "cal4", *TRIM]
 
 # biglum_cal's ports in order, buses most significant bit first
 LOGIC_INPUTS = ["clk", "rst_n", "fclk", "pw"]
-LOGIC_OUTPUTS = ["cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT, "failed"]
+LOGIC_OUTPUTS = ["release", "cal1", "cal4", *TRIM, "busy", "done", *T0_COUNT, "failed"]
 RECORDED = ["rst_n", "fclk", "pw", *LOGIC_OUTPUTS]
 
 RAMP_S = 10e-6
 BUFFER_RISE_S = 34.0e-12 / 0.8
 BUFFER_FALL_S = 28.5e-12 / 0.8
+RELEASE_RISE_S = 150.9e-12 / 0.8
+RELEASE_FALL_S = 86.1e-12 / 0.8
 LED_A = 250e-9
+# the kit buffer's edge and ctrl's gate lie between a rise of release at the logic and the rise of pw
+RELEASE_LAG_LIMIT_S = 5e-9
 LED_FRAMES = 3
 CAL_FRAMES = 14
 
@@ -154,6 +158,19 @@ def channel_waveform(path, vdd):
 def check_tripped(pulse, trip_rises):
     if not tripped(pulse, trip_rises):
         raise WaveformError(f"the pw pulse at {pulse.start:.6g} s ended without a trip")
+
+
+def release_lag(found, traces):
+    """Longest time from a rise of the logic's release to the rise of pw, over every pw pulse; each pulse must
+    start within RELEASE_LAG_LIMIT_S of a rise of release."""
+    release_rises = traces["release"].rises()
+    longest = 0.0
+    for pulse in found:
+        earlier = release_rises[release_rises <= pulse.start]
+        if len(earlier) == 0 or pulse.start - earlier[-1] > RELEASE_LAG_LIMIT_S:
+            raise LogicError(f"pw rose at {pulse.start:.6g} s without a rise of release just before it")
+        longest = max(longest, pulse.start - earlier[-1])
+    return longest
 
 
 # calibration figures
@@ -315,14 +332,17 @@ def deck(library, stimulus, stop, window, ramp):
              f"alogic [{digital(LOGIC_INPUTS)}] [{digital(LOGIC_OUTPUTS)}] biglum_cal",
              f'.model biglum_cal d_cosim(simulation="{library}")',
              "",
-             "* steering and trim straight from the bridges",
+             "* release, steering and trim straight from the bridges",
              "* The ramps are the 10-90 % edges of sg13g2_buf_1 at these pins (cosim/buffer_edges.sp) made linear.",
              "* Bridges with 0.1 ns edges into kit buffers stopped runs with timestep too small on steering edges.",
              f"adrive [{digital([*STEERING, 'done'])}] [{' '.join(STEERING)} led] drive",
              f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={BUFFER_RISE_S:g} "
              f"t_fall={BUFFER_FALL_S:g})",
+             "arelease [release_d] [release] release_drive",
+             f".model release_drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+             f"t_rise={RELEASE_RISE_S:g} t_fall={RELEASE_FALL_S:g})",
              "",
-             "xdut vdd 0 in vcm vth iref fclk cal1 cal4 trim0 trim1 trim2 trim3 trim4 pw biglum",
+             "xdut vdd 0 in vcm vth iref fclk release cal1 cal4 trim0 trim1 trim2 trim3 trim4 pw biglum",
              "xload pw_load pw vbench 0 sg13g2_buf_1",
              "",
              ".control",
@@ -398,6 +418,7 @@ def main():
     found, trip_rises = channel_waveform(folder / "pw.txt", vdd)
     traces = logic_record(folder / "logic.vcd")
     done, figures = done_figures(traces, release)
+    figures["pw_after_release_ns"] = release_lag(found, traces) * 1e9
     report(figures)
     check_calibrated(figures)
     report(pulse_figures(found, trip_rises, traces, done, figures["cal_code"], parameter("iref")))

@@ -26,25 +26,40 @@ MODES = range(4)
 FRAME_LIMIT = 14
 CODE_LIMIT = 1
 GLITCH_PS = 5_000
+SPIKE_MARGIN_PS = 1_000_000
+
+# release rises on this rising clk edge after the rise of fclk (two synchroniser flops and a count of 28),
+# and the bench's channel raises pw this long after it
+RELEASE_EDGES = 30
+GATE_DELAY_PS = 1_000
+
+# a high glitch of fclk in the low half over fewer rising clk edges than the count gives no release
+SPIKE_LONGEST_PS = (RELEASE_EDGES - 3) * CLOCK_PS
 
 # fields of each record kind, in file order: a fixed count of integers, or a count that the record
 # gives first and the number of integers per item
 COUNTED = "counted"
 RECORDS = {
     "calibration": (("clock", 2), ("width1", CODES), ("width4", CODES), ("noise", MEASUREMENTS),
-                    ("mode", MEASUREMENTS), ("glitch", 2), ("stuck", 3), ("expect", 7),
+                    ("mode", MEASUREMENTS), ("glitch", 2), ("spike", 3), ("stuck", 3), ("expect", 7),
                     ("trace", 3 * MEASUREMENTS)),
     "reset": (("clock", 2), ("width1", CODES), ("width4", CODES), ("noise", MEASUREMENTS),
-              ("mode", MEASUREMENTS), ("glitch", 2), ("stuck", 3), ("resets", (COUNTED, 2)), ("expect", 7),
+              ("mode", MEASUREMENTS), ("glitch", 2), ("spike", 3), ("stuck", 3), ("resets", (COUNTED, 2)),
+              ("expect", 7),
               ("trace", 3 * MEASUREMENTS)),
     "sweep": (("clock", 2), ("widths", 3), ("reading", (COUNTED, 1))),
 }
-LOGIC_FIGURES = ("cases", "failures", "misses", "frames", "move_cycles", "code_err_lsb")
+LOGIC_FIGURES = ("cases", "failures", "misses", "frames", "move_cycles", "code_err_lsb", "releases")
 RESET_FIGURES = LOGIC_FIGURES + ("reset_unknowns",)
 
 
 class LogicError(RuntimeError):
     pass
+
+
+def pulse_start_ps(phase):
+    """Rise of pw after the rise of fclk in the bench's channel, for a clk that first rises phase after it."""
+    return phase + (RELEASE_EDGES - 1) * CLOCK_PS + GATE_DELAY_PS
 
 
 def read_cases(path):
@@ -107,7 +122,8 @@ def check_record(path, kind, name, fields):
     else:
         if any(mode not in MODES for mode in fields["mode"]):
             problems.append("unknown pulse mode")
-        if any(width <= 0 or width >= FRAME_PS // 2 for width in fields["width1"] + fields["width4"]):
+        if any(width <= 0 or pulse_start_ps(phase) + width >= FRAME_PS // 2
+               for width in fields["width1"] + fields["width4"]):
             problems.append("pulse width outside the high half of the frame")
         code, t0_count, failed, measurements, frames, best, miss = fields["expect"]
         if not (0 <= code < CODES and 0 <= t0_count <= 255 and failed in (0, 1) and 0 < measurements <= MEASUREMENTS
@@ -116,8 +132,13 @@ def check_record(path, kind, name, fields):
         elif miss != misses_requirement(fields["expect"]):
             problems.append("miss flag does not agree with the expected outcome")
         glitch_period, glitch_offset = fields["glitch"]
-        if glitch_period < -1 or (glitch_period >= 0 and not 0 < glitch_offset < FRAME_PS // 2 - GLITCH_PS):
+        if glitch_period < -1 or (glitch_period >= 0 and not CLOCK_PS < glitch_offset < FRAME_PS // 2 - GLITCH_PS):
             problems.append("glitch outside the high half of a frame")
+        spike_period, spike_offset, spike_length = fields["spike"]
+        if spike_period < -1 or (spike_period >= 0 and not (
+                0 < spike_length <= SPIKE_LONGEST_PS and SPIKE_MARGIN_PS <= spike_offset
+                and spike_offset + spike_length <= FRAME_PS // 2 - SPIKE_MARGIN_PS)):
+            problems.append("spike outside the low half of a frame or too long")
         stuck_period, stuck_count, stuck_level = fields["stuck"]
         if stuck_period < -1 or (stuck_period >= 0 and (stuck_count < 1 or stuck_level not in (0, 1))):
             problems.append("stuck pw out of range")
@@ -207,6 +228,8 @@ def run_bench(top, folder, cases, files, names):
         raise LogicError(f"{top} ran {figures['cases']} cases of {records}")
     if figures["code_err_lsb"] < 0 or figures["frames"] <= 0:
         raise LogicError(f"{top} finished no calibration")
+    if figures["releases"] <= 0:
+        raise LogicError(f"{top} checked no release")
     return figures
 
 
@@ -227,6 +250,7 @@ def main():
     print(f"frames = {max(logic['frames'], reset['frames'])}")
     print(f"code_err_lsb = {max(logic['code_err_lsb'], reset['code_err_lsb'])}")
     print(f"move_cycles = {max(logic['move_cycles'], reset['move_cycles'])}")
+    print(f"releases = {logic['releases'] + reset['releases']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
 
 

@@ -17,7 +17,7 @@ module biglum_cal_cosim #(
     // verilator lint_on PINMISSING
 
     // port order, so a new output is one more name here
-    assign outputs = {calibration.cal1, calibration.cal4, calibration.trim, calibration.busy, calibration.done,
-                      calibration.t0_count, calibration.failed};
+    assign outputs = {calibration.\release , calibration.cal1, calibration.cal4, calibration.trim, calibration.busy,
+                      calibration.done, calibration.t0_count, calibration.failed};
 
 endmodule

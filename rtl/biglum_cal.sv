@@ -3,6 +3,8 @@ module biglum_cal (
     input  logic       rst_n,
     input  logic       fclk,
     input  logic       pw,
+    // release is a Verilog keyword, so the port has an escaped name
+    output logic       \release ,
     output logic       cal1,
     output logic       cal4,
     output logic [4:0] trim,
@@ -27,6 +29,10 @@ module biglum_cal (
 
     // fclk counts as fallen only when it is seen low on this many rising clk edges in a row
     localparam logic [1:0] LOW_SAMPLES_LAST = 2'd3;
+
+    // rising clk edges from the synchronised rise of fclk to release, 560 ns, above six time constants
+    // of the boosted reset loop at every corner
+    localparam logic [4:0] RELEASE_COUNT = 5'd28;
 
     // datapath widths: six pairs of codes up to 31 and differences up to 330
     localparam int ACC = 28;
@@ -77,6 +83,35 @@ module biglum_cal (
             low_run <= '0;
         end else if (fclk_high) begin
             low_run <= low_run + 2'd1;
+        end
+
+    // release, straight from its flop because it drives the reset switch's gates
+    logic [1:0] fclk_sampled;
+    logic       release_armed;
+    logic [4:0] release_wait;
+
+    // fclk_sync holds its reset value for two edges after the release of rst_n, so release is armed only by a
+    // low seen after that, and a release of rst_n in the high half gives none in that frame. A low in the high
+    // half disarms it until the glitch filter has ended the frame.
+    always_ff @(posedge clk or negedge reset_n_sync)
+        if (!reset_n_sync) begin
+            fclk_sampled <= 2'b00;
+            release_armed <= 1'b0;
+            release_wait <= '0;
+            \release <= 1'b0;
+        end else begin
+            fclk_sampled <= {fclk_sampled[0], 1'b1};
+            if (!fclk_sync) begin
+                \release <= 1'b0;
+                release_wait <= '0;
+                release_armed <= fclk_sampled[1] && !fclk_high;
+            end else if (release_armed) begin
+                if (release_wait == RELEASE_COUNT - 5'd1) begin
+                    \release <= 1'b1;
+                    release_armed <= 1'b0;
+                end else
+                    release_wait <= release_wait + 5'd1;
+            end
         end
 
     // pw synchronisers, one on each clk edge

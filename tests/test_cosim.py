@@ -7,7 +7,7 @@ import pytest
 from biglum import cosim
 from biglum.cosim import (LOGIC_INPUTS, LOGIC_OUTPUTS, RECORDED, ROOT, LogicError, bus,
                           channel_waveform, check_calibrated, clock_start, clock_stimulus, deck, done_figures,
-                          logic_record, ngspice_errors, pulse_figures, run_ngspice, timing)
+                          logic_record, ngspice_errors, pulse_figures, release_lag, run_ngspice, timing)
 from biglum.fit import WaveformError
 from waveforms import FRAME, T0, pulse_train, trip_train, write_wrdata
 
@@ -43,12 +43,17 @@ def code_changes(time, code, bits):
     return [(time, f"{bits}{bit}", (code >> bit) & 1) for bit in range(5 if bits == "trim" else 8)]
 
 
-def calibration_run(tmp_path, done_frame=5, untripped=(0,), failed=()):
+# pulse_train's pw crosses half the supply 1 ns after each middle of a frame
+PW_LAG = 1.5e-9
+
+
+def calibration_run(tmp_path, done_frame=5, untripped=(0,), failed=(), release_lag=PW_LAG):
     """A dark frame that fclk ends, two pulse pairs (code 16 at 320 fC, then code 9 at 297 fC), done, then three
-    frames at 250 nA."""
+    frames at 250 nA, each pulse started by release."""
     changes = [(RELEASE, "rst_n", 1), (1e-9, "busy", 1)] + code_changes(1e-9, 16, "trim")
     for frame in range(9):
         changes += [((frame + 0.5) * FRAME - 50e-9, "fclk", 1), ((frame + 1) * FRAME - 50e-9, "fclk", 0)]
+        changes += [((frame + 0.5) * FRAME + 1e-9 - release_lag, "release", 1), ((frame + 1) * FRAME + 10e-9, "release", 0)]
     changes += [(1 * FRAME, "cal1", 1), (2 * FRAME, "cal1", 0), (2 * FRAME, "cal4", 1),
                 (3 * FRAME, "cal4", 0), (3 * FRAME, "cal1", 1), (4 * FRAME, "cal1", 0), (4 * FRAME, "cal4", 1)]
     changes += code_changes(3 * FRAME, 9, "trim")
@@ -81,6 +86,20 @@ def test_known_calibration_is_read(tmp_path):
     lit = width(297e-15, 250e-9) * 1e6
     assert [figures[f"pw250_{index}_us"] for index in (1, 2, 3)] == pytest.approx([lit, lit + 0.005, lit - 0.005],
                                                                                    abs=0.002)
+
+
+def test_pw_follows_release(tmp_path):
+    found, _, traces = calibration_run(tmp_path)
+    assert release_lag(found, traces) == pytest.approx(PW_LAG, abs=0.05e-9)
+    found, _, traces = calibration_run(tmp_path, release_lag=3.5e-9)
+    assert release_lag(found, traces) == pytest.approx(3.5e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("lag", [20e-9, -1e-9])
+def test_pw_without_release_just_before_it_fails(tmp_path, lag):
+    found, _, traces = calibration_run(tmp_path, release_lag=lag)
+    with pytest.raises(LogicError, match="without a rise of release"):
+        release_lag(found, traces)
 
 
 def test_done_that_never_rises_fails(tmp_path):
@@ -185,11 +204,11 @@ def test_garbled_record_fails(tmp_path):
 
 
 def rtl_ports():
-    """biglum_cal's ports in order, as (direction, name, width)."""
+    """biglum_cal's ports in order, as (direction, name, width), an escaped name without its backslash."""
     text = (ROOT / "rtl/biglum_cal.sv").read_text()
     header = text[text.index("module biglum_cal"):text.index(");")]
     return [(direction, name, int(high) + 1 if high else 1)
-            for direction, high, name in re.findall(r"(input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", header)]
+            for direction, high, name in re.findall(r"(input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?\\?(\w+)", header)]
 
 
 def bits(ports, direction):
@@ -209,7 +228,7 @@ def test_wrapper_follows_the_rtl_ports():
     assert [name for name, _ in inputs] == LOGIC_INPUTS
     assert re.search(r"input\s+logic\s+\[(\d+):0\]\s+inputs", text).group(1) == str(len(LOGIC_INPUTS) - 1)
     concatenation = re.search(r"assign outputs = \{([^}]*)\}", text).group(1)
-    outputs = re.findall(r"calibration\.(\w+)", concatenation)
+    outputs = re.findall(r"calibration\.\\?(\w+)", concatenation)
     assert outputs == [name for direction, name, _ in rtl_ports() if direction == "output"]
 
 
@@ -283,6 +302,10 @@ def test_deck_feeds_clk_digitally_and_steers_with_kit_buffer_edges(tmp_path, mon
     pins = " ".join(cosim.STEERING)
     assert re.search(rf"^adrive \[{' '.join(f'{name}_d' for name in cosim.STEERING)} done_d\] \[{pins} led\] drive$",
                      text, re.M)
+    assert re.search(r"^arelease \[release_d\] \[release\] release_drive$", text, re.M)
+    assert "t_rise=1.88625e-10 t_fall=1.07625e-10" in text
+    assert re.search(r"^xdut vdd 0 in vcm vth iref fclk release cal1 cal4 trim0 trim1 trim2 trim3 trim4 pw biglum$",
+                     text, re.M)
     assert "t_rise=4.25e-11 t_fall=3.5625e-11" in text
     assert "_source vbench 0 sg13g2_buf_1" not in text
     assert "save v(pw) v(xdut.trip)" in text and "set num_threads=1" in text
@@ -311,3 +334,4 @@ def test_run_reports_its_figures_and_fails_on_failed(tmp_path, monkeypatch, caps
     assert printed["cpu_s"] == "300" and printed["failed"] == ("1" if failed else "0")
     assert printed["cal_code"] == "9" and printed["t0_count"] == "60"
     assert ("q_fc" in printed) == (not failed)
+    assert float(printed["pw_after_release_ns"]) == pytest.approx(PW_LAG * 1e9, abs=0.05)

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from biglum import calibration
-from biglum.logic import CORNERS, MEASUREMENTS, LogicError, misses_requirement, read_cases, read_figures, write_cases
+from biglum.logic import (CLOCK_PS, CORNERS, GLITCH_PS, LOGIC_FILES, MEASUREMENTS, SPIKE_LONGEST_PS, LogicError,
+                          misses_requirement, pulse_start_ps, read_cases, read_figures, write_cases)
 from cases import logic as generator
 from cases.logic import HALF_FRAME_PS, Case, LineChannel, expected, record, widths_of
 
@@ -20,7 +21,8 @@ def stand_in():
 
 
 def stand_in_case(noise=None, release=15_000_000):
-    # the first clk edge comes 5 ns after the rise of pw, so every reading is width / 10 ns rounded
+    # pw rises 1 ns after the rising clk edge that raises release, so every reading is (width + 1 ns) / 10 ns
+    # rounded down
     channel = stand_in()
     return Case("stand_in", 5_000, release, widths_of(channel), noise or [0] * MEASUREMENTS, best=channel.best_code)
 
@@ -34,8 +36,8 @@ def test_stand_in_best_code():
 def test_stand_in_calibrates_to_its_best_code():
     result, frames, trace = expected(stand_in_case())
     assert (result.code, result.t0_count, result.measurements, frames) == (20, 50, 12, 12)
-    assert trace == [(16, 1, 340), (16, 4, 123), (24, 1, 360), (24, 4, 128), (20, 1, 350), (20, 4, 125),
-                     (22, 1, 355), (22, 4, 126), (21, 1, 353), (21, 4, 126), (20, 1, 350), (20, 4, 125),
+    assert trace == [(16, 1, 340), (16, 4, 122), (24, 1, 360), (24, 4, 127), (20, 1, 350), (20, 4, 125),
+                     (22, 1, 355), (22, 4, 126), (21, 1, 352), (21, 4, 125), (20, 1, 350), (20, 4, 125),
                      (-1, -1, -1)]
 
 
@@ -44,7 +46,22 @@ def test_noise_lands_on_its_own_measurement():
     noise[1] = 10_000
     noise[2] = -10_000
     _, _, trace = expected(stand_in_case(noise))
-    assert trace[:3] == [(16, 1, 340), (16, 4, 124), (24, 1, 359)]
+    assert trace[:3] == [(16, 1, 340), (16, 4, 123), (24, 1, 359)]
+
+
+def test_pulse_starts_on_the_release_count():
+    # release on the 30th rising clk edge, the first 5 ns after the rise of fclk, and pw 1 ns later
+    assert pulse_start_ps(5_000) == 5_000 + 29 * 20_000 + 1_000
+    assert pulse_start_ps(15_000) - pulse_start_ps(5_000) == 10_000
+
+
+def test_readings_do_not_depend_on_the_clk_phase():
+    channel = stand_in()
+    readings = []
+    for phase in (1, 5_000, 9_999, 10_001, 19_999):
+        case = Case("stand_in", phase, 15_000_000, widths_of(channel), [0] * MEASUREMENTS, best=channel.best_code)
+        readings.append(expected(case)[2])
+    assert all(trace == readings[0] for trace in readings)
 
 
 def test_release_in_the_low_half_waits_a_frame():
@@ -63,6 +80,45 @@ def test_record_carries_the_expected_values():
 def test_a_pulse_on_a_clk_edge_moves_one_ps_later():
     assert generator.off_edge(10_000_000 + 1_230_000 + 5_000, 5_000) == 11_235_001
     assert generator.off_edge(10_000_000 + 1_230_001 + 5_000, 5_000) == 11_235_001
+
+
+@pytest.mark.parametrize("edges", [0, 1])
+def test_short_pulse_holds_the_edges_it_is_made_for(edges):
+    case = stand_in_case()
+    generator.short_pulse(case, 3, edges)
+    _, _, trace = expected(case)
+    assert trace[3][2] == edges
+    assert trace[4][:2] == trace[3][:2]
+
+
+def edges_within(case, start, end, falling=False):
+    """Rising (or falling) clk edges strictly between two times counted from a fall of fclk."""
+    first = case.phase_ps + (CLOCK_PS // 2 if falling else 0)
+    return sum(start < first + k * CLOCK_PS < end for k in range(HALF_FRAME_PS // CLOCK_PS))
+
+
+@pytest.mark.parametrize("count", [10, 28, 29])
+def test_glitch_lies_across_its_rising_clk_edge_after_the_rise(count):
+    case = generator.glitch_case(generator.np.random.default_rng(3), 4, edge_count=count)
+    period, offset = case.glitch
+    assert offset + GLITCH_PS // 2 == case.phase_ps + (count - 1) * CLOCK_PS
+    result, _, trace = expected(case)
+    assert trace[3][2] == -1 and trace[4][:2] == trace[3][:2]
+    assert period == generator.first_period(case) + 3
+
+
+@pytest.mark.parametrize("kind", [0, 1, 2])
+def test_spike_lies_in_the_second_frame_after_done(kind):
+    case = generator.glitch_case(generator.np.random.default_rng(5), 2)
+    generator.spike_after_done(case, generator.np.random.default_rng(6), kind)
+    period, offset, length = case.spike
+    result, _, _ = expected(case)
+    assert period == generator.first_period(case) + result.measurements + 1
+    assert generator.SPIKE_MARGIN_PS <= offset and offset + length <= HALF_FRAME_PS - generator.SPIKE_MARGIN_PS
+    assert edges_within(case, offset, offset + length) == {0: 1, 1: 0, 2: SPIKE_LONGEST_PS // CLOCK_PS}[kind]
+    if kind == 1:
+        assert edges_within(case, offset, offset + length, falling=True) == 1
+    assert length <= SPIKE_LONGEST_PS
 
 
 @pytest.mark.parametrize("mode, index", [(generator.DARK, 0), (generator.LOW, 0), (generator.DARK, 7),
@@ -225,7 +281,7 @@ def test_case_file_reads_back(tmp_path):
     assert (kind, name, fields["expect"]) == ("calibration", "stand_in", [20, 50, 0, 12, 12, 20, 0])
 
 
-@pytest.mark.parametrize("damage", ["missing", "header", "truncated", "word", "field", "range"])
+@pytest.mark.parametrize("damage", ["missing", "header", "truncated", "word", "field", "spike", "glitch", "range"])
 def test_damaged_case_file_fails(tmp_path, damage):
     path = good_case_file(tmp_path / "cases.txt")
     text = path.read_text()
@@ -239,6 +295,10 @@ def test_damaged_case_file_fails(tmp_path, damage):
         path.write_text(text.replace("noise 0 0", "noise 0 x"))
     elif damage == "field":
         path.write_text(text.replace("mode", "modes"))
+    elif damage == "spike":
+        path.write_text(text.replace("spike -1 0 0", f"spike 20 3000000 {SPIKE_LONGEST_PS + 1}"))
+    elif damage == "glitch":
+        path.write_text(text.replace("glitch -1 0", f"glitch 20 {CLOCK_PS}"))
     else:
         path.write_text(text.replace("clock 5000", "clock 10000"))
     with pytest.raises(LogicError):
@@ -306,7 +366,17 @@ def test_command_fails_on_a_bench_without_its_result_lines(tmp_path):
     tools = fake_tools(tmp_path / "bin", "cases = 292\\nfailures = 0\\n")
     run = run_command(tmp_path, ROOT / "tests/cases/logic", tools)
     assert run.returncode != 0
-    assert "printed no misses, frames, move_cycles, code_err_lsb" in run.stderr
+    assert "printed no misses, frames, move_cycles, code_err_lsb, releases" in run.stderr
+    assert "failures =" not in run.stdout
+
+
+def test_command_fails_on_a_bench_that_saw_no_release(tmp_path):
+    cases = sum(len(read_cases(ROOT / "tests/cases/logic" / name)) for name in LOGIC_FILES)
+    figures = (f"cases = {cases}\\nfailures = 0\\nmisses = 0\\nframes = 14\\nmove_cycles = 122\\ncode_err_lsb = 1\\n"
+               "releases = 0\\n")
+    run = run_command(tmp_path, ROOT / "tests/cases/logic", fake_tools(tmp_path / "bin", figures))
+    assert run.returncode != 0
+    assert "logic_bench checked no release" in run.stderr
     assert "failures =" not in run.stdout
 
 

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from biglum import calibration
-from biglum.logic import (CLOCK_PS, CODES, CORNERS, FRAME_PS, GLITCH_PS, MEASUREMENTS, LogicError,
-                          misses_requirement, write_cases)
+from biglum.logic import (CLOCK_PS, CODES, CORNERS, FRAME_PS, GLITCH_PS, MEASUREMENTS, SPIKE_LONGEST_PS,
+                          SPIKE_MARGIN_PS, LogicError, misses_requirement, pulse_start_ps, write_cases)
 
 FOLDER = Path(__file__).resolve().parent / "logic"
 PARAMETER_FOLDER = Path(__file__).resolve().parent
@@ -30,6 +30,7 @@ DRAWS = 50
 DRAW_SEED = 1
 SEED = 7
 NO_GLITCH = (-1, 0)
+NO_SPIKE = (-1, 0, 0)
 NO_STUCK = (-1, 0, 0)
 
 # a pulse must end this long before fclk falls, or its reading is at the edge of the dark test
@@ -93,6 +94,7 @@ class Case:
     best: int = 0
     resets: list = field(default_factory=list)
     glitch: tuple = NO_GLITCH
+    spike: tuple = NO_SPIKE
     stuck: tuple = NO_STUCK
 
 
@@ -108,8 +110,9 @@ def random_phase(rng):
 def widths_of(channel):
     widths = {current: [round(channel.pulse_width(code, current) / PS) for code in range(CODES)]
               for current in (1, 4)}
+    latest_start = pulse_start_ps(CLOCK_PS)
     for current, values in widths.items():
-        if not all(0 < value < HALF_FRAME_PS - END_MARGIN_PS for value in values):
+        if not all(0 < value < HALF_FRAME_PS - END_MARGIN_PS - latest_start for value in values):
             raise LogicError(f"pulse widths at {current}00 nA outside the high half of the frame")
     return widths
 
@@ -155,10 +158,11 @@ def measure_of(case):
         if mode == LOW:
             return 0
         width = case.widths_ps[current][code] + case.noise_ps[index]
-        if not 0 < width < HALF_FRAME_PS - END_MARGIN_PS:
+        start = pulse_start_ps(case.phase_ps)
+        if not 0 < width < HALF_FRAME_PS - END_MARGIN_PS - start:
             raise LogicError(f"{case.name}: measurement {index} is {width} ps long")
-        end = off_edge(HALF_FRAME_PS + width, case.phase_ps)
-        return calibration.half_periods(HALF_FRAME_PS * PS, end * PS, case.phase_ps * PS)
+        end = off_edge(HALF_FRAME_PS + start + width, case.phase_ps)
+        return calibration.half_periods((HALF_FRAME_PS + start) * PS, end * PS, case.phase_ps * PS)
     return measure
 
 
@@ -179,7 +183,8 @@ def record(case, kind="calibration"):
     expect = [result.code, result.t0_count, int(result.failed), result.measurements, frames, case.best, 0]
     expect[-1] = misses_requirement(expect)
     fields = {"clock": [case.phase_ps, case.release_ps], "width1": case.widths_ps[1], "width4": case.widths_ps[4],
-              "noise": case.noise_ps, "mode": case.modes, "glitch": list(case.glitch), "stuck": list(case.stuck),
+              "noise": case.noise_ps, "mode": case.modes, "glitch": list(case.glitch), "spike": list(case.spike),
+              "stuck": list(case.stuck),
               "resets": [len(case.resets)] + [value for pair in case.resets for value in pair],
               "expect": expect, "trace": [value for step in trace for value in step]}
     return kind, case.name, fields
@@ -201,20 +206,13 @@ def code_cases(rng):
 
 
 def short_pulse(case, index, edges):
-    """Sets the noise of one measurement so that its pulse holds no clk edge (edges 0) or only the
-    rising one (edges 1)."""
-    gap = (case.phase_ps - HALF_FRAME_PS) % CLOCK_PS
-    if edges == 0:
-        gap = gap if gap < HALF_PERIOD_PS else gap - HALF_PERIOD_PS
-        width = gap // 2
-    else:
-        width = gap + HALF_PERIOD_PS // 2 if gap < HALF_PERIOD_PS else None
-    if width is None or width <= 0:
-        return False
+    """Sets the noise of one measurement so that its pulse holds no clk edge (edges 0) or only the first
+    (edges 1), which is a falling one, since pw rises just after the rising clk edge that raises release."""
+    gap = (case.phase_ps - pulse_start_ps(case.phase_ps)) % HALF_PERIOD_PS
+    width = gap // 2 if edges == 0 else gap + HALF_PERIOD_PS // 2
     trace = calibration.calibrate(measure_of(case)).readings
     code, current, _ = trace[index]
     case.noise_ps[index] = width - case.widths_ps[current][code]
-    return True
 
 
 def invalid_cases(rng):
@@ -226,10 +224,8 @@ def invalid_cases(rng):
         case.modes[index] = mode
         cases.append(case)
     for name, index, edges in (("no_edge_first", 0, 0), ("no_edge_later", 3, 0), ("one_edge_later", 2, 1)):
-        while True:
-            case = case_from(name, line_for(int(rng.integers(0, CODES)), rng), rng, noisy=False)
-            if short_pulse(case, index, edges):
-                break
+        case = case_from(name, line_for(int(rng.integers(0, CODES)), rng), rng, noisy=False)
+        short_pulse(case, index, edges)
         cases.append(case)
     # pw stuck high to the end of the case is more than one disturbance
     for case in cases:
@@ -248,25 +244,55 @@ def measured_step(case, index):
     return code, current
 
 
-def glitch_case(rng, position, falling=False):
+def glitch_case(rng, position, falling=False, edge_count=None):
     """A 5 ns low glitch on fclk across a rising clk edge (or a falling one, which only the pw synchroniser
     on that edge sees) in the position-th frame after a release in the low half: the frame that waits for
     the first fall, then the measured ones. Even positions glitch in the middle of the pulse, odd ones
-    after it has ended."""
-    name = f"glitch_falling{position:02d}" if falling else f"glitch{position:02d}"
+    after it has ended, and an edge_count puts the glitch across that rising clk edge after the rise of
+    fclk instead."""
+    if edge_count is not None:
+        name = f"glitch_edge{edge_count}"
+    else:
+        name = f"glitch_falling{position:02d}" if falling else f"glitch{position:02d}"
     case = case_from(name, line_for(int(rng.integers(0, CODES)), rng), rng, noisy=False)
     case.release_ps = low_half_release(rng, case.phase_ps)
     period = first_period(case) - 1 + position
-    case.glitch = (period, 1)
+    case.glitch = (period, CLOCK_PS + 1)
+    start = pulse_start_ps(case.phase_ps)
     if position == 0:
-        width = HALF_FRAME_PS // 2
+        width = HALF_FRAME_PS - start
     else:
         code, current = measured_step(case, position - 1)
         width = case.widths_ps[current][code] + case.noise_ps[position - 1]
-    wanted = width // 2 if position % 2 == 0 else (width + HALF_FRAME_PS) // 2
+    wanted = start + width // 2 if position % 2 == 0 else (start + width + HALF_FRAME_PS) // 2
     # rising clk edges lie at the clk phase plus whole periods from every rise of fclk
-    edge = case.phase_ps + CLOCK_PS * round((wanted - case.phase_ps) / CLOCK_PS) + (HALF_PERIOD_PS if falling else 0)
+    if edge_count is not None:
+        edge = case.phase_ps + (edge_count - 1) * CLOCK_PS
+    else:
+        edge = (case.phase_ps + CLOCK_PS * round((wanted - case.phase_ps) / CLOCK_PS)
+                + (HALF_PERIOD_PS if falling else 0))
     case.glitch = (period, edge - GLITCH_PS // 2)
+    return case
+
+
+def spike_after_done(case, rng, kind):
+    """A high glitch of fclk in the low half of the second frame after done: 5 ns across a rising clk edge
+    (kind 0) or a falling one (kind 1), or across as many rising edges as give no release (kind 2)."""
+    measurements = calibration.calibrate(measure_of(case)).measurements
+    period = first_period(case) + measurements + 1
+    if kind == 2:
+        edges = SPIKE_LONGEST_PS // CLOCK_PS
+        lead, length = 1_000, (edges - 1) * CLOCK_PS + 2_000
+    else:
+        lead, length = GLITCH_PS // 2 - (HALF_PERIOD_PS if kind == 1 else 0), GLITCH_PS
+    # rising clk edges lie at the clk phase plus whole periods from every fall of fclk
+    first = -(-(SPIKE_MARGIN_PS + lead - case.phase_ps) // CLOCK_PS)
+    last = (HALF_FRAME_PS - SPIKE_MARGIN_PS - length + lead - case.phase_ps) // CLOCK_PS
+    offset = case.phase_ps + CLOCK_PS * int(rng.integers(first, last + 1)) - lead
+    if not (SPIKE_MARGIN_PS <= offset and offset + length <= HALF_FRAME_PS - SPIKE_MARGIN_PS
+            and length <= SPIKE_LONGEST_PS):
+        raise LogicError(f"{case.name}: spike at {offset} ps for {length} ps outside the low half")
+    case.spike = (period, offset, length)
     return case
 
 
@@ -290,8 +316,9 @@ def stuck_case(rng, position, level):
 
 
 def disturbed_cases(rng):
-    cases = [glitch_case(rng, position) for position in range(MEASUREMENTS)]
-    cases += [glitch_case(rng, position, falling=True) for position in (3, 6)]
+    glitches = [glitch_case(rng, position) for position in range(MEASUREMENTS)]
+    glitches += [glitch_case(rng, position, falling=True) for position in (3, 6)]
+    cases = []
     for position in range(MEASUREMENTS - 1):
         # a third of a 100 nA pulse, or three times a 400 nA one, falls outside its window
         factor = 1 / 3 if position % 2 == 0 else 3.0
@@ -302,7 +329,13 @@ def disturbed_cases(rng):
     for level in (1, 0):
         for position in (0, 7):
             cases.append(stuck_case(rng, position, level))
-    return [record(case) for case in cases]
+
+    # drawn last, so that the cases above keep their draws: across the 10th rising clk edge after the rise
+    # of fclk, before release; the 28th, the last that stops release; and the 29th, which drops it one clk
+    # period after it rises
+    edges = [glitch_case(rng, position, edge_count=count) for position, count in ((2, 10), (4, 28), (6, 29))]
+    glitches = [spike_after_done(case, rng, index % 3) for index, case in enumerate(glitches + edges)]
+    return [record(case) for case in glitches[:-len(edges)] + cases + glitches[-len(edges):]]
 
 
 def release_cases(rng):
@@ -348,8 +381,8 @@ def sweep_cases(rng, count=2):
         phase = random_phase(rng)
         first = int(rng.integers(1_000_000, 3_000_000))
         widths = [first + 1000 * step for step in range(31)]
-        readings = [calibration.half_periods(HALF_FRAME_PS * PS, off_edge(HALF_FRAME_PS + width, phase) * PS,
-                                             phase * PS)
+        start = HALF_FRAME_PS + pulse_start_ps(phase)
+        readings = [calibration.half_periods(start * PS, off_edge(start + width, phase) * PS, phase * PS)
                     for width in widths]
         release = off_edge(HALF_FRAME_PS + int(rng.integers(0, HALF_FRAME_PS // 2)), phase)
         records.append(("sweep", f"sweep{index}", {"clock": [phase, release], "widths": [len(widths), first, 1000],
