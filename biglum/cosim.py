@@ -347,6 +347,8 @@ def deck(library, stimulus, stop, window, ramp):
              "",
              ".control",
              "set num_threads=1",
+             # time points at a bridge's breakpoint can lie under 0.1 ps apart, which 10 digits print as one
+             "set numdgt=15",
              "save v(pw) v(xdut.trip)",
              f"tran 2n {stop:.10g} {window:.10g} 20n" + (" uic" if ramp else ""),
              "wrdata pw.txt v(pw) v(xdut.trip)",

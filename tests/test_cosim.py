@@ -309,6 +309,7 @@ def test_deck_feeds_clk_digitally_and_steers_with_kit_buffer_edges(tmp_path, mon
     assert "t_rise=4.25e-11 t_fall=3.5625e-11" in text
     assert "_source vbench 0 sg13g2_buf_1" not in text
     assert "save v(pw) v(xdut.trip)" in text and "set num_threads=1" in text
+    assert text.index("set numdgt=15") < text.index("wrdata pw.txt")
 
 
 def test_window_starts_in_a_low_half_before_the_release():

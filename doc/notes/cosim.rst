@@ -15,38 +15,87 @@ fclk               50 kHz pulse through two kit inverters, to the channel and, t
 clk                50 MHz d_source with exact edges into d_cosim alone, from one frame before the release
 rst_n              d_source, low until the release (release in cosim/cosim.toml, 250 us)
 pw                 to the logic through the kit buffer load and an adc bridge
+release            the logic's own output, a dac bridge straight onto the pin, 188.6 ps rise and 107.6 ps fall
 cal1, cal4, trim   dac bridges straight onto the pins, 42.5 ps rise and 35.6 ps fall
 photodiode         dark until done, then 250 nA from the done output
 ================== ==========================================================================================
 
 The count clock drives no analog block, so it reaches d_cosim as a digital source. As an analog waveform through kit inverters it cost some 50 time points a period, and an earlier full run in that form used 3 h 8 min of CPU without reaching its end.
 
-The release at 250 us is about 1.5 times the slowest settling of the start-up bench (163.5 us at slow_cold, 110.8 us at typ). It lies 2.3 ns before a rise of fclk at the logic, so the logic waits half a frame for the first fall.
+The release of rst_n at 250 us is about 1.5 times the slowest settling of the start-up bench (163.5 us at slow_cold, 110.8 us at typ). It lies 2.3 ns before a rise of fclk at the logic, so the logic waits half a frame for the first fall, and gives no release in that frame. Until the logic's first release the channel stays in reset.
 
-The bridge edges are the 10-90 % times of sg13g2_buf_1 at the steering and trim pins, divided by 0.8 for a linear ramp. ``signoff sim cosim/cosim.toml buffer_edges --corner typ --schematic -j 1 --out build/cosim_edges`` (cosim/buffer_edges.sp, every pin both ways from a kit buffer) read at most 34.0 ps rising (trim0) and 28.5 ps falling (trim0).
+The bridge edges are the 10-90 % times of sg13g2_buf_1 at the pins, divided by 0.8 for a linear ramp. ``signoff sim cosim/cosim.toml buffer_edges --corner typ --schematic -j 1`` (cosim/buffer_edges.sp, every pin both ways from a kit buffer) read at most 34.0 ps rising (trim0) and 28.5 ps falling (trim0) at the steering and trim pins. At commit a7a9742 it read 150.9 ps rising and 86.1 ps falling at the release pin, which carries the gates of the reset switch and ctrl, so release has a bridge of its own.
 
 Checks and figures
 ------------------
 
-The run fails when ngspice exits with a non-zero status, or prints on stdout or stderr a line that begins with "error" or holds "timestep too small". It also fails when done never rises, busy is high at done, failed is high or unknown at any time after the release, the kept code has no 100 nA and 400 nA pair, a pulse that is read ended without a comparator trip, or fewer than three 250 nA pulses follow done with the steering off and the code held.
+The run fails when ngspice exits with a non-zero status, or prints on stdout or stderr a line that begins with "error" or holds "timestep too small". It also fails when done never rises, busy is high at done, failed is high or unknown at any time after the release, the kept code has no 100 nA and 400 nA pair, a pulse that is read ended without a comparator trip, fewer than three 250 nA pulses follow done with the steering off and the code held, or a pw pulse starts more than 5 ns after the last rise of the logic's release (or with none before it).
 
-=============== ==================================================================================
-figure          meaning
-=============== ==================================================================================
-cal_code        trim when done rises
-cal_frames      rises of fclk from the release of rst_n to done, as the logic bench counts them
-t0_count        t0_count when done rises
-failed          1 when failed is high at done or at any time after the release
-done_us         time of the rise of done
-pw1_us, pw4_us  the last 100 nA and 400 nA widths at the kept code
-q_fc, t0_us     Q and t0 from that pair
-pw250_N_us      the three widths at 250 nA after done
-build_cpu_s     CPU time of the Verilator build
-cpu_s           CPU time of ngspice
-=============== ==================================================================================
+=================== ==================================================================================
+figure              meaning
+=================== ==================================================================================
+cal_code            trim when done rises
+cal_frames          rises of fclk from the release of rst_n to done, as the logic bench counts them
+t0_count            t0_count when done rises
+failed              1 when failed is high at done or at any time after the release
+done_us             time of the rise of done
+pw1_us, pw4_us      the last 100 nA and 400 nA widths at the kept code
+q_fc, t0_us         Q and t0 from that pair
+pw250_N_us          the three widths at 250 nA after done
+pw_after_release_ns longest time from a rise of release at the logic to the rise of pw
+build_cpu_s         CPU time of the Verilator build
+cpu_s               CPU time of ngspice
+=================== ==================================================================================
 
 Result
 ------
+
+``make cosim`` at commit a7a9742, with the logic's release driving the channel, failed. ngspice stopped at 260.106 us with "Timestep too small; time = 0.000260106, timestep = 2.5e-20: trouble with node vcm" after 80 s of CPU, on the rise of cal1 that starts the first 100 nA frame, so the run printed no calibration figures. The logic had done what it should up to there: rst_n released at 250 us, no release in that frame, and cal1 and trim 16 set 104 ns after the fall of fclk.
+
+A shortened copy of the deck (rst_n released at 50 us, from the DC operating point, stopped at 60.3 us) stopped on the same edge at 60.106 us in 22 s of CPU, and each change below was run once on it:
+
+========================================================================= ==================
+change                                                                    result
+========================================================================= ==================
+none                                                                      stops at 60.106 us
+release held at 0 by a voltage source in place of its bridge              stops
+release through the steering bridge's model                               stops
+release from a pulse source 600 ns after every rise of fclk               passes
+steering bridges with 50 ps rise and 40 ps fall                           stops
+steering bridges with 35 ps rise and 30 ps fall                           passes
+steering bridges with 200 ps edges                                        passes
+d_cosim output delay of 1.3 ns in place of 1 ns                           passes
+clk 0.37 ns later                                                         passes
+========================================================================= ==================
+
+The stop is numerical. It hangs on sub-nanosecond timing of the steering edge and on the state of the channel, which now stays in reset through the frame that waits for the first fall, and not on the release bridge. No device behind it was found. The earlier runs below stopped on steering edges in the same way before their bridges were changed.
+
+The whole run was then made once outside ``make cosim``, on a copy of build/cosim's deck with the d_cosim output delay at 1.3 ns, and reached its end in 281 s of ngspice CPU. The figures below come from its records through biglum.cosim's own functions. Its wrdata file held time points under 0.1 ps apart that the default 10 digits printed as one time, which the waveform reader rightly refuses, so the records were read with the repeated times dropped. biglum/cosim.py now sets numdgt to 15 before wrdata. ``make cosim`` was not run again after that change, and with the committed 1 ns delay it still stops at 260.106 us.
+
+===================== ==========
+figure                1.3 ns run
+===================== ==========
+release (us)          250
+cal_code              17
+cal_frames            13
+t0_count              22
+failed                0
+done_us               502.39
+pw1_us                3.2079
+pw4_us                0.96980
+q_fc                  298.42
+t0_us                 0.2238
+pw250_1_us            1.4176
+pw250_2_us            1.4176
+pw250_3_us            1.4176
+pw_after_release_ns   0.22
+cpu_s                 281
+===================== ==========
+
+The SAR pairs were measured at codes 16, 24, 20, 18 and 17, the fitted line gave 17, and the sixth pair at 17 was kept, as in the runs before release. Every pw pulse started 0.22 ns after the rise of release at the logic, which came 584.0 ns after the rise of fclk at the logic (the first clk edge 2.7 ns after it, 29 clk periods and the 1.3 ns output delay). t0 fell from 0.720 us to 0.224 us, because PW no longer holds the analog release delay, and the 250 nA width fell by the same 0.50 us.
+
+Before release
+--------------
 
 Both runs below were made on the same set-up at commit e57c1c5, whose RTL repeated the 400 nA frame after a dN outside its window. ``make cosim`` was run once more at commit 96ff29d, where that frame is the 100 nA one, and printed the same figures as the first column with 171.0 s of ngspice CPU and 6.5 s for the Verilator build. No reading was rejected in any of these runs, so the change is not exercised here. After the wrapper's trip check moved into biglum/fit.py, ``make cosim`` at commit f971ea3 printed the same figures again, with 218 s of ngspice CPU on a machine loaded by a CI run.
 
@@ -77,6 +126,10 @@ With the release at 1 ms, which falls 2.2 ns before a fall of fclk, the logic mi
 
 Failures and attempts
 ---------------------
+
+``make cosim`` at commit a7a9742 stopped with a time step too small on the first rise of cal1, at 260.106 us. The cause is numerical and no device behind it was found (Result). No fix is committed, and a run with the d_cosim output delay at 1.3 ns passed the edge and reached its end.
+
+That run's wrdata file printed two time points under 0.1 ps apart as one time, because wrdata writes 10 digits by default. biglum/cosim.py now sets numdgt to 15 before wrdata.
 
 The first ``make cosim`` at typ on this RTL (commit 264e471) fed the bridges with 0.1 ns edges into kit buffers in front of the pins. ngspice stopped at 320.106 us with "Timestep too small; trouble with node vcm", on the fall of cal1 and rise of cal4 that start the second 400 nA frame, after 103 s of CPU. The same deck with the bridges straight onto the pins at the buffer's edges passed that edge, and that is the set-up above.
 
