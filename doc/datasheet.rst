@@ -16,11 +16,12 @@ in       in     photodiode cathode node, held at VCM by the integrator
 vcm      in     integrator reference, 0.4 V
 vth      in     comparator threshold, 0.7 V
 iref     in     reference current, 100 nA into the mirror
-fclk     in     frame clock, 50 kHz, low half resets the channel, rising edge starts a pulse
+fclk     in     frame clock, 50 kHz, divided from clk, low half resets the channel
+release  in     from biglum_cal, rising edge opens the trailing switch devices and starts a pulse
 cal1     in     steer the 1x mirror output (100 nA) into in
 cal4     in     steer the 4x mirror output (400 nA) into in
 trim0-4  in     trim code of Cf, trim4 the most significant bit
-pw       out    the pulse, high from the rise of fclk to the comparator trip or the fall of fclk
+pw       out    the pulse, high from the rise of release to the comparator trip or the fall of fclk
 ======== ====== =================================================================================
 
 The calibration logic (rtl/biglum_cal.sv, synthesised to sg13g2_stdcell):
@@ -32,6 +33,7 @@ clk            in    count clock, 50 MHz
 rst_n          in    asynchronous reset, low active, its release synchronised inside
 fclk           in    frame clock, through a two-flop synchroniser
 pw             in    the channel's pulse, through one synchroniser on each clk edge
+release        out   high from 28 clk cycles after the synchronised rise of fclk until 3 cycles after its fall, low in reset
 cal1, cal4     out   mirror steering, change only while fclk is low
 trim[4:0]      out   trim code, 16 from reset until calibration ends
 busy           out   high from reset until done, the LED must stay off
@@ -43,7 +45,7 @@ failed         out   with done, calibration failed: trim is 16 and t0_count 255
 Operation
 ---------
 
-A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk raises pw and opens the switch, the output ramps at I/Cf, and the comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse is about 6.7 us.
+A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk opens the switch's main device, and the boosted reset loop takes its charge back through the trailing devices. biglum_cal raises release 28 clk cycles (560 ns) after its synchronised rise of fclk, 30 cycles after the rise of fclk itself, which opens the trailing devices and raises pw, and the output ramps at I/Cf from that edge. The comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse is about 6.7 us.
 
 Start-up and calibration
 ------------------------

@@ -13,29 +13,30 @@ make test
 
 ```
                         +------------ reset_switch -------------+
-                        |                                        |
+                        |            (rst, release)              |
                         +-------------- cf_array ----------------+
  photodiode             |         (trim4..trim0)                 |
  28 pF, I  ----------- in ----(-) ota (+)---- vcm        out ----+----(+) comparator (-)---- vth
                         |                                                  |
  iref 100 nA -- mirror -+ (cal1: 1x, cal4: 4x, else dumped)               trip
                                                                            |
-            ibias -- bias -- vbp (ota), vbn (comparator)                 ctrl <---- fclk
-                                                                           |
-                                                                           pw
+            ibias -- bias -- vbp (ota), vbn (comparator)      fclk ---->  ctrl <---- release
+                                                                           |            |
+        biglum_cal (SystemVerilog, clk 50 MHz) <---------------------------+ pw         |
+           cal1, cal4, trim[4:0], release, t0_count, done, failed -----------------------+
 ```
 
-While fclk is low the reset switch holds out at VCM. The rising edge of fclk raises pw and opens the switch, and out ramps up at I/Cf. The comparator trip ends pw and closes the switch at once, and fclk low clears the trip latch. Steering and trim change only while fclk is low.
+While fclk is low the reset switch holds out at VCM. The rising edge of fclk opens the switch's main device, and the boosted reset loop takes its charge back through the trailing devices. The calibration logic raises release 28 clk cycles after its synchronised rise of fclk, which opens the trailing devices and raises pw, and out ramps up at I/Cf from that edge. The comparator trip ends pw and closes the switch at once, and fclk low clears the trip latch. Steering and trim change only while fclk is low. fclk must be divided from clk, so that release and the start of pw fall on the clk grid at one phase in calibration and in use.
 
 | cell | file | function |
 |---|---|---|
 | ota | cells/ota.spice | Miller two-stage, PMOS input pair 128/0.5, cascoded, 8.4 pF cap_cmim with an rppd zero, a 67 pF boost capacitor in the compensation while the switch holds, filtered bias line, about 410 uA |
 | comparator | cells/comparator.spice | two-stage, NMOS input pair, uncompensated, about 75 uA |
-| reset_switch | cells/reset_switch.spice | main and trailing NMOS with a cancelling PMOS, 55 ohm at slow_cold, and the boost output that releases the boost capacitor after the trailing devices |
+| reset_switch | cells/reset_switch.spice | main NMOS opened by rst, trailing NMOS and cancelling PMOS opened by release, 55 ohm at slow_cold, and the boost output that releases the boost capacitor after the trailing devices |
 | cf_array | cells/cf_array.spice | 66 fixed and 31 binary trim cap_cmim units of 12 fF, bottom plates switched |
 | mirror | cells/mirror.spice | low-voltage cascode NMOS mirror, every unit always on and steered, gate line driven by a follower |
 | bias | cells/bias.spice | 100 nA into the 5 uA vbp and vbn units, sized for under 1 % current sigma, about 45 uA |
-| ctrl | cells/ctrl.spice | trip latch and pulse logic in sg13g2_stdcell |
+| ctrl | cells/ctrl.spice | trip latch, rst = not (fclk and not tripped) and pw = release and fclk and not tripped, in sg13g2_stdcell |
 
 cells/core.spice (ota, reset_switch, cf_array) and cells/biglum.spice join the leaves. The core is drawn as one cell by layout/core.py (`make layout`) and is listed in signoff/biglum.toml with its layout, so every bench that instantiates it simulates the netlist that Magic extracts from build/layout/core.gds. signoff/core.toml checks the drawn core with DRC, LVS, extraction, a release-charge row on the extracted core alone and the project's own measurement of two of the kit's rules (biglum/rules.py). The transistor benches drive the trim and steering pins from sources, as the calibration logic would.
 
