@@ -13,7 +13,7 @@ x8 plus minus cap_cmim w=2.77u l=2.77u
 .ends cf_eight
 
 * fixed part, 66 units
-* The drawn core puts 36 ff of wiring and plate fringe across cf, so 66 units and not 70 keep code 0 under 285 fc at wcs.
+* The drawn core puts about 28 ff of wiring and plate fringe across cf, and 66 units and not 70 keep code 0 under 285 fc at wcs.
 xfixed1 top bot cf_eight
 xfixed2 top bot cf_eight
 xfixed3 top bot cf_eight

@@ -84,7 +84,7 @@ photodiode capacitance                     28 pF
 VCM, Vth                                   0.4 V, 0.7 V
 reference current                          100 nA, source impedance at least 10 Gohm
 frame clock, count clock                   50 kHz, 50 MHz
-dark and ambient current in calibration    at most 1.2 nA (below)
+dark and ambient current in calibration    at most 1.4 nA (below)
 ========================================== ======================================================
 
 The VCM source's noise reaches the decision exactly as the OTA's input noise does, 28 to 29 times over. The decision-noise figures below include a VCM source of 1 kohm with 10 pF (4.1 nV/sqrt(Hz) at 27 C, 4.5 nV/sqrt(Hz) at 85 C), and a VCM source must be no noisier than that, with no flicker noise of its own above 1 kHz. Vth enters the decision once. The benches drive it through 1 kohm with 10 pF (20 uV rms), and a Vth source of up to 0.1 mV rms adds under 1 % to the decision noise.
@@ -92,48 +92,67 @@ The VCM source's noise reaches the decision exactly as the OTA's input noise doe
 Dark and ambient current
 ------------------------
 
-A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.2 nA, the smallest of the four corners' figures in the results table (1.4, 1.4, 1.2 and 1.7 nA at typ, slow_cold, slow_hot and fast_hot). The plan's 0.3 nA budget therefore leaves a factor of four.
+A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.4 nA, the smallest of the four corners' figures in the results table (1.4, 1.4, 1.4 and 1.7 nA at typ, slow_cold, slow_hot and fast_hot). The plan's 0.3 nA budget therefore leaves a factor of four.
 
 Results
 -------
 
-Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit f971ea3, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
+Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 2fac069, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
 
 ============================================ ================ ======== ========= ======== ======== ==========
 figure                                       limit            typ      slow_cold slow_hot fast_hot source
 ============================================ ================ ======== ========= ======== ======== ==========
-calibrated Q, least of 1000 draws (fC)       at least 291     295.0    295.5     296.4    295.1    model
-calibrated Q, greatest of 1000 draws (fC)    at most 309      303.5    303.5     304.3    302.6    model
+calibrated Q, least of 1000 draws (fC)       at least 291     296.1    295.9     296.3    295.3    model
+calibrated Q, greatest of 1000 draws (fC)    at most 309      303.8    303.2     304.2    303.0    model
 calibration frames, most                     at most 14       13       13        13       13       model
 code from the best of a sweep (LSB)          at most 1        1        1         1        1        model
 draws whose calibration failed               0                0        0         0        0        model
-Q at the model's code (fC)                   291 to 309       301.2    300.5     301.2    301.0    ext.
-model PW against transistors at 100 nA (%)   -2 to 2          0.06     -0.01     0.01     0.03     model, ext.
-dark and ambient current for 3 % (nA)                         1.4      1.4       1.2      1.7      model
-Q at code 0 (fC)                             at most 285      249.7    271.9     273.0    228.2    ext.
-Q at code 31 (fC)                            at least 315     364.4    397.9     397.9    331.6    ext.
-Q at code 16, untrimmed (fC)                                  308.2    336.4     336.7    280.7    ext.
-untrimmed spread at code 16 (sigma/mean)                      0.0044   0.0044              0.0043   ext., 10 draws
-fit residual, 50 nA to 500 nA (% of PW)      at most 1.5      0.11     0.06      0.13     0.19     ext.
-t0 (us)                                      at most 1        0.76     0.84      1.15     0.69     ext., unmet
-PW at 250 nA, code 16 (us)                   1.164 to 2.236   1.994                                ext.
-power at 250 nA (uW)                         at most 770      602.7                                ext.
-OTA phase margin in reset (deg)              at least 55      72.8     91.8      76.9     67.8     ext.
+Q at the model's code (fC)                   291 to 309       298.3    301.8     298.4    300.5    ext.
+model PW against transistors at 100 nA (%)   -2 to 2          0.06     0.14      0.04     0.00     model, ext.
+dark and ambient current for 3 % (nA)                         1.4      1.4       1.4      1.7      model
+Q at code 0 (fC)                             at most 285      247.3    269.9     270.7    225.1    ext.
+Q at code 31 (fC)                            at least 315     360.8    394.7     394.3    327.2    ext.
+Q at code 16, untrimmed (fC)                                  305.3    333.9     333.8    277.0    ext.
+untrimmed spread at code 16 (sigma/mean)                      0.0028   0.0030                      ext., 10 draws
+fit residual, 50 nA to 500 nA (% of PW)      at most 1.5      0.17     0.11      0.23     0.29     ext.
+t0 (us)                                      at most 1        0.221    0.205     0.258    0.237    ext.
+t0 drift with temperature (ns/C)             at most 1.0      0.47     0.52      0.53     0.46     ext.
+t0 drift with supply (ns/mV)                 at most 0.1      0.021    0.020     0.065    0.012    ext.
+PW at 250 nA, code 16 (us)                   1.164 to 2.236   1.444                                ext.
+power at 250 nA (uW)                         at most 770      602.3                                ext.
+OTA phase margin in reset (deg)              at least 55      72.7     91.6      76.8     67.7     ext.
 OTA bandwidth in integration (MHz)           at least 15      21.8     21.7      17.2     21.9     sch.
+six loop time constants before release (ns)  at most 560      399      403       513      392      sch.
+release charge on the input node (fC)        at most 3        0.03     0.18      0.07     0.20     sch.
 decision noise, estimate (mV)                at most 0.8      0.94     0.81      0.96     1.10     ext., unmet
 timing noise at 50 nA, estimate (% of PW)    stretch 0.3      0.32     0.27      0.32     0.37     ext., unmet
-input node leakage (pA)                      at most 300      59.8     18.5      38.9     224.0    sch.
+input node leakage (pA)                      at most 300      60.2     18.5      40.7     228.6    sch.
 start-up settling (us)                       at most 1000     110.8    163.5     133.5    125.1    ext.
 mirror 1x and 4x ratio sigma, 100 draws      at most 0.003    0.0016,                              sch.
                                                               0.0012
 logic failures, frames, code error (LSB)     0, 14, 1         0, 14, 1                             logic
 reset unknowns                               0                0                                    logic
 flow violations                              0                0                                    logic
-setup slack, 5 % derate (ns)                 at least 0       8.51                                 logic
-hold slack, 5 % derate (ns)                  at least 0       0.11                                 logic
+setup slack, 5 % derate (ns)                 at least 0       8.64                                 logic
+hold slack, 5 % derate (ns)                  at least 0       0.10                                 logic
 ============================================ ================ ======== ========= ======== ======== ==========
 
-The decision noise misses its row at every corner and t0 misses at slow_hot, where the reset switch's trailing release, timed by a starved PMOS, takes 869 ns. Both stay listed in signoff/pending with their reasons (doc/notes/ota.rst, doc/notes/reset_switch.rst). Calibrated Q holds 3 % in every draw at every corner, and every draw ends within 1 LSB of its best code. The logic bench's 14 frames come from cases with one repeated frame after a release that missed a fall of fclk. Its one listed miss, a 100 nA reading 40 % long whose dN stays inside its window, is described in doc/notes/logic.rst.
+The decision noise misses its row at every corner and stays listed in signoff/pending with its reason (doc/notes/ota.rst). Calibrated Q holds 3 % in every draw at every corner, and every draw ends within 1 LSB of its best code. The logic bench's 14 frames come from cases with one repeated frame after a release of rst_n that missed a fall of fclk. Its one listed miss, a 100 nA reading 40 % long whose dN stays inside its window, is described in doc/notes/logic.rst.
+
+Drift after calibration
+-----------------------
+
+t0_count is stored once, and a system reads the current back as 300 fC / (PW - t0). t0 is the OTA's lag and the comparator's delay, and it holds no release delay, because pw starts at the release that the logic times in clk cycles. fclk must be divided from clk, so that release and the start of pw fall on the clk grid at one phase in calibration and in use. The drift bench measures pulse pairs at code 16 at each corner, at a temperature 10 C nearer 27 C and at a supply 30 mV nearer 1.2 V (doc/notes/drift.rst).
+
+================================= ======== ========= ======== ========
+drift                             typ      slow_cold slow_hot fast_hot
+================================= ======== ========= ======== ========
+t0 with temperature (ns/C)        +0.47    +0.52     +0.53    +0.46
+t0 with supply (ns/mV)            -0.021   -0.020    -0.065   -0.012
+Q with temperature (%/C)          +0.0009  -0.0002   -0.0012  +0.0024
+================================= ======== ========= ======== ========
+
+At 500 nA, Q/I is 600 ns, so each ns of t0 error is 0.17 % of the current read back, and 1 % is 6 ns. At the largest temperature drift, 0.53 ns/C at slow_hot, that is 11 C, so a system that must read the current back within 1 % at 500 nA recalibrates after the temperature has moved 10 C from the calibration. The supply may move about 90 mV at slow_hot (0.065 ns/mV) for the same 6 ns. Q moves under 0.03 % over 10 C and needs no recalibration of its own.
 
 Curves
 ------
@@ -152,7 +171,7 @@ Calibrated Q of the 1000 draws of the model at each corner.
 
 .. image:: core_layout.png
 
-The integrator core (ota, reset_switch and cf_array), 466.9 um by 349.5 um, drawn by layout/core.py.
+The integrator core (ota, reset_switch and cf_array), 471.1 um by 349.5 um, drawn by layout/core.py.
 
 .. image:: biglum_cal_routed.png
 
@@ -161,33 +180,34 @@ biglum_cal routed by the stock OpenROAD flow on sg13g2_stdcell.
 Inputs outside the range
 ------------------------
 
-One transistor run at typ (``make range``, extracted core, trim code 16) applies 250 nA, then each input below for one frame followed by a frame at 250 nA. The 250 nA frame reads 1.9942 us.
+One transistor run at typ (``make range``, extracted core, trim code 16, with the release 30 clk periods after each rise of fclk) applies 250 nA, then each input below for one frame followed by a frame at 250 nA. The 250 nA frame reads 1.4441 us.
 
 =========== ========== ========================================================
 input       PW (us)    next frame at 250 nA, against the first
 =========== ========== ========================================================
-0 nA        10.00      +0.00003 %
-10 nA       10.00      +0.00001 %
-2 uA        0.869      +0.00002 %
-10 uA       0.674      +0.00003 %
+0 nA        9.40       -0.00002 %
+10 nA       9.40       +0.00000 %
+2 uA        0.327      +0.00004 %
+10 uA       0.130      -0.00004 %
 =========== ========== ========================================================
 
-Below about 32 nA the comparator does not trip within the half frame, and pw ends with the fall of fclk at 10 us, the reading of a dark input. Above 500 nA PW keeps falling, to 0.67 us at 10 uA, which is below the fitted t0 because the comparator and the OTA's lag respond faster to a steeper ramp. In every case the next frame is normal, because the fall of fclk clears the trip latch and closes the reset switch.
+Below about 34 nA (308 fC over the 9.2 us that the half frame leaves after the release and t0) the comparator does not trip, and pw ends with the fall of fclk, 9.4 us after the release, the reading of a dark input. Above 500 nA PW keeps falling, to 0.13 us at 10 uA, which is below the fitted t0 because the comparator and the OTA's lag respond faster to a steeper ramp. In every case the next frame is normal, because the fall of fclk clears the trip latch and closes the reset switch.
 
 Power-up run in co-simulation
 -----------------------------
 
-``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA (doc/notes/cosim.rst). The run at commit 96ff29d used 171 s of CPU for ngspice on one thread and 6.5 s for the Verilator build, and ended as follows.
+``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA, with the logic's release, steering and trim outputs driving the channel through bridges (doc/notes/cosim.rst). At commit a7a9742 it failed: ngspice stopped with a time step too small at node vcm on the first rise of cal1, at 260.106 us, and printed no calibration figures. The stop depends on the sub-nanosecond timing of the steering edges, no device behind it was found, and the run stays listed in signoff/pending. One copy of its deck with the d_cosim output delay at 1.3 ns in place of 1 ns ran to the end in 281 s of ngspice CPU.
 
 ==================== ==========================
-figure               result
+figure               1.3 ns copy
 ==================== ==========================
 kept code            17
 frames to done       13
-Q at the kept code   299.23 fC
-t0_count             72
+Q at the kept code   298.42 fC
+t0_count             22
 failed               0
-PW at 250 nA         1.9172 us in three frames
+PW at 250 nA         1.4176 us in three frames
+pw after release     0.22 ns
 ==================== ==========================
 
-The release at 250 us follows the start-up bench's settling with margin, as the sequence above asks. The same run with rst_n released at 1 ms (``make cosim RELEASE=1e-3``) ended with the same figures (at commit e57c1c5, whose logic differed only in the frame repeated after a dN outside its window). Its done rose 262.4 us after the release against 252.4 us, because that release just misses a fall of fclk.
+Before release moved to the logic, ``make cosim`` ended at code 17 in 13 frames with Q 299.23 fC and t0_count 72 (commit 96ff29d), and the same with rst_n released at 1 ms (commit e57c1c5). t0_count fell from 72 to 22 because PW no longer holds the analog release delay.

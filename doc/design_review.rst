@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. The rows below hold those that the calibration's line search, its handling of a disturbed frame and the co-simulation close (U2 to U6 and V3). The others (U1, U7, U8, V1, V2, V4 and V5) belong to the release timed from the bias, the core's redraw and the power-down mode, which are not built yet, and U1 stays in signoff/pending as the t0 row at slow_hot. Each case below was then run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T, and at the four corners for the U and V rows (commit f971ea3). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so.
+The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. A fifth review, of the fitted-line calibration, gave W1 to W4 and X1 to X5, and a last one, of the release timed by the logic, Y1 to Y3. The rows below hold those that are built. U8, V1, V2, W1, W2 and X1 to X5 belong to the power-down mode, the start-up and noise checks and the read-back of the calibration, which are not built yet, and are not listed. Each case below was run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T and at typ, slow_cold, slow_hot and fast_hot for the U to Y rows (commit 2fac069 for U1, U7, V4, V5, W3, W4 and Y1 to Y3, commit f971ea3 for the rows before them). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so. T7 describes the analog release delay that Y2 replaced.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,48 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - serious
      - Only the failed frame is repeated, once, with the sums kept. A dN outside 150 to 330 half periods counts as a failed reading, so no wild value reaches the fit.
      - Row logic_frames: 14 over every case, including a missing pulse and a wild reading in every frame position.
+   * - U1
+     - At ss, 85 C, 1.14 V and wcs passives, inside the specified ranges, the starved PMOS delay of the trailing release took 869 ns and t0 read 1.154 us against 1 us. At ff, -20 C, 1.32 V it took 309 ns, under six time constants of the boosted loop.
+     - serious
+     - The fourth corner slow_hot in the limits, and in signoff/core.toml. The release delay out of the analog (Y2): the logic times the trailing release, so no analog delay remains to bound.
+     - Row t0 (linearity, ext.): 0.221, 0.205, 0.258 and 0.237 us. Row release_settling (switch): six time constants 399, 403, 513 and 392 ns at typ, slow_cold, slow_hot and fast_hot against the count's 560 ns. The crossings were not run again after the change.
+   * - U7
+     - The extracted core put 36.9 fF of wiring across Cf (3.6 %), which does not follow the MIM corner, and the OTA's input drains and tail coupled 10 fF to 18 fF each onto the input node.
+     - minor
+     - The core redrawn: one top-plate stub a Cf unit onto paired buses over vss strips, rows 12 um apart, and the input pair's in bar on top over vcm. 28.3 fF remain, of which about 19 fF lie in the fixed units' own plate edges and 6.5 fF in the switch's finger metal, so no routing of these devices reaches 1 %. The input drains fell to 7.7 fF and 1.6 fF, the tail to 14.1 fF, most of it inside the PCells.
+     - Row wiring_in_out_pct (signoff/core.toml, coupling bench on the extraction): 2.90 (28.4 fF) % against 1 %, unmet and on signoff/pending with its attempts (doc/notes/layout.rst).
+   * - V4
+     - The fourth corner added about 30 CPU minutes to the 115 that CI took, so a 2-core machine would take over 75 minutes.
+     - moderate
+     - The project's own mismatch rows run at typ and at the one corner where each is worst, on one-pair decks of their own; new benches are short transients.
+     - The CPU line of .ci/run, 134.1 CPU minutes in the clean-clone run (README). The draws' figures at the corners no longer run are in doc/notes/channel.rst.
+   * - V5
+     - A release delay from the 100 nA reference is nearly constant over the corners, while the boosted loop is slowest hot with wcs capacitors, where six time constants need about 470 ns.
+     - minor
+     - The logic's count of 28 clk cycles (560 ns) holds at every corner, and a row holds six loop time constants under it at each.
+     - Row release_settling (switch): 399, 403, 513 and 392 ns.
+   * - W3
+     - A clean-clone CI took 193 CPU minutes on another machine where the project's own run recorded 128. The trim bench's 34 runs took 96 of 164 minutes of simulation.
+     - moderate
+     - The trim draws run on one-pair decks of 33 us at a 100 ns maximum step, at typ and the worst corner of each row. The nominal trim deck ends at 113 us.
+     - A draw takes about a third of an old draw (doc/notes/channel.rst). The CPU line of .ci/run, 134.1 CPU minutes here.
+   * - W4
+     - t0_count is stored once, but t0 moved after calibration: 2.2 ns/C and 0.68 ns/mV at tt, mostly the starved release delay, so 10 C of warming read the current 3.7 % low at 500 nA.
+     - serious
+     - The release delay out of t0: the trailing release timed by the logic in clk cycles, and pw raised with it. Drift rows for t0 over temperature and supply.
+     - Rows t0_drift_temp and t0_drift_supply (drift, ext.): 0.47, 0.52, 0.53 and 0.46 ns/C and 0.021, 0.020, 0.065 and 0.012 ns/mV at typ, slow_cold, slow_hot and fast_hot. The datasheet's recalibration rule.
+   * - Y1
+     - With the release out of t0, the OTA's lag remains and drifts about 0.6 ns/C, because the reference fixes the tail current while the input pair's gm falls.
+     - serious
+     - The drift row at 1.0 ns/C. The tail that holds gm flat (a PTAT share of the bias) is not built, because the row is met.
+     - Row t0_drift_temp: 0.47, 0.52, 0.53 and 0.46 ns/C.
+   * - Y2
+     - A release buffered from the analog delay ramp sat in the first inverter's high-gain region for 70 ns to 100 ns, where ground bounce could make pw rise twice, and the trailing NMOS and the buffer switched 20 ns to 30 ns apart.
+     - serious
+     - No analog delay: release from the logic drives the trailing gate through a NAND2 with rst_bar, the cancelling PMOS and the boost through inverters after it, and pw through ctrl's AND3. The cancelling PMOS went from 10 um to 11 um for the sharp edge.
+     - Row switch_injection (switch): 0.03, 0.18, 0.07 and 0.20 at typ, slow_cold, slow_hot and fast_hot fC. Row core_release_charge (signoff/core.toml, extracted core): 0.08, 0.09, 0.002 and 0.34 fC. Every frame of the benches gives one pw pulse that the trip ends (biglum/bench.py's frame check).
+   * - Y3
+     - A pw that started at an analog delay after fclk moved its phase on the 10 ns count grid with the supply, up to 10 ns after calibration, which no analog row can see.
+     - serious
+     - fclk divided from clk, and release timed by the logic a fixed count after its synchronised rise of fclk, so pw starts on the clk grid at one phase. The datasheet says so.
+     - Logic bench: release at its count after every rise of fclk, across clk phases, rst_n releases and fclk glitches (logic_failures 0 over 332 cases and 4999 release rises, logic_frames 14).

@@ -152,4 +152,4 @@ simulation in all, before                                          164
 simulation in all, now                                             148
 ============================================= ===== ============== =======
 
-The trim rows alone take the simulation from 164 to 136 minutes, and the drift bench adds 12. With the 29 minutes outside simulation, CI would take about 177 CPU minutes on the slower machine (about 117 on the faster one, by the ratio 128 to 193 of the two clean-clone runs), which is still over the 150 of the budget. These are estimates from the run counts. CI was not run. The 100 ns maximum step above would take about 16 more minutes from the one-pair draws and the drift runs, and the rest must come from the other benches.
+The trim rows alone take the simulation from 164 to 136 minutes, and the drift bench adds 12, by these estimates from the run counts. The one-pair decks then took the 100 ns maximum step. The clean-clone run at commit 2fac069, with the core redrawn and its slow_hot corner added, took 134.1 CPU minutes in all on the faster machine (133.3 user, 0.8 system), against 129.4 at f971ea3 there, and was not run on the slower one.

@@ -51,26 +51,23 @@ The project rows are t0_drift_temp, at most 1.0 ns/C, and t0_drift_supply, at mo
 Results
 -------
 
-The drawn core has no release pin yet, so the bench was run on the schematic core with the kit's junction areas and the estimated wire loads, at commit fa44d4b (``signoff sim signoff/biglum.toml drift --corner CORNER --schematic --samples 0``). It was not run at slow_cold or fast_hot, and not on the extracted core.
+The figures below come from the signoff run of ``make test`` on a clean clone at commit 2fac069, on the extracted core.
 
-======================= ======== ======== ============
-figure                  typ      slow_hot limit
-======================= ======== ======== ============
-t0_corner_us            0.22611  0.26406
-t0_temperature_point_us 0.23078  0.25882
-t0_supply_point_us      0.22680  0.26203
-t0_drift_temp_ns_c      0.468    0.524    at most 1.0
-t0_drift_supply_ns_mv   0.0231   0.0678   at most 0.1
-t0_slope_temp_ns_c      0.468    0.524
-t0_slope_supply_ns_mv   -0.0231  -0.0678
-q_corner_fc             294.87   323.45
-q_drift_temp_pct_c      0.0015   -0.0006
-q_drift_supply_pct_mv   -0.0011  0.0009
-CPU of the command (s)  67 to 76 64 to 82
-======================= ======== ======== ============
+======================= ========= ========= ========= ========= ============
+figure                  typ       slow_cold slow_hot  fast_hot  limit
+======================= ========= ========= ========= ========= ============
+t0_corner_us            0.22323   0.20630   0.26093   0.24061
+t0_temperature_point_us 0.22792   0.21155   0.25564   0.23601
+t0_supply_point_us      0.22386   0.20570   0.25900   0.24099
+t0_drift_temp_ns_c      0.469     0.524     0.529     0.460     at most 1.0
+t0_drift_supply_ns_mv   0.0210    0.0200    0.0646    0.0125    at most 0.1
+t0_slope_temp_ns_c      0.469     0.524     0.529     0.460
+t0_slope_supply_ns_mv   -0.0210   -0.0200   -0.0646   -0.0125
+q_corner_fc             305.26    333.90    333.75    276.94
+q_drift_temp_pct_c      0.0009    -0.0002   -0.0012   0.0024
+q_drift_supply_pct_mv   -0.0007   -0.0011   0.0012    -0.0011
+======================= ========= ========= ========= ========= ============
 
-t0 rises with temperature and falls with supply at both corners. The drift with temperature, 0.47 ns/C at typ, is near the 0.58 ns/C that the OTA's lag alone was expected to give there, and it is 0.8 % of the current read back at 500 nA for 10 C. The drift with supply is three times larger at slow_hot than at typ and uses 68 % of its row. Q moves by less than 0.002 %/C and 0.002 %/mV.
+t0 rises with temperature and falls with supply at every corner. The drift with temperature, 0.46 ns/C to 0.53 ns/C, is near the 0.58 ns/C that the OTA's lag alone was expected to give at typ, and it is 0.9 % of the current read back at 500 nA for 10 C at slow_hot. The drift with supply is largest at slow_hot and uses 65 % of its row there. Q moves by less than 0.003 %/C and 0.002 %/mV.
 
-The pair at the corner gives the same t0 at typ as the code 16 pair of the trim bench (0.22612 us), whose deck has other frames before it, so the figures are repeatable to about 0.01 ns against the 0.7 ns to 5.2 ns that each step moves t0.
-
-The CPU time is the user and system time of ``/usr/bin/time -v`` around signoff sim. Each corner was run twice on a machine that other jobs shared, and the two runs gave the same figures and the range of CPU time in the table. Each of the three ngspice runs takes about a third of that.
+On the schematic core at commit fa44d4b (``signoff sim signoff/biglum.toml drift --corner CORNER --schematic --samples 0``) the bench read 0.468 ns/C and 0.0231 ns/mV at typ and 0.524 ns/C and 0.0678 ns/mV at slow_hot, and its command took 64 s to 82 s of CPU at one corner (user and system time of ``/usr/bin/time -v`` around signoff sim, on a machine that other jobs shared). Each of the three ngspice runs takes about a third of that.

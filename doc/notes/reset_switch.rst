@@ -40,7 +40,7 @@ The release charge follows from charge conservation on the input node. It is tak
 
 In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out just before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on the 1.03 pF that the 70-unit array had) behind a first-order lag of 0.21 us, the integrating loop at typ, gave 0.453 V/us, 169 ns and 8.6 mV for these three figures against 0.453 V/us, 146 ns and 7.6 mV measured on that array. Out steps by about 1 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
 
-The figures below come from ``signoff sim signoff/biglum.toml switch --corner C`` at each corner, with the 11 um PMOS. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
+The figures below come from ``signoff sim signoff/biglum.toml switch --corner C`` at each corner, with the 11 um PMOS, and the signoff run of ``make test`` on a clean clone at commit 2fac069 printed the same row figures. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
 
 ==================== ======= ========= ======== ======== ===========================
 figure               typ     slow_cold slow_hot fast_hot required
@@ -97,4 +97,4 @@ With the boost capacitor in the reset loop and the first cut's release delay (11
 Release at slow_hot
 -------------------
 
-At the fourth corner of the limits, slow_hot (ss, 1.14 V, 85 C, wcs passives), the starved 0.15/4 PMOS charges the release capacitor slowest. In the clean-clone run at commit f971ea3 the switch bench read a release delay of 869 ns there (release_delay_ns), and the linearity bench on the extracted core read t0 = 1.154 us against 1 us. The t0 row is listed in signoff/pending. No attempt at a mend has been made yet. The planned one times the release from a bias current, so that the delay hardly moves with process and temperature.
+At the fourth corner of the limits, slow_hot (ss, 1.14 V, 85 C, wcs passives), the starved 0.15/4 PMOS of the earlier cell charged the release capacitor slowest. In the clean-clone run at commit f971ea3 the switch bench read a release delay of 869 ns there, and the linearity bench on the extracted core read t0 = 1.154 us against 1 us. A release timed from a bias current was planned first, and was not built, because a delay from the 100 nA reference is nearly constant while the boosted loop is slowest at slow_hot, and because its slow ramp into a buffer could fire twice. The release now comes from the calibration logic as a count of clk cycles, and pw rises with it, so t0 no longer holds the delay (linearity, ``signoff sim signoff/biglum.toml linearity --corner slow_hot``: 0.258 us on the extracted core).
