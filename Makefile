@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/biglum.toml
 export PDK_ROOT ?= /opt/pdk
 # release of rst_n in make cosim, in seconds; empty keeps cosim/cosim.toml's
-RELEASE =
+RESET_RELEASE =
 
 .PHONY: setup run test pytest signoff tables gmid_tables delay_tables layout layout-picture crossings flow flow-picture logic_cases range cosim datasheet clean
 
@@ -43,7 +43,7 @@ logic_cases:
 	$(PYTHON) -m tests.cases.logic
 
 cosim: setup
-	signoff sim cosim/cosim.toml cosim --corner typ --schematic -j 1 $(if $(RELEASE),--at release=$(RELEASE)) --out build/cosim$(if $(RELEASE),_$(RELEASE))
+	signoff sim cosim/cosim.toml cosim --corner typ --schematic -j 1 $(if $(RESET_RELEASE),--at reset_release=$(RESET_RELEASE)) --out build/cosim$(if $(RESET_RELEASE),_$(RESET_RELEASE))
 
 range: layout
 	signoff sim records/records.toml range --corner typ -j 1 --out build/range

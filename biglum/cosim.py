@@ -187,31 +187,31 @@ def frame_steps(found, traces):
     return steps
 
 
-def done_figures(traces, release):
+def done_figures(traces, reset_release):
     """The time done rose, and the code, frames, t0_count and failed there."""
-    rises = traces["done"].rises(after=release)
+    rises = traces["done"].rises(after=reset_release)
     if len(rises) == 0:
         raise LogicError("done never rose after the release of rst_n")
     done = rises[0]
     if traces["busy"].at(done) != 0:
         raise LogicError(f"busy still high when done rose at {done:.6g} s")
 
-    # failed must read 0 from the release to the end of the record
+    # failed must read 0 from the release of rst_n to the end of the record
     flag = traces["failed"]
-    later = flag.values[flag.times > release]
+    later = flag.values[flag.times > reset_release]
     if np.any(np.isnan(later)):
         raise LogicError("failed unknown after the release of rst_n")
     failed = int(bus(traces, ["failed"], done) or np.any(later == 1))
 
-    # frames counted as the logic bench counts them, by the rises of fclk from the release to done
-    frames = len(traces["fclk"].rises(after=release, until=done))
+    # frames counted as the logic bench counts them, by the rises of fclk from the release of rst_n to done
+    frames = len(traces["fclk"].rises(after=reset_release, until=done))
     if frames == 0:
-        raise LogicError(f"done rose at {done:.6g} s with no rise of fclk after the release")
+        raise LogicError(f"done rose at {done:.6g} s with no rise of fclk after the release of rst_n")
     return done, {"cal_code": bus(traces, TRIM, done),
                   "cal_frames": frames,
                   "t0_count": bus(traces, T0_COUNT, done),
                   "failed": failed,
-                  "release_us": release * 1e6,
+                  "reset_release_us": reset_release * 1e6,
                   "done_us": done * 1e6}
 
 
@@ -272,11 +272,11 @@ def digital(names):
     return " ".join(f"{name}_d" for name in names)
 
 
-def clock_stimulus(clock_start, stop, count_period, release):
-    """d_source lines for clk and rst_n: clk from clock_start to stop, rst_n high from the release on."""
+def clock_stimulus(clock_start, stop, count_period, reset_release):
+    """d_source lines for clk and rst_n: clk from clock_start to stop, rst_n high from its release on."""
     edges = [(clock_start + half * count_period / 2, "1s" if half % 2 == 0 else "0s")
              for half in range(math.ceil((stop - clock_start) / (count_period / 2)))]
-    events = sorted([(time, "clk", state) for time, state in edges] + [(release, "rst_n", "1s")])
+    events = sorted([(time, "clk", state) for time, state in edges] + [(reset_release, "rst_n", "1s")])
     states = {"clk": "0s", "rst_n": "0s"}
     lines = ["0 0s 0s"]
     for time, name, state in events:
@@ -358,15 +358,15 @@ def deck(library, stimulus, stop, window, ramp):
     return "\n".join(lines) + "\n"
 
 
-def timing(release, period, frames):
+def timing(reset_release, period, frames):
     """Stop time, and the start of the stored window, a quarter period into the last low half of fclk that
-    begins half a period or more before the release, where pw is low. ngspice's eprvcd also starts there."""
-    return release + frames * period + period / 4, (math.floor(release / period - 0.5) + 0.25) * period
+    begins half a period or more before the release of rst_n, where pw is low. ngspice's eprvcd also starts there."""
+    return reset_release + frames * period + period / 4, (math.floor(reset_release / period - 0.5) + 0.25) * period
 
 
-def clock_start(release, period, count_period):
-    """clk starts one frame before the release, a quarter count period off the release's edge."""
-    return max(count_period / 4, release - period + count_period / 4)
+def clock_start(reset_release, period, count_period):
+    """clk starts one frame before the release of rst_n, a quarter count period off its edge."""
+    return max(count_period / 4, reset_release - period + count_period / 4)
 
 
 def ngspice_errors(*outputs):
@@ -395,31 +395,32 @@ def run_ngspice(folder, deck_name):
     return cpu
 
 
-def simulate(folder, release, frames, ramp):
+def simulate(folder, reset_release, frames, ramp):
     library, build_cpu = build_library(folder / "verilator")
     period = 1 / parameter("f_frame")
     count_period = 1 / parameter("f_count")
-    stop, window = timing(release, period, frames)
+    stop, window = timing(reset_release, period, frames)
     stimulus = folder / "clock.txt"
-    stimulus.write_text(clock_stimulus(clock_start(release, period, count_period), stop, count_period, release))
+    start = clock_start(reset_release, period, count_period)
+    stimulus.write_text(clock_stimulus(start, stop, count_period, reset_release))
     (folder / "run.sp").write_text(deck(library, stimulus, stop, window, ramp))
     return {"build_cpu_s": build_cpu, "cpu_s": run_ngspice(folder, "run.sp")}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--frames", type=int, default=CAL_FRAMES + LED_FRAMES, help="frames run after the release")
+    parser.add_argument("--frames", type=int, default=CAL_FRAMES + LED_FRAMES, help="frames run after the release of rst_n")
     parser.add_argument("--operating-point", action="store_true", help="start from the DC operating point, not a ramp")
     options = parser.parse_args()
 
     folder = run_folder()
-    release = parameter("release")
-    report(simulate(folder, release, options.frames, not options.operating_point))
+    reset_release = parameter("reset_release")
+    report(simulate(folder, reset_release, options.frames, not options.operating_point))
 
     vdd = parameter("vdd")
     found, trip_rises = channel_waveform(folder / "pw.txt", vdd)
     traces = logic_record(folder / "logic.vcd")
-    done, figures = done_figures(traces, release)
+    done, figures = done_figures(traces, reset_release)
     figures["pw_after_release_ns"] = release_lag(found, traces) * 1e9
     report(figures)
     check_calibrated(figures)

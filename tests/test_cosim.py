@@ -324,7 +324,7 @@ def test_run_reports_its_figures_and_fails_on_failed(tmp_path, monkeypatch, caps
     calibration_run(tmp_path, failed=failed)
     monkeypatch.setattr(cosim, "simulate", lambda *arguments: {"build_cpu_s": 20.0, "cpu_s": 300.0})
     monkeypatch.setattr("sys.argv", ["biglum.cosim"])
-    for name, value in {"DIR": tmp_path, "RELEASE": RELEASE, "VDD": 1.2, "IREF": 100e-9}.items():
+    for name, value in {"DIR": tmp_path, "RESET_RELEASE": RELEASE, "VDD": 1.2, "IREF": 100e-9}.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     if failed:
         with pytest.raises(LogicError, match="calibration failed"):

@@ -1,7 +1,7 @@
 Power-up run in co-simulation
 =============================
 
-``make cosim`` runs ``signoff sim cosim/cosim.toml cosim --corner typ --schematic -j 1 --out build/cosim``, and fails when the run fails. The bench command, biglum/cosim.py, builds biglum_cal with Verilator through ngspice's vlnggen script and simulates the whole channel on its schematic at typ with the logic in d_cosim. cosim/biglum_cal_cosim.sv gives d_cosim one input vector and one output vector, because vlnggen reorders the ports of the top module. ``make cosim RELEASE=1e-3`` releases rst_n at 1 ms and writes build/cosim_1e-3. The run is not part of CI.
+``make cosim`` runs ``signoff sim cosim/cosim.toml cosim --corner typ --schematic -j 1 --out build/cosim``, and fails when the run fails. The bench command, biglum/cosim.py, builds biglum_cal with Verilator through ngspice's vlnggen script and simulates the whole channel on its schematic at typ with the logic in d_cosim. cosim/biglum_cal_cosim.sv gives d_cosim one input vector and one output vector, because vlnggen reorders the ports of the top module. ``make cosim RESET_RELEASE=1e-3`` releases rst_n at 1 ms and writes build/cosim_1e-3. The run is not part of CI.
 
 Set-up
 ------
@@ -75,7 +75,7 @@ The whole run was then made once outside ``make cosim``, on a copy of build/cosi
 ===================== ==========
 figure                1.3 ns run
 ===================== ==========
-release (us)          250
+reset_release (us)    250
 cal_code              17
 cal_frames            13
 t0_count              22
@@ -100,9 +100,9 @@ Before release
 Both runs below were made on the same set-up at commit e57c1c5, whose RTL repeated the 400 nA frame after a dN outside its window. ``make cosim`` was run once more at commit 96ff29d, where that frame is the 100 nA one, and printed the same figures as the first column with 171.0 s of ngspice CPU and 6.5 s for the Verilator build. No reading was rejected in any of these runs, so the change is not exercised here. After the wrapper's trip check moved into biglum/fit.py, ``make cosim`` at commit f971ea3 printed the same figures again, with 218 s of ngspice CPU on a machine loaded by a CI run.
 
 =================== ============ =======================
-figure              make cosim   make cosim RELEASE=1e-3
+figure              make cosim   make cosim RESET_RELEASE=1e-3
 =================== ============ =======================
-release (us)        250          1000
+reset_release (us)  250          1000
 cal_code            17           17
 cal_frames          13           13
 t0_count            72           72
