@@ -196,18 +196,18 @@ Below about 34 nA (308 fC over the 9.2 us that the half frame leaves after the r
 Power-up run in co-simulation
 -----------------------------
 
-``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA, with the logic's release, steering and trim outputs driving the channel through bridges (doc/notes/cosim.rst). At commit a7a9742 it failed: ngspice stopped with a time step too small at node vcm on the first rise of cal1, at 260.106 us, and printed no calibration figures. The stop depends on the sub-nanosecond timing of the steering edges, no device behind it was found, and the run stays listed in signoff/pending. One copy of its deck with the d_cosim output delay at 1.3 ns in place of 1 ns ran to the end in 281 s of ngspice CPU.
+``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA, with the logic's release, steering and trim outputs driving the channel through bridges (doc/notes/cosim.rst). The run at commit c72ccd3 used 211 s of CPU for ngspice on one thread and 7.6 s for the Verilator build, and ended as follows.
 
 ==================== ==========================
-figure               1.3 ns copy
+figure               result
 ==================== ==========================
 kept code            17
 frames to done       13
-Q at the kept code   298.42 fC
+Q at the kept code   299.02 fC
 t0_count             22
 failed               0
-PW at 250 nA         1.4176 us in three frames
+PW at 250 nA         1.4200 us in three frames
 pw after release     0.22 ns
 ==================== ==========================
 
-Before release moved to the logic, ``make cosim`` ended at code 17 in 13 frames with Q 299.23 fC and t0_count 72 (commit 96ff29d), and the same with rst_n released at 1 ms (commit e57c1c5). t0_count fell from 72 to 22 because PW no longer holds the analog release delay.
+The release of rst_n at 250 us follows the start-up bench's settling with margin, as the sequence above asks. With rst_n released at 1 ms (``make cosim RESET_RELEASE=1e-3``) the run ended with the same figures. Before release moved to the logic, the same run ended at code 17 in 13 frames with Q 299.23 fC and t0_count 72 (commit 96ff29d). t0_count fell from 72 to 22 because PW no longer holds the analog release delay. At commit a7a9742, with the 10 um cancelling PMOS, the run stopped with a time step too small on the first steering edge, a numerical stop that no device behind it explained (doc/notes/cosim.rst).

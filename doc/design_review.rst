@@ -201,4 +201,4 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - A pw that started at an analog delay after fclk moved its phase on the 10 ns count grid with the supply, up to 10 ns after calibration, which no analog row can see.
      - serious
      - fclk divided from clk, and release timed by the logic a fixed count after its synchronised rise of fclk, so pw starts on the clk grid at one phase. The datasheet says so.
-     - Logic bench: release at its count after every rise of fclk, across clk phases, rst_n releases and fclk glitches (logic_failures 0 over 332 cases and 4999 release rises, logic_frames 14).
+     - Logic bench: release at its count after every rise of fclk, across clk phases, rst_n releases and fclk glitches (logic_failures 0 over 332 cases and 4999 release rises, logic_frames 14). make cosim at typ (commit c72ccd3): every pw pulse rises 0.22 ns after the logic's release, code 17 in 13 frames, Q 299.02 fC.

@@ -50,6 +50,33 @@ cpu_s               CPU time of ngspice
 Result
 ------
 
+``make cosim`` at commit c72ccd3, with the logic's release driving the channel and the 11 um cancelling PMOS in the reset switch, reached its end in 211 s of ngspice CPU and 7.6 s for the Verilator build. ``make cosim RESET_RELEASE=1e-3`` at the same commit released rst_n at 1 ms and ended with the same code, widths and t0_count, 760 us later.
+
+===================== ========== =============================
+figure                make cosim make cosim RESET_RELEASE=1e-3
+===================== ========== =============================
+reset_release (us)    250        1000
+cal_code              17         17
+cal_frames            13         13
+t0_count              22         22
+failed                0          0
+done_us               502.39     1262.4
+pw1_us                3.2139     3.2139
+pw4_us                0.97126    0.97126
+q_fc                  299.02     299.02
+t0_us                 0.2237     0.2237
+pw250_1_us            1.4200     1.4200
+pw250_2_us            1.4200     1.4200
+pw250_3_us            1.4200     1.4200
+pw_after_release_ns   0.22       0.22
+cpu_s                 211        426
+===================== ========== =============================
+
+The SAR pairs were measured at codes 16, 24, 20, 18 and 17, the fitted line gave 17, and the sixth pair at 17 was kept, as in the runs before release moved to the logic. Every pw pulse started 0.22 ns after the rise of release at the logic. t0 fell from 0.720 us to 0.224 us, because PW no longer holds the analog release delay, and the 250 nA width fell by about the same 0.50 us.
+
+Stop on a steering edge
+-----------------------
+
 ``make cosim`` at commit a7a9742, with the logic's release driving the channel, failed. ngspice stopped at 260.106 us with "Timestep too small; time = 0.000260106, timestep = 2.5e-20: trouble with node vcm" after 80 s of CPU, on the rise of cal1 that starts the first 100 nA frame, so the run printed no calibration figures. The logic had done what it should up to there: rst_n released at 250 us, no release in that frame, and cal1 and trim 16 set 104 ns after the fall of fclk.
 
 A shortened copy of the deck (rst_n released at 50 us, from the DC operating point, stopped at 60.3 us) stopped on the same edge at 60.106 us in 22 s of CPU, and each change below was run once on it:
@@ -70,7 +97,9 @@ clk 0.37 ns later                                                         passes
 
 The stop is numerical. It hangs on sub-nanosecond timing of the steering edge and on the state of the channel, which now stays in reset through the frame that waits for the first fall, and not on the release bridge. No device behind it was found. The earlier runs below stopped on steering edges in the same way before their bridges were changed.
 
-The whole run was then made once outside ``make cosim``, on a copy of build/cosim's deck with the d_cosim output delay at 1.3 ns, and reached its end in 281 s of ngspice CPU. The figures below come from its records through biglum.cosim's own functions. Its wrdata file held time points under 0.1 ps apart that the default 10 digits printed as one time, which the waveform reader rightly refuses, so the records were read with the repeated times dropped. biglum/cosim.py now sets numdgt to 15 before wrdata. ``make cosim`` was not run again after that change, and with the committed 1 ns delay it still stops at 260.106 us.
+With the cancelling PMOS at 11 um, as the switch bench sized it for the sharp release edge, the shortened copy with the 1 ns delay ran through its end in 18 s, and so did ``make cosim`` (above). Nothing else changed, so the stop depends on the state of the channel at that edge to a degree that no device explains, and it may come back after another change of the channel. The run fails on it, as it did here.
+
+Before the PMOS change, the whole run was made once outside ``make cosim``, on a copy of build/cosim's deck with the d_cosim output delay at 1.3 ns, and reached its end in 281 s of ngspice CPU. The figures below come from its records through biglum.cosim's own functions. Its wrdata file held time points under 0.1 ps apart that the default 10 digits printed as one time, which the waveform reader rightly refuses, so the records were read with the repeated times dropped. biglum/cosim.py now sets numdgt to 15 before wrdata.
 
 ===================== ==========
 figure                1.3 ns run
@@ -92,7 +121,7 @@ pw_after_release_ns   0.22
 cpu_s                 281
 ===================== ==========
 
-The SAR pairs were measured at codes 16, 24, 20, 18 and 17, the fitted line gave 17, and the sixth pair at 17 was kept, as in the runs before release. Every pw pulse started 0.22 ns after the rise of release at the logic, which came 584.0 ns after the rise of fclk at the logic (the first clk edge 2.7 ns after it, 29 clk periods and the 1.3 ns output delay). t0 fell from 0.720 us to 0.224 us, because PW no longer holds the analog release delay, and the 250 nA width fell by the same 0.50 us.
+The pairs were those of ``make cosim`` above. Every pw pulse started 0.22 ns after the rise of release at the logic, which came 584.0 ns after the rise of fclk at the logic (the first clk edge 2.7 ns after it, 29 clk periods and the 1.3 ns output delay). t0 fell from 0.720 us to 0.224 us, because PW no longer holds the analog release delay, and the 250 nA width fell by the same 0.50 us.
 
 Before release
 --------------
@@ -127,7 +156,7 @@ With the release at 1 ms, which falls 2.2 ns before a fall of fclk, the logic mi
 Failures and attempts
 ---------------------
 
-``make cosim`` at commit a7a9742 stopped with a time step too small on the first rise of cal1, at 260.106 us. The cause is numerical and no device behind it was found (Result). No fix is committed, and a run with the d_cosim output delay at 1.3 ns passed the edge and reached its end.
+``make cosim`` at commit a7a9742 stopped with a time step too small on the first rise of cal1, at 260.106 us. The cause is numerical and no device behind it was found (Stop on a steering edge). A run with the d_cosim output delay at 1.3 ns passed the edge and reached its end. With the cancelling PMOS at 11 um, sized for the release edge, ``make cosim`` passed with the committed 1 ns delay, and no workaround is committed.
 
 That run's wrdata file printed two time points under 0.1 ps apart as one time, because wrdata writes 10 digits by default. biglum/cosim.py now sets numdgt to 15 before wrdata.
 
