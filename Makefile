@@ -37,7 +37,7 @@ flow-picture:
 	$(PYTHON_EXE) layout/render.py build/flow/results/ihp-sg13g2/biglum_cal/base/6_final.gds doc/biglum_cal_routed.png 800
 
 crossings: layout
-	signoff sim crossings/crossings.toml channel trim linearity cal -j $(JOBS) --out build/crossings
+	signoff sim crossings/crossings.toml channel trim linearity switch ota_pm cal -j $(JOBS) --out build/crossings
 
 logic_cases:
 	$(PYTHON) -m tests.cases.logic

@@ -84,7 +84,7 @@ photodiode capacitance                     28 pF
 VCM, Vth                                   0.4 V, 0.7 V
 reference current                          100 nA, source impedance at least 10 Gohm
 frame clock, count clock                   50 kHz, 50 MHz
-dark and ambient current in calibration    at most 1.4 nA (below)
+dark and ambient current in calibration    at most 1.2 nA (below)
 ========================================== ======================================================
 
 The VCM source's noise reaches the decision exactly as the OTA's input noise does, 28 to 29 times over. The decision-noise figures below include a VCM source of 1 kohm with 10 pF (4.1 nV/sqrt(Hz) at 27 C, 4.5 nV/sqrt(Hz) at 85 C), and a VCM source must be no noisier than that, with no flicker noise of its own above 1 kHz. Vth enters the decision once. The benches drive it through 1 kohm with 10 pF (20 uV rms), and a Vth source of up to 0.1 mV rms adds under 1 % to the decision noise.
@@ -92,7 +92,7 @@ The VCM source's noise reaches the decision exactly as the OTA's input noise doe
 Dark and ambient current
 ------------------------
 
-A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.4 nA, the smallest of the four corners' figures in the results table (1.4, 1.4, 1.4 and 1.7 nA at typ, slow_cold, slow_hot and fast_hot). The plan's 0.3 nA budget therefore leaves a factor of four.
+A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.2 nA. The four corners give 1.4, 1.4, 1.4 and 1.7 nA at typ, slow_cold, slow_hot and fast_hot (results table), and the crossing of slow transistors at -20 C with the 1.32 V supply gives 1.2 nA (``make crossings``, doc/notes/channel.rst). The plan's 0.3 nA budget therefore leaves a factor of four.
 
 Results
 -------

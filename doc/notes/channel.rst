@@ -60,25 +60,39 @@ The figures above are of the schematic core with the first cut's 70 fixed Cf uni
 Crossings
 ---------
 
-The whole-channel benches were run once, outside CI, at the crossings that the specification's ranges allow, on the extracted core with 66 fixed Cf units (``make crossings``, which runs ``signoff sim crossings/crossings.toml channel trim linearity cal``). crossings/crossings.toml holds four corners: slow_cold at 1.32 V, fast_hot at 1.14 V, slow transistors at -20 C and 1.14 V with bcs passives, and fast transistors at 85 C and 1.32 V with wcs passives. Every run simulated to its end, and every figure lies inside the rows that the signed-off corners hold.
+The whole-channel benches were run once, outside CI, at the crossings that the specification's ranges allow, on the extracted core with the release from a source 30 clk periods after fclk, on the cells and benches of commit bff5a39 (``make crossings``, which runs ``signoff sim crossings/crossings.toml channel trim linearity switch ota_pm cal``, 66.8 CPU minutes and 11.1 minutes of wall time on 8 cores). crossings/crossings.toml holds five corners: fast transistors at -20 C and 1.32 V with bcs passives (fast_cold, where the boosted loop is fastest), slow_cold at 1.32 V, fast_hot at 1.14 V, slow transistors at -20 C and 1.14 V with bcs passives, and fast transistors at 85 C and 1.32 V with wcs passives. Every run simulated to its end, and every figure lies inside the rows that the signed-off corners hold.
 
-=============================== ============ ============ ============== ==============
-figure                          slow_cold    fast_hot     slow_cold,     fast_hot,
-                                at 1.32 V    at 1.14 V    bcs passives   wcs passives
-=============================== ============ ============ ============== ==============
-channel pw_us (1.164 to 2.236)  2.031        1.911        1.850          2.143
-channel power_uw                664.8        576.0        561.6          675.2
-trim q_code0_fc (at most 285)   271.5        228.4        226.6          273.6
-trim q_code16_fc                336.0        280.9        279.8          337.3
-trim q_code31_fc (at least 315) 397.5        331.7        330.9          398.7
-linearity resid_max_pct (1.5)   0.052        0.191        0.109          0.115
-linearity t0_us (at most 1)     0.687        0.784        0.730          0.791
-linearity repeat_pct            0.0004       -0.00005     0.00008        0.0000006
-cal line_code                   7            21           22             7
-cal core_q_fc (291 to 309)      300.15       297.87       300.33         301.81
-=============================== ============ ============ ============== ==============
+=============================== ========= ========== ========== ============ ============
+figure                          fast_cold slow_cold  fast_hot   slow_cold,   fast_hot,
+                                          at 1.32 V  at 1.14 V  bcs passives wcs passives
+=============================== ========= ========== ========== ============ ============
+channel pw_us (1.164 to 2.236)  1.299     1.536      1.355      1.310        1.584
+channel power_uw                675.4     664.5      575.3      561.5        673.6
+trim q_code0_fc (at most 285)   223.8     269.5      225.6      224.8        270.2
+trim q_code16_fc                276.5     333.3      277.4      277.4        333.4
+trim q_code31_fc (at least 315) 327.0     394.3      327.5      327.8        394.1
+linearity resid_max_pct (1.5)   0.118     0.084      0.303      0.179        0.181
+linearity t0_us (at most 1)     0.191     0.202      0.241      0.199        0.247
+linearity repeat_pct            -0.00001  -0.00001   -0.00005   -0.00002     0.00003
+switch six_tau_ns (560)         310       391        402        334          480
+switch q_inject_signed_fc (3)   -0.39     -0.32      0.37       0.39         -0.61
+switch ron_ohm (75)             17.4      22.6       30.4       54.5         19.1
+switch leak_off_pa              9.2       0.8        31.2       0.5          38.8
+ota_pm pm_deg (55)              69.4      75.3       68.9       90.1         69.9
+ota_pm loop_10mhz               0.334     0.250      0.266      0.319        0.256
+cal q_min_fc (291)              295.3     296.2      294.9      296.2        295.3
+cal q_max_fc (309)              303.0     303.3      302.8      303.5        302.5
+cal code_err_lsb (1)            1         1          1          1            1
+cal failed draws (0)            0         0          0          0            0
+cal model code                  23        8          23         23           7
+cal core_q_fc (291 to 309)      300.2     301.3      300.9      301.1        298.1
+cal pw_agree_pct (2)            -0.02     0.14       0.00       -0.01        0.03
+cal ambient_limit_na            1.4       1.2        1.5        1.4          1.5
+=============================== ========= ========== ========== ============ ============
 
-Power is a row at typical only. The highest figure, 675 uW with fast transistors at 1.32 V, is still under the 770 uW of that row.
+Power is a row at typical only. The highest figure, 675 uW with fast transistors at -20 C and 1.32 V, is still under the 770 uW of that row. The boosted loop gain at 10 MHz reads 0.334 at fast_cold and 0.319 with slow transistors against bcs passives, above the 0.3 that the plan gives the boosted loop, with 69 and 90 degrees of phase margin, and the reset term of the noise estimate was not run at these crossings. The ambient current for which calibration holds 3 % falls to 1.2 nA with slow transistors at -20 C and 1.32 V, which the datasheet gives as the limit.
+
+The crossings before release moved to the logic were run at four of these corners on the analog release, at commit f971ea3 and earlier. Their t0 was 0.687 us to 0.791 us, and every other figure lay inside its row, as here.
 
 Extracted core in the channel benches
 -------------------------------------

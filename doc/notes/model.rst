@@ -125,4 +125,4 @@ slow_cold_fast_passives  294.8     304.3     13      1         300.3      0.19  
 fast_hot_slow_passives   293.1     305.3     13      1         301.8      0.08          1.3
 ======================== ========= ========= ======= ========= ========== ============= ===========
 
-Every figure meets its row except the code error, which misses by one LSB at two crossings for the same reason as at fast_hot. That run had the nearer-of-two search and Q as a line from codes 0 and 31, and it was not repeated with the line search.
+Every figure meets its row except the code error, which misses by one LSB at two crossings for the same reason as at fast_hot. That run had the nearer-of-two search and Q as a line from codes 0 and 31. ``make crossings`` on the cells of commit bff5a39, with the line search and the release from the logic, met every cal row at five crossings, with a code error of 1 LSB and no failed draw at each (doc/notes/channel.rst).

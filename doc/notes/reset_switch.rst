@@ -61,7 +61,7 @@ ramp_deviation_mv    9.4     7.9       9.9      11.4
 
 The drawn core has its own release-charge row on the extracted core alone (core_release_charge in signoff/core.toml).
 
-The crossings below ran on the cell with the analog release delay, which this cell no longer has. They were not repeated after release moved to the logic.
+``make crossings`` ran the switch bench on this cell at five crossings, fast_cold among them, and six_tau_ns stayed between 310 ns and 480 ns, the release charge within 0.61 fC and ron_ohm at most 54.5 (doc/notes/channel.rst). The crossings below ran on the earlier cell with the analog release delay.
 
 The bench was then run once at the crossings, fast_hot at 1.14 V with ``--at vdd=1.14``, and the other two on copies of the generated deck with the passive corners exchanged. The release delay stayed above six time constants of the boosted loop in each case (393 ns, 320 ns and 470 ns from the crossings recorded with the OTA).
 

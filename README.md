@@ -132,7 +132,7 @@ The coupling bench also prints 7.7 fF from the OTA's minus drain, 1.6 fF from it
 
 The biglum run ends SIGNOFF OPEN with 45 of 46 rows met. signoff/pending lists what is not met: decision_noise at every corner and wiring_in_out_pct of the core, each with its reason. Three planted faults are caught in the biglum run: tests/faults/boost_gate_swap.patch (the gates of the OTA's two boost switches swapped) by ota_bandwidth at 1.91 MHz (slow_hot), tests/faults/four_unit_on_en1.patch (the fourth 4x mirror unit steered by en1) by q_calibrated_high at 337.9 fC (slow_hot), where every draw ends failed at trim 16 because dN falls below its window, and tests/faults/rise_count_twice.patch (the logic adds the rising-edge count twice) by logic_failures at 2422. The layout fault tests/faults/miller_plates_swapped.patch draws the Miller capacitor with its plates swapped and is caught by LVS in signoff/core.toml.
 
-doc/datasheet.rst gives the ports, the sequence, the operating conditions and the results with their curves. Outside CI, the out-of-range inputs were run at typ (`make range`, datasheet). The whole-channel benches and the cal bench were run at the crossings of the specification's ranges (`make crossings`, doc/notes/channel.rst and doc/notes/model.rst) before the release moved to the logic, and not again since. The power-up calibration in co-simulation (`make cosim`, rst_n released at 250 us), with the logic's release driving the channel, ran at typ at commit c72ccd3 to code 17 in 13 frames with Q 299.02 fC, t0_count 22, failed low and three 250 nA widths of 1.4200 us, in 211 s of ngspice CPU (doc/notes/cosim.rst).
+doc/datasheet.rst gives the ports, the sequence, the operating conditions and the results with their curves. Outside CI, the out-of-range inputs were run at typ (`make range`, datasheet). The whole-channel benches, the switch, ota_pm and the cal bench were run at five crossings of the specification's ranges on the cells of commit bff5a39 (`make crossings`, doc/notes/channel.rst), and every figure met its row. The power-up calibration in co-simulation (`make cosim`, rst_n released at 250 us), with the logic's release driving the channel, ran at typ at commit c72ccd3 to code 17 in 13 frames with Q 299.02 fC, t0_count 22, failed low and three 250 nA widths of 1.4200 us, in 211 s of ngspice CPU (doc/notes/cosim.rst).
 
 
 ## Make targets
@@ -143,7 +143,7 @@ doc/datasheet.rst gives the ports, the sequence, the operating conditions and th
 | test | setup, pytest, layout, both signoff runs | yes, through .ci/run |
 | layout, layout-picture | build/layout/core.gds, and doc/core_layout.png from it | layout only |
 | flow, flow-picture | the stock OpenROAD flow on biglum_cal in build/flow, and doc/biglum_cal_routed.png from it | the flow runs as the flow bench |
-| crossings | channel, trim, linearity and cal at the four crossings of the ranges | no |
+| crossings | channel, trim, linearity, switch, ota_pm and cal at the five crossings of the ranges | no |
 | range | the channel at 0 nA, 10 nA, 2 uA and 10 uA at typ, each followed by a 250 nA frame | no |
 | cosim | the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ | no |
 | logic_cases | the logic bench's cases, from the committed model parameters of all four corners | no |
