@@ -161,7 +161,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - At ss, 85 C, 1.14 V and wcs passives, inside the specified ranges, the starved PMOS delay of the trailing release took 869 ns and t0 read 1.154 us against 1 us. At ff, -20 C, 1.32 V it took 309 ns, under six time constants of the boosted loop.
      - serious
      - The fourth corner slow_hot in the limits, and in signoff/core.toml. The release delay out of the analog (Y2): the logic times the trailing release, so no analog delay remains to bound.
-     - Row t0 (linearity, ext.): 0.221, 0.205, 0.258 and 0.237 us. Row release_settling (switch): six time constants 399, 403, 513 and 392 ns at typ, slow_cold, slow_hot and fast_hot against the count's 560 ns. The crossings were not run again after the change.
+     - Row t0 (linearity, ext.): 0.221, 0.205, 0.258 and 0.237 us. Row release_settling (switch): six time constants 399, 403, 513 and 392 ns at typ, slow_cold, slow_hot and fast_hot against the count's 560 ns. make crossings on the cells of commit bff5a39, fast_cold among its five corners: t0 0.191 us to 0.247 us, six time constants 310 ns to 480 ns (doc/notes/channel.rst).
    * - U7
      - The extracted core put 36.9 fF of wiring across Cf (3.6 %), which does not follow the MIM corner, and the OTA's input drains and tail coupled 10 fF to 18 fF each onto the input node.
      - minor
