@@ -97,7 +97,7 @@ A current Ia on the input node during calibration adds to both steered currents,
 Results
 -------
 
-Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 2fac069, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
+Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 47764cc, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
 
 ============================================ ================ ======== ========= ======== ======== ==========
 figure                                       limit            typ      slow_cold slow_hot fast_hot source

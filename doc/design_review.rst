@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. A fifth review, of the fitted-line calibration, gave W1 to W4 and X1 to X5, and a last one, of the release timed by the logic, Y1 to Y3. The rows below hold those that are built. U8, V1, V2, W1, W2 and X1 to X5 belong to the power-down mode, the start-up and noise checks and the read-back of the calibration, which are not built yet, and are not listed. Each case below was run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T and at typ, slow_cold, slow_hot and fast_hot for the U to Y rows (commit 2fac069 for U1, U7, V4, V5, W3, W4 and Y1 to Y3, commit f971ea3 for the rows before them). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so. T7 describes the analog release delay that Y2 replaced.
+The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. A fifth review, of the fitted-line calibration, gave W1 to W4 and X1 to X5, and a last one, of the release timed by the logic, Y1 to Y3. The rows below hold those that are built. U8, V1, V2, W1, W2 and X1 to X5 belong to the power-down mode, the start-up and noise checks and the read-back of the calibration, which are not built yet, and are not listed. Each case below was run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T and at typ, slow_cold, slow_hot and fast_hot for the U to Y rows (commit 47764cc for U1, U7, V4, V5, W3, W4 and Y1 to Y3, commit f971ea3 for the rows before them). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so. T7 describes the analog release delay that Y2 replaced.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - The fourth corner added about 30 CPU minutes to the 115 that CI took, so a 2-core machine would take over 75 minutes.
      - moderate
      - The project's own mismatch rows run at typ and at the one corner where each is worst, on one-pair decks of their own; new benches are short transients.
-     - The CPU line of .ci/run, 134.1 CPU minutes in the clean-clone run (README). The draws' figures at the corners no longer run are in doc/notes/channel.rst.
+     - The CPU line of .ci/run, 130.7 CPU minutes in the clean-clone run (README). The draws' figures at the corners no longer run are in doc/notes/channel.rst.
    * - V5
      - A release delay from the 100 nA reference is nearly constant over the corners, while the boosted loop is slowest hot with wcs capacitors, where six time constants need about 470 ns.
      - minor
@@ -181,7 +181,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - A clean-clone CI took 193 CPU minutes on another machine where the project's own run recorded 128. The trim bench's 34 runs took 96 of 164 minutes of simulation.
      - moderate
      - The trim draws run on one-pair decks of 33 us at a 100 ns maximum step, at typ and the worst corner of each row. The nominal trim deck ends at 113 us.
-     - A draw takes about a third of an old draw (doc/notes/channel.rst). The CPU line of .ci/run, 134.1 CPU minutes here.
+     - A draw takes about a third of an old draw (doc/notes/channel.rst). The CPU line of .ci/run, 130.7 CPU minutes here.
    * - W4
      - t0_count is stored once, but t0 moved after calibration: 2.2 ns/C and 0.68 ns/mV at tt, mostly the starved release delay, so 10 C of warming read the current 3.7 % low at 500 nA.
      - serious

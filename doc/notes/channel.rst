@@ -166,4 +166,4 @@ simulation in all, before                                          164
 simulation in all, now                                             148
 ============================================= ===== ============== =======
 
-The trim rows alone take the simulation from 164 to 136 minutes, and the drift bench adds 12, by these estimates from the run counts. The one-pair decks then took the 100 ns maximum step. The clean-clone run at commit 2fac069, with the core redrawn and its slow_hot corner added, took 134.1 CPU minutes in all on the faster machine (133.3 user, 0.8 system), against 129.4 at f971ea3 there, and was not run on the slower one.
+The trim rows alone take the simulation from 164 to 136 minutes, and the drift bench adds 12, by these estimates from the run counts. The one-pair decks then took the 100 ns maximum step. The clean-clone runs at commits 2fac069 and 47764cc, with the core redrawn and its slow_hot corner added, took 134.1 and 130.7 CPU minutes in all on the faster machine, against 129.4 at f971ea3 there, and were not run on the slower one.

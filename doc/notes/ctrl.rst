@@ -50,6 +50,6 @@ figure     typ   slow_cold slow_hot fast_hot
 ctrl_ok    1     1         1        1
 ========== ===== ========= ======== ========
 
-The figures come from the signoff run of ``make test`` on a clean clone at commit 2fac069, with the release input.
+The figures come from the signoff run of ``make test`` on a clean clone at commit 47764cc, with the release input.
 
 ctrl_ok was also 1 in all 30 mismatch samples at typical, at fast_hot with vdd at 1.14 V, at slow_cold with vdd at 1.32 V, and at typ at -20 C and 85 C. The delay from out rising through vdd/2 to pw falling through vdd/2 is the difference of delay_50_ns and out_50_ns in the comparator note, 1.2 ns at typ, 2.4 ns at slow_cold and 0.35 ns at fast_hot. It includes the part of the comparator's own swing between ctrl's switching level and vdd/2.

@@ -51,7 +51,7 @@ The project rows are t0_drift_temp, at most 1.0 ns/C, and t0_drift_supply, at mo
 Results
 -------
 
-The figures below come from the signoff run of ``make test`` on a clean clone at commit 2fac069, on the extracted core.
+The figures below come from the signoff run of ``make test`` on a clean clone at commit 47764cc, on the extracted core.
 
 ======================= ========= ========= ========= ========= ============
 figure                  typ       slow_cold slow_hot  fast_hot  limit

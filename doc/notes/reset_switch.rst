@@ -40,7 +40,7 @@ The release charge follows from charge conservation on the input node. It is tak
 
 In the 500 nA copy a line is drawn through out 0.5 us and 0.65 us after the trailing release. ramp_slope_v_us is its slope, ramp_lag_ns the time after the trailing release at which it leaves the level of out just before release, and ramp_deviation_mv the largest distance of out from it between 0.3 us and 0.65 us after the trailing release. A ramp of 0.485 V/us (500 nA on the 1.03 pF that the 70-unit array had) behind a first-order lag of 0.21 us, the integrating loop at typ, gave 0.453 V/us, 169 ns and 8.6 mV for these three figures against 0.453 V/us, 146 ns and 7.6 mV measured on that array. Out steps by about 1 mV within 2 ns of the trailing release, as the switch and boost devices let go, and then follows the integrating loop without a further step or ringing, so the change from the boosted reset loop to the integrating loop is linear.
 
-The figures below come from ``signoff sim signoff/biglum.toml switch --corner C`` at each corner, with the 11 um PMOS, and the signoff run of ``make test`` on a clean clone at commit 2fac069 printed the same row figures. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
+The figures below come from ``signoff sim signoff/biglum.toml switch --corner C`` at each corner, with the 11 um PMOS, and the signoff run of ``make test`` on a clean clone at commit 47764cc printed the same row figures. The switch bench simulates the leaf schematics (the ota, the reset switch and the Cf array without wire loads since the core was drawn), and the cf_pf figure is the 66-unit array.
 
 ==================== ======= ========= ======== ======== ===========================
 figure               typ     slow_cold slow_hot fast_hot required
