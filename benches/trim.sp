@@ -20,7 +20,7 @@ vtrim4 trim4_source 0 pwl(0 0 45u 0 45.0001u {vdd})
 .control
 set num_threads=1
 save v(pw) v(xdut.trip)
-tran 2n 113u 0 20n
+tran 2n 113u 0 100n
 wrdata pw.txt v(pw) v(xdut.trip)
 .endc
 .end
