@@ -75,7 +75,7 @@ def pair_deck(header, netlist, codes, vdd, period_us, stop_us=None):
     for bit in range(5):
         lines.append(step_source(f"trim{bit}", [(codes[frame // 2] >> bit) & 1 for frame in range(frames)],
                                  period_us, vdd))
-    lines += [".control", "set num_threads=1", "save v(pw) v(xdut.trip)", f"tran 2n {stop_us:g}u 0 100n",
+    lines += [".control", "set num_threads=1", "save v(pw) v(xdut.trip)", f"tran 2n {stop_us:g}u 0 20n",
               "wrdata pairs.txt v(pw) v(xdut.trip)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

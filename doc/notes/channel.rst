@@ -149,7 +149,7 @@ drift, three one-pair runs              67 to 76                          about 
 
 The six-frame draw is the run with two draws (208.4 s) less the nominal run. The one-pair draw takes 0.35 of a six-frame draw. The shorter nominal deck saves 3.4 % of the time points, which is less than the spread of the CPU time between runs. The one-pair draws at the other corners took 22.1 s to 22.9 s each.
 
-Two other settings of the one-pair deck at code 0 were timed with ngspice alone. A maximum step of 100 ns in place of 20 ns took 16.1 s against 20.9 s and 1669 time points against 2889, with Q 238.631 fC against 238.634 fC and both widths about 0.1 ns longer. No maximum step took 92.4 s and 17577 time points. The one-pair decks take the 100 ns maximum step, because 0.003 fC is far below the spread of the draws. A clean-clone run at commit 1b41526 then took 147.6 CPU minutes against 130.7 for the same work at 47764cc, so the nominal trim deck, the cal bench's pairs and the drift bench took the 100 ns step as well. At typ (``signoff sim``, one corner each, on the same machine at the same time) the trim deck went from 131 s to 102 s of CPU with Q unchanged to 0.01 fC and t0 0.1 ns longer, and the cal bench from 436 s to 356 s with the same calibrated Q to 0.01 fC and model_agreement 0.0579 % against 0.0579 %.
+Two other settings of the one-pair deck at code 0 were timed with ngspice alone. A maximum step of 100 ns in place of 20 ns took 16.1 s against 20.9 s and 1669 time points against 2889, with Q 238.631 fC against 238.634 fC and both widths about 0.1 ns longer. No maximum step took 92.4 s and 17577 time points. The one-pair decks take the 100 ns maximum step, because 0.003 fC is far below the spread of the draws. A clean-clone run at commit 1b41526 then took 147.6 CPU minutes against 130.7 for the same work at 47764cc, so the nominal trim deck, the cal bench's pairs and the drift bench were given the 100 ns step as well. At typ (``signoff sim``, one corner each, on the same machine at the same time) the trim deck went from 131 s to 102 s of CPU with Q unchanged to 0.01 fC and t0 0.1 ns longer, and the cal bench from 436 s to 356 s with the same calibrated Q to 0.01 fC and model_agreement 0.0579 % against 0.0579 %. The clean-clone run at commit 3fb82e0 then failed: the cal bench's pair run at slow_cold stopped with a time step too small at node vcm at 130.6 us, on a rise of release, so every cal row gave no value there and the four_unit_on_en1 fault could not be judged. The trim deck ran at every corner. The cal and drift pairs went back to the 20 ns step, which has run through at every corner and crossing, and the nominal trim deck keeps 100 ns. The stop is of the same kind as the co-simulation's on a steering edge (doc/notes/cosim.rst): a finer maximum step passes the edge, and no device behind it was found.
 
 The clean-clone run at f971ea3 took 193 CPU minutes on the slower of two machines, 164 of them in simulation, and the trim bench's 34 runs of the six-frame deck took 96 of those, 2.82 minutes a run. With the run counts above, and the costs in units of a six-frame run, CI on that machine changes as follows.
 
