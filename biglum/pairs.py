@@ -59,7 +59,7 @@ def pair_stop_us(frames, period_us):
     return (frames - 0.5) * period_us + PULSE_TAIL_US
 
 
-def pair_deck(header, netlist, codes, vdd, period_us, stop_us=None):
+def pair_deck(header, netlist, codes, vdd, period_us, stop_us=None, step_ns=20):
     frames = 2 * len(codes)
     stop_us = stop_us or frames * period_us
     lines = ["biglum calibration pulse pairs",
@@ -75,7 +75,7 @@ def pair_deck(header, netlist, codes, vdd, period_us, stop_us=None):
     for bit in range(5):
         lines.append(step_source(f"trim{bit}", [(codes[frame // 2] >> bit) & 1 for frame in range(frames)],
                                  period_us, vdd))
-    lines += [".control", "set num_threads=1", "save v(pw) v(xdut.trip)", f"tran 2n {stop_us:g}u 0 20n",
+    lines += [".control", "set num_threads=1", "save v(pw) v(xdut.trip)", f"tran 2n {stop_us:g}u 0 {step_ns:g}n",
               "wrdata pairs.txt v(pw) v(xdut.trip)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -86,10 +86,10 @@ def read_pairs(path, count, vdd):
     return [(found[2 * k].width, found[2 * k + 1].width) for k in range(count)]
 
 
-def pair_widths(header, netlist, name, codes, vdd=None, stop_us=None):
+def pair_widths(header, netlist, name, codes, vdd=None, stop_us=None, step_ns=20):
     """PW at 100 nA and at 400 nA (s) for each code, one frame each. vdd is the corner's unless the header
-    that is given sets another."""
+    that is given sets another. step_ns is the largest time step."""
     vdd = vdd or parameter("vdd")
     period_us = 1e6 / parameter("f_frame")
-    folder, _ = simulate(name, pair_deck(header, netlist, codes, vdd, period_us, stop_us))
+    folder, _ = simulate(name, pair_deck(header, netlist, codes, vdd, period_us, stop_us, step_ns))
     return read_pairs(folder / "pairs.txt", len(codes), vdd)
