@@ -45,7 +45,7 @@ failed         out   with done, calibration failed: trim is 16 and t0_count 255
 Operation
 ---------
 
-A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk opens the switch's main device, and the boosted reset loop takes its charge back through the trailing devices. biglum_cal raises release 28 clk cycles (560 ns) after its synchronised rise of fclk, 30 cycles after the rise of fclk itself, which opens the trailing devices and raises pw, and the output ramps at I/Cf from that edge. The comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse is about 6.7 us.
+A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk opens the switch's main device, and the boosted reset loop takes its charge back through the trailing devices. biglum_cal raises release 28 clk cycles (560 ns) after its synchronised rise of fclk, 30 cycles after the rise of fclk itself, which opens the trailing devices and raises pw, and the output ramps at I/Cf from that edge. biglum_cal runs from clk for as long as the channel runs, because it times release in every frame, and its power is not in the power figure. The comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse is about 6.7 us.
 
 Start-up and calibration
 ------------------------
@@ -99,43 +99,43 @@ Results
 
 Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 47764cc, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
 
-============================================ ================ ======== ========= ======== ======== ==========
-figure                                       limit            typ      slow_cold slow_hot fast_hot source
-============================================ ================ ======== ========= ======== ======== ==========
-calibrated Q, least of 1000 draws (fC)       at least 291     296.1    295.9     296.3    295.3    model
-calibrated Q, greatest of 1000 draws (fC)    at most 309      303.8    303.2     304.2    303.0    model
-calibration frames, most                     at most 14       13       13        13       13       model
-code from the best of a sweep (LSB)          at most 1        1        1         1        1        model
-draws whose calibration failed               0                0        0         0        0        model
-Q at the model's code (fC)                   291 to 309       298.3    301.8     298.4    300.5    ext.
-model PW against transistors at 100 nA (%)   -2 to 2          0.06     0.14      0.04     0.00     model, ext.
-dark and ambient current for 3 % (nA)                         1.4      1.4       1.4      1.7      model
-Q at code 0 (fC)                             at most 285      247.3    269.9     270.7    225.1    ext.
-Q at code 31 (fC)                            at least 315     360.8    394.7     394.3    327.2    ext.
-Q at code 16, untrimmed (fC)                                  305.3    333.9     333.8    277.0    ext.
-untrimmed spread at code 16 (sigma/mean)                      0.0028   0.0030                      ext., 10 draws
-fit residual, 50 nA to 500 nA (% of PW)      at most 1.5      0.17     0.11      0.23     0.29     ext.
-t0 (us)                                      at most 1        0.221    0.205     0.258    0.237    ext.
-t0 drift with temperature (ns/C)             at most 1.0      0.47     0.52      0.53     0.46     ext.
-t0 drift with supply (ns/mV)                 at most 0.1      0.021    0.020     0.065    0.012    ext.
-PW at 250 nA, code 16 (us)                   1.164 to 2.236   1.444                                ext.
-power at 250 nA (uW)                         at most 770      602.3                                ext.
-OTA phase margin in reset (deg)              at least 55      72.7     91.6      76.8     67.7     ext.
-OTA bandwidth in integration (MHz)           at least 15      21.8     21.7      17.2     21.9     sch.
-six loop time constants before release (ns)  at most 560      399      403       513      392      sch.
-release charge on the input node (fC)        at most 3        0.03     0.18      0.07     0.20     sch.
-decision noise, estimate (mV)                at most 0.8      0.94     0.81      0.96     1.10     ext., unmet
-timing noise at 50 nA, estimate (% of PW)    stretch 0.3      0.32     0.27      0.32     0.37     ext., unmet
-input node leakage (pA)                      at most 300      60.2     18.5      40.7     228.6    sch.
-start-up settling (us)                       at most 1000     110.8    163.5     133.5    125.1    ext.
-mirror 1x and 4x ratio sigma, 100 draws      at most 0.003    0.0016,                              sch.
-                                                              0.0012
-logic failures, frames, code error (LSB)     0, 14, 1         0, 14, 1                             logic
-reset unknowns                               0                0                                    logic
-flow violations                              0                0                                    logic
-setup slack, 5 % derate (ns)                 at least 0       8.64                                 logic
-hold slack, 5 % derate (ns)                  at least 0       0.10                                 logic
-============================================ ================ ======== ========= ======== ======== ==========
+=================================================================== ================ ======== ========= ======== ======== ==========
+figure                                                              limit            typ      slow_cold slow_hot fast_hot source
+=================================================================== ================ ======== ========= ======== ======== ==========
+calibrated Q, least of 1000 draws (fC)                              at least 291     296.1    295.9     296.3    295.3    model
+calibrated Q, greatest of 1000 draws (fC)                           at most 309      303.8    303.2     304.2    303.0    model
+calibration frames, most                                            at most 14       13       13        13       13       model
+code from the best of a sweep (LSB)                                 at most 1        1        1         1        1        model
+draws whose calibration failed                                      0                0        0         0        0        model
+Q at the model's code (fC)                                          291 to 309       298.3    301.8     298.4    300.5    ext.
+model PW against transistors at 100 nA (%)                          -2 to 2          0.06     0.14      0.04     0.00     model, ext.
+dark and ambient current for 3 % (nA)                                                1.4      1.4       1.4      1.7      model
+Q at code 0 (fC)                                                    at most 285      247.3    269.9     270.7    225.1    ext.
+Q at code 31 (fC)                                                   at least 315     360.8    394.7     394.3    327.2    ext.
+Q at code 16, untrimmed (fC)                                                         305.3    333.9     333.8    277.0    ext.
+untrimmed spread at code 16 (sigma/mean)                                             0.0028   0.0030                      ext., 10 draws
+fit residual, 50 nA to 500 nA (% of PW)                             at most 1.5      0.17     0.11      0.23     0.29     ext.
+t0 (us)                                                             at most 1        0.221    0.205     0.258    0.237    ext.
+t0 drift with temperature (ns/C)                                    at most 1.0      0.47     0.52      0.53     0.46     ext.
+t0 drift with supply (ns/mV)                                        at most 0.1      0.021    0.020     0.065    0.012    ext.
+PW at 250 nA, code 16 (us)                                          1.164 to 2.236   1.444                                ext.
+power of the analog channel at 250 nA, biglum_cal not included (uW) at most 770      602.3                                ext.
+OTA phase margin in reset (deg)                                     at least 55      72.7     91.6      76.8     67.7     ext.
+OTA bandwidth in integration (MHz)                                  at least 15      21.8     21.7      17.2     21.9     sch.
+six loop time constants before release (ns)                         at most 560      399      403       513      392      sch.
+release charge on the input node (fC)                               at most 3        0.03     0.18      0.07     0.20     sch.
+decision noise, estimate (mV)                                       at most 0.8      0.94     0.81      0.96     1.10     ext., unmet
+timing noise at 50 nA, estimate (% of PW)                           stretch 0.3      0.32     0.27      0.32     0.37     ext., unmet
+input node leakage (pA)                                             at most 300      60.2     18.5      40.7     228.6    sch.
+start-up settling (us)                                              at most 1000     110.8    163.5     133.5    125.1    ext.
+mirror 1x and 4x ratio sigma, 100 draws                             at most 0.003    0.0016,                              sch.
+                                                                                     0.0012
+logic failures, frames, code error (LSB)                            0, 14, 1         0, 14, 1                             logic
+reset unknowns                                                      0                0                                    logic
+flow violations                                                     0                0                                    logic
+setup slack, 5 % derate (ns)                                        at least 0       8.64                                 logic
+hold slack, 5 % derate (ns)                                         at least 0       0.10                                 logic
+=================================================================== ================ ======== ========= ======== ======== ==========
 
 The decision noise misses its row at every corner and stays listed in signoff/pending with its reason (doc/notes/ota.rst). Calibrated Q holds 3 % in every draw at every corner, and every draw ends within 1 LSB of its best code. The logic bench's 14 frames come from cases with one repeated frame after a release of rst_n that missed a fall of fclk. Its one listed miss, a 100 nA reading 40 % long whose dN stays inside its window, is described in doc/notes/logic.rst.
 

@@ -65,7 +65,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone with an empt
 | q_core_at_model_code (fC) | 291 to 309 | 298.3 | 301.8 | 298.4 | 300.5 | cal, ext., model codes 14, 8, 7 and 23 |
 | model_agreement, PW at 100 nA (%) | -2 to 2 | 0.058 | 0.140 | 0.040 | 0.002 | cal, model against ext. |
 | channel_pulse, PW at 250 nA, code 16 (us) | 1.164 to 2.236 | 1.444 | | | | channel, ext. |
-| power at 250 nA (uW) | at most 770 | 602.3 | | | | channel, ext. |
+| power of the analog channel at 250 nA, biglum_cal not included (uW) | at most 770 | 602.3 | | | | channel, ext. |
 | q_lowest_code (fC) | at most 285 | 247.3 | 269.9 | 270.7 | 225.1 | trim, ext. |
 | q_highest_code (fC) | at least 315 | 360.8 | 394.7 | 394.3 | 327.2 | trim, ext. |
 | q_untrimmed, code 16 (fC) | stretch | 305.3 | 333.9 | 333.8 | 277.0 | trim, ext. |
