@@ -12,8 +12,9 @@ x7 plus minus cap_cmim w=2.77u l=2.77u
 x8 plus minus cap_cmim w=2.77u l=2.77u
 .ends cf_eight
 
-* fixed part, 66 units
-* The drawn core puts about 28 ff of wiring and plate fringe across cf, and 66 units and not 70 keep code 0 under 285 fc at wcs.
+* fixed part, 68 units
+* 68 units hold code 31 above 315 fc at bcs without the wiring across cf that only the drawn core has,
+* and code 0 under 285 fc at wcs with its 28 ff.
 xfixed1 top bot cf_eight
 xfixed2 top bot cf_eight
 xfixed3 top bot cf_eight
@@ -24,6 +25,8 @@ xfixed7 top bot cf_eight
 xfixed8 top bot cf_eight
 xfixed65 top bot cap_cmim w=2.77u l=2.77u
 xfixed66 top bot cap_cmim w=2.77u l=2.77u
+xfixed67 top bot cap_cmim w=2.77u l=2.77u
+xfixed68 top bot cap_cmim w=2.77u l=2.77u
 
 * trim sections
 xsection0 top bottom0 cap_cmim w=2.77u l=2.77u

@@ -131,7 +131,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - cal_code_error read 2 LSB at fast_hot. 2 to 6 draws of 1000 ended two codes from the best over draw seeds 7 to 16, and the search still missed with the noise scaled to 0.5 mV, because one 10 ns count is 0.4 LSB.
      - serious
      - The final code from a least-squares line through the five SAR readings, one pair at the fitted code for t0, and the line fitted again through all six readings. Running sums and one shared adder in the logic, no multiplier.
-     - Row cal_code_error (cal, model): 1 LSB at all four corners, no draw 2 LSB away. Row logic_code_error: 1 LSB. biglum/search_study.py over seeds 7 to 16: no draw 2 LSB away at any corner, and 15 of 10000 at fast_hot with the noise doubled (doc/notes/model.rst).
+     - Row cal_code_error (cal, model): 1 LSB at all four corners, no draw 2 LSB away. Row logic_code_error: 1 LSB. biglum/search_study.py over seeds 7 to 16: no draw 2 LSB away at any corner, and 18 of 10000 at fast_hot with the noise doubled (doc/notes/model.rst).
    * - U3
      - make cosim ran nothing and exited 0, because a merge dropped its rule. clk through kit inverters cost about 38 s of CPU per us. With 0.1 ns bridge edges a run stopped with Timestep too small at node vcm, and the wrapper read only stdout.
      - serious

@@ -58,7 +58,7 @@ PASS_N = (1, 0.13, 1)
 PASS_P = (2, 0.13, 1)
 GROUND = (1, 0.13, 1)
 ARRAY = (11, 13)
-SECTIONS = {"out": 66, "bottom0": 1, "bottom1": 2, "bottom2": 4, "bottom3": 8, "bottom4": 16}
+SECTIONS = {"out": 68, "bottom0": 1, "bottom1": 2, "bottom2": 4, "bottom3": 8, "bottom4": 16}
 
 # layers
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -383,8 +383,7 @@ def centroid_plan():
     # active units point-symmetric about the centre unit, dummies around them
     rows, columns = ARRAY
     middle = (rows // 2, columns // 2)
-    cut = {(1, 1), (rows - 2, columns - 2)}
-    active = [(r, c) for r in range(1, rows - 1) for c in range(1, columns - 1) if (r, c) not in cut]
+    active = [(r, c) for r in range(1, rows - 1) for c in range(1, columns - 1)]
     pairs = sorted({tuple(sorted([p, (rows - 1 - p[0], columns - 1 - p[1])])) for p in active if p != middle},
                    key=lambda pair: ((pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2, pair))
     single = [net for net, count in SECTIONS.items() if count == 1]
@@ -414,7 +413,6 @@ def cf_block(name):
     unit = load(device("cmim", w=UNIT, l=UNIT))
     plan = centroid_plan()
     rows, columns = ARRAY
-    middle_column = columns // 2
     tracks = ["out", "bottom0", "bottom1", "bottom2", "bottom3", "bottom4", "vss"]
 
     def corner(r, c):
@@ -438,12 +436,6 @@ def cf_block(name):
         if net != "vss":
             continue
         x, y = corner(r, c)
-
-        # a dummy in a cut corner has no free edge, so its top plate joins its neighbour's in the ring
-        if 0 < r < rows - 1 and 0 < c < columns - 1:
-            outer, _ = corner(r, 0 if c < middle_column else columns - 1)
-            box(cell, TOPMETAL1, min(x, outer) + 0.125, y + 0.125, max(x, outer) + UNIT - 0.125, y + UNIT - 0.125)
-            continue
         dx, dy = (-1, 0) if c == 0 else (1, 0) if c == columns - 1 else (0, -1) if r == 0 else (0, 1)
         mx, my = x + UNIT / 2, y + UNIT / 2
         reach = UNIT / 2 + 3.0

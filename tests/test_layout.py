@@ -16,7 +16,7 @@ def test_sections_have_their_unit_counts():
     plan = core.centroid_plan()
     for net, count in core.SECTIONS.items():
         assert sum(1 for value in plan.values() if value == net) == count
-    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 97
+    assert sum(1 for value in plan.values() if value == "vss") == 11 * 13 - 99
 
 
 def test_every_section_is_centred_on_the_middle_unit():

@@ -19,7 +19,7 @@ Q at each measured code is the pair reading with the real currents (mirror ratio
 Mismatch
 --------
 
-Each of the 1000 draws takes the Cf units from the kit's own mismatch coefficient, read at run time from the cap_cmim model (1 % um, so 0.36 % for one 2.77 um unit): 66 fixed units and the five sections of 1 to 16 units, each unit drawn alone. The unit count and area are read from the extracted core in $SIGNOFF_NETLIST, and the command fails if the sections are not 1, 2, 4, 8 and 16 equal units. The transistor terms (the 1x and 4x ratios, and the comparator offset less the OTA offset, which moves Q by Cf times itself) are drawn jointly from the covariance of 20 seeded runs of benches/cal/draw.sp with the kit's mismatch sections (seeds 101 to 120). At typ the seeded runs give sigmas of 0.16 % (1x), 0.14 % (4x) and 1.37 mV (offsets). Switch charge injection and t0 are nominal in every draw. Draw seed 7 and the noise and phase seed 8 are fixed.
+Each of the 1000 draws takes the Cf units from the kit's own mismatch coefficient, read at run time from the cap_cmim model (1 % um, so 0.36 % for one 2.77 um unit): 68 fixed units and the five sections of 1 to 16 units, each unit drawn alone. The unit count and area are read from the extracted core in $SIGNOFF_NETLIST, and the command fails if the sections are not 1, 2, 4, 8 and 16 equal units. The transistor terms (the 1x and 4x ratios, and the comparator offset less the OTA offset, which moves Q by Cf times itself) are drawn jointly from the covariance of 20 seeded runs of benches/cal/draw.sp with the kit's mismatch sections (seeds 101 to 120). At typ the seeded runs give sigmas of 0.16 % (1x), 0.14 % (4x) and 1.37 mV (offsets). Switch charge injection and t0 are nominal in every draw. Draw seed 7 and the noise and phase seed 8 are fixed.
 
 Each pulse of a calibration gets its own Gaussian timing noise (the decision noise over the ramp slope at that code, an estimate from .noise) and its own clk phase, and rst_n its own release phase. biglum/calibration.py runs the search of rtl/biglum_cal.sv step for step, and the logic bench holds the two to the same code and t0_count on every case.
 
@@ -33,10 +33,10 @@ biglum/calibration.py runs the search of rtl/biglum_cal.sv. Five SAR pairs from 
 =========== ================== ================= =================
 corner      LSB (half periods)  noise at 100 nA   noise at 400 nA
 =========== ================== ================= =================
-typ         2.78                0.940 mV          0.906 mV
-slow_cold   3.05                0.807 mV          0.780 mV
-slow_hot    3.02                0.959 mV          0.926 mV
-fast_hot    2.50                1.104 mV          1.069 mV
+typ         2.75                0.933 mV          0.899 mV
+slow_cold   3.02                0.800 mV          0.773 mV
+slow_hot    3.00                0.952 mV          0.919 mV
+fast_hot    2.48                1.098 mV          1.062 mV
 =========== ================== ================= =================
 
 ``python3 -m biglum.search_study`` runs both searches in the model over draw seeds 7 to 16, 1000 draws each, on the committed parameters of every corner (tests/cases/model_CORNER.json), with the decision noise as estimated and doubled. It counts the draws that end 2 LSB or more from the best code:
@@ -44,21 +44,20 @@ fast_hot    2.50                1.104 mV          1.069 mV
 =========== ================= ========================== ========================== ========= =============
 corner      noise             line, seeds 7 to 16         nearer of two, 7 to 16     line all  nearer all
 =========== ================= ========================== ========================== ========= =============
-typ         as estimated      0 0 0 0 0 0 0 0 0 0         0 2 2 1 0 3 0 1 1 0        0         10
-typ         doubled           1 0 0 1 0 1 0 0 0 0         28 31 26 29 27 36 26 32    3         279
-                                                          21 23
-slow_cold   as estimated      0 0 0 0 0 0 0 0 0 0         0 0 1 0 0 0 0 0 0 0        0         1
-slow_cold   doubled           0 0 0 0 1 0 0 0 0 0         10 10 14 9 9 14 14 12      1         117
-                                                          15 10
-slow_hot    as estimated      0 0 0 0 0 0 0 0 0 0         0 1 1 0 0 0 1 1 4 0        0         8
-slow_hot    doubled           0 1 0 0 0 1 0 2 0 0         18 18 14 26 26 33 20 30    4         231
-                                                          25 21
-fast_hot    as estimated      0 0 0 0 0 0 0 0 0 0         3 7 4 1 1 3 3 3 2 2        0         29
-fast_hot    doubled           0 3 5 0 0 1 2 2 1 1         56 68 48 58 63 65 61 59    15        592
-                                                          55 59
+typ         as estimated      0 0 0 0 0 0 0 0 0 0        0 0 0 1 2 0 0 0 1 1        0         5
+typ         doubled           0 0 1 0 0 0 0 2 0 0        17 28 33 24 28 21 34 19    3         246
+                                                         20 22
+slow_cold   as estimated      0 0 0 0 0 0 0 0 0 0        1 0 0 0 0 0 0 0 0 0        0         1
+slow_cold   doubled           0 0 0 0 0 1 0 0 0 0        7 11 6 6 9 12 10 13 6 9    1         89
+slow_hot    as estimated      0 0 0 0 0 0 0 0 0 0        0 1 0 0 0 2 2 0 1 1        0         7
+slow_hot    doubled           0 1 1 0 0 1 0 1 0 1        16 23 25 20 20 22 24 22    5         203
+                                                         11 20
+fast_hot    as estimated      0 0 0 0 0 0 0 0 0 0        1 4 5 1 2 5 6 3 3 5        0         35
+fast_hot    doubled           0 3 0 3 4 2 2 1 2 1        62 68 60 59 57 61 68 63    18        607
+                                                         56 53
 =========== ================= ========================== ========================== ========= =============
 
-With the line no draw ends 2 LSB away at any corner at the estimated noise, and every draw takes 13 frames. With the noise doubled the line keeps 1 LSB in all but 15 of 10000 draws at fast_hot, where the nearer of two misses in 592. Calibrated Q over the 10000 draws lies within 292.5 fC to 307.2 fC with the line at doubled noise. The run took 116 s of CPU.
+With the line no draw ends 2 LSB away at any corner at the estimated noise, and every draw takes 13 frames. With the noise doubled the line keeps 1 LSB in all but 18 of 10000 draws at fast_hot, where the nearer of two misses in 607. Calibrated Q over the 10000 draws lies within 292.7 fC to 306.9 fC with the line at doubled noise. The run took 196 s of CPU.
 
 Results
 -------
