@@ -45,7 +45,7 @@ failed         out   with done, calibration failed: trim is 16 and t0_count 255
 Operation
 ---------
 
-A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk opens the switch's main device, and the boosted reset loop takes its charge back through the trailing devices. biglum_cal raises release 28 clk cycles (560 ns) after its synchronised rise of fclk, 30 cycles after the rise of fclk itself, which opens the trailing devices and raises pw, and the output ramps at I/Cf from that edge. biglum_cal runs from clk for as long as the channel runs, because it times release in every frame, and its power is not in the power figure. The comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse is about 6.7 us.
+A frame is one period of fclk. While fclk is low the reset switch holds the integrator output at VCM and the steering and trim may change. The rise of fclk opens the switch's main device, and the boosted reset loop takes its charge back through the trailing devices. biglum_cal raises release 28 clk cycles (560 ns) after its synchronised rise of fclk, 30 cycles after the rise of fclk itself, which opens the trailing devices and raises pw, and the output ramps at I/Cf from that edge. biglum_cal runs from clk for as long as the channel runs, because it times release in every frame, and its power is not in the power figure. The comparator trip ends pw and closes the switch. The fall of fclk clears the trip latch, so the longest pulse is half a frame (10 us). The 50 nA pulse at code 16 is 6.47 us at typ (linearity bench).
 
 Start-up and calibration
 ------------------------
@@ -92,41 +92,44 @@ The VCM source's noise reaches the decision exactly as the OTA's input noise doe
 Dark and ambient current
 ------------------------
 
-A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.2 nA. The four corners give 1.4, 1.4, 1.4 and 1.7 nA at typ, slow_cold, slow_hot and fast_hot (results table), and the crossing of slow transistors at -20 C with the 1.32 V supply gives 1.2 nA (``make crossings``, doc/notes/channel.rst). The plan's 0.3 nA budget therefore leaves a factor of four.
+A current Ia on the input node during calibration adds to both steered currents, so the pair reads Q low by about 1.25 Ia/100 nA and the calibration picks a code with Q that much high. The cal bench sweeps Ia in the model in 0.1 nA steps over the same 1000 draws and finds the largest Ia for which every draw still calibrates within 3 % of 300 fC (ambient_limit_na). The channel's own leakage (input_leakage) is already in the model. Calibration holds 3 % for dark plus ambient current up to 1.2 nA. The four corners give 1.4, 1.3, 1.5 and 1.6 nA at typ, slow_cold, slow_hot and fast_hot (results table), and the crossing of slow transistors at -20 C with the 1.32 V supply gave 1.2 nA with 66 fixed Cf units (``make crossings``) and 1.3 nA with the present 68 (the cal bench alone at that crossing, doc/notes/channel.rst). The limit stays at the lower figure, because the other crossings were not run again. The plan's 0.3 nA budget therefore leaves a factor of four.
 
 Results
 -------
 
-Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 47764cc, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
+Every figure comes from the signoff run of ``make test`` in ``.ci/run`` on a clean clone at commit 1ab0ebc, at typ, slow_cold, slow_hot and fast_hot. The source column says what gives it: the model with its parameters from that corner's transistor runs, the extracted core with the other blocks as schematics (ext.), the schematics alone (sch.), or the logic.
 
 =================================================================== ================ ======== ========= ======== ======== ==========
 figure                                                              limit            typ      slow_cold slow_hot fast_hot source
 =================================================================== ================ ======== ========= ======== ======== ==========
-calibrated Q, least of 1000 draws (fC)                              at least 291     296.1    295.9     296.3    295.3    model
-calibrated Q, greatest of 1000 draws (fC)                           at most 309      303.8    303.2     304.2    303.0    model
+calibrated Q, least of 1000 draws (fC)                              at least 291     295.9    294.4     295.1    295.5    model
+calibrated Q, greatest of 1000 draws (fC)                           at most 309      303.3    303.6     303.8    303.3    model
 calibration frames, most                                            at most 14       13       13        13       13       model
 code from the best of a sweep (LSB)                                 at most 1        1        1         1        1        model
 draws whose calibration failed                                      0                0        0         0        0        model
-Q at the model's code (fC)                                          291 to 309       298.3    301.8     298.4    300.5    ext.
-model PW against transistors at 100 nA (%)                          -2 to 2          0.06     0.14      0.04     0.00     model, ext.
-dark and ambient current for 3 % (nA)                                                1.4      1.4       1.4      1.7      model
-Q at code 0 (fC)                                                    at most 285      247.3    269.9     270.7    225.1    ext.
-Q at code 31 (fC)                                                   at least 315     360.8    394.7     394.3    327.2    ext.
-Q at code 16, untrimmed (fC)                                                         305.3    333.9     333.8    277.0    ext.
+Q at the model's code (fC)                                          291 to 309       298.1    302.0     298.3    300.3    ext.
+model PW against transistors at 100 nA (%)                          -2 to 2          0.11     0.05      0.05     0.02     model, ext.
+dark and ambient current for 3 % (nA)                                                1.4      1.3       1.5      1.6      model
+Q at code 0 (fC)                                                    at most 285      254.5    277.8     278.4    231.5    ext.
+Q at code 31 (fC)                                                   at least 315     368.2    402.8     402.4    333.9    ext.
+Q at code 16, untrimmed (fC)                                                         312.6    341.9     341.7    283.6    ext.
+Q at code 0, core's schematic (fC)                                  at most 285      246.2    269.4     270.2    223.4    sch.
+Q at code 31, core's schematic (fC)                                 at least 315     356.2    390.7     390.5    322.0    sch.
+Q at code 31, core's schematic, fast_hot at -20 C (fC)              at least 315                                 321.6    sch.
 untrimmed spread at code 16 (sigma/mean)                                             0.0028   0.0030                      ext., 10 draws
-fit residual, 50 nA to 500 nA (% of PW)                             at most 1.5      0.17     0.11      0.23     0.29     ext.
-t0 (us)                                                             at most 1        0.221    0.205     0.258    0.237    ext.
-t0 drift with temperature (ns/C)                                    at most 1.0      0.47     0.52      0.53     0.46     ext.
-t0 drift with supply (ns/mV)                                        at most 0.1      0.021    0.020     0.065    0.012    ext.
-PW at 250 nA, code 16 (us)                                          1.164 to 2.236   1.444                                ext.
+fit residual, 50 nA to 500 nA (% of PW)                             at most 1.5      0.14     0.09      0.20     0.24     ext.
+t0 (us)                                                             at most 1        0.217    0.201     0.253    0.233    ext.
+t0 drift with temperature (ns/C)                                    at most 1.0      0.46     0.52      0.52     0.46     ext.
+t0 drift with supply (ns/mV)                                        at most 0.1      0.021    0.020     0.064    0.012    ext.
+PW at 250 nA, code 16 (us)                                          1.164 to 2.236   1.469                                ext.
 power of the analog channel at 250 nA, biglum_cal not included (uW) at most 770      602.3                                ext.
 OTA phase margin in reset (deg)                                     at least 55      72.7     91.6      76.8     67.7     ext.
 OTA bandwidth in integration (MHz)                                  at least 15      21.8     21.7      17.2     21.9     sch.
 six loop time constants before release (ns)                         at most 560      399      403       513      392      sch.
-release charge on the input node (fC)                               at most 3        0.03     0.18      0.07     0.20     sch.
-decision noise, estimate (mV)                                       at most 0.8      0.94     0.81      0.96     1.10     ext., unmet
+release charge on the input node (fC)                               at most 3        0.03     0.18      0.06     0.21     sch.
+decision noise, estimate (mV)                                       at most 0.8      0.93     0.80      0.95     1.10     ext., unmet
 timing noise at 50 nA, estimate (% of PW)                           stretch 0.3      0.32     0.27      0.32     0.37     ext., unmet
-input node leakage (pA)                                             at most 300      60.2     18.5      40.7     228.6    sch.
+input node leakage (pA)                                             at most 300      60.1     18.4      40.6     228.5    sch.
 start-up settling (us)                                              at most 1000     110.8    163.5     133.5    125.1    ext.
 mirror 1x and 4x ratio sigma, 100 draws                             at most 0.003    0.0016,                              sch.
                                                                                      0.0012
@@ -147,12 +150,12 @@ t0_count is stored once, and a system reads the current back as 300 fC / (PW - t
 ================================= ======== ========= ======== ========
 drift                             typ      slow_cold slow_hot fast_hot
 ================================= ======== ========= ======== ========
-t0 with temperature (ns/C)        +0.47    +0.52     +0.53    +0.46
-t0 with supply (ns/mV)            -0.021   -0.020    -0.065   -0.012
-Q with temperature (%/C)          +0.0009  -0.0002   -0.0012  +0.0024
+t0 with temperature (ns/C)        +0.46    +0.52     +0.52    +0.46
+t0 with supply (ns/mV)            -0.021   -0.020    -0.064   -0.012
+Q with temperature (%/C)          +0.0007  -0.0003   -0.0013  +0.0021
 ================================= ======== ========= ======== ========
 
-At 500 nA, Q/I is 600 ns, so each ns of t0 error is 0.17 % of the current read back, and 1 % is 6 ns. At the largest temperature drift, 0.53 ns/C at slow_hot, that is 11 C, so a system that must read the current back within 1 % at 500 nA recalibrates after the temperature has moved 10 C from the calibration. The supply may move about 90 mV at slow_hot (0.065 ns/mV) for the same 6 ns. Q moves under 0.03 % over 10 C and needs no recalibration of its own.
+At 500 nA, Q/I is 600 ns, so each ns of t0 error is 0.17 % of the current read back, and 1 % is 6 ns. At the largest temperature drift, 0.52 ns/C at slow_hot, that is 11 C, so a system that must read the current back within 1 % at 500 nA recalibrates after the temperature has moved 10 C from the calibration. The supply may move about 90 mV at slow_hot (0.064 ns/mV) for the same 6 ns. Q moves under 0.03 % over 10 C and needs no recalibration of its own.
 
 Curves
 ------
@@ -180,33 +183,33 @@ biglum_cal routed by the stock OpenROAD flow on sg13g2_stdcell.
 Inputs outside the range
 ------------------------
 
-One transistor run at typ (``make range``, extracted core, trim code 16, with the release 30 clk periods after each rise of fclk) applies 250 nA, then each input below for one frame followed by a frame at 250 nA. The 250 nA frame reads 1.4441 us.
+One transistor run at typ (``make range``, extracted core, trim code 16, with the release 30 clk periods after each rise of fclk) applies 250 nA, then each input below for one frame followed by a frame at 250 nA. The run at commit 1ab0ebc gives the figures below, and its 250 nA frame reads 1.4687 us.
 
 =========== ========== ========================================================
 input       PW (us)    next frame at 250 nA, against the first
 =========== ========== ========================================================
-0 nA        9.40       -0.00002 %
-10 nA       9.40       +0.00000 %
-2 uA        0.327      +0.00004 %
-10 uA       0.130      -0.00004 %
+0 nA        9.40       +0.00003 %
+10 nA       9.40       +0.00002 %
+2 uA        0.329      +0.00011 %
+10 uA       0.131      -0.00001 %
 =========== ========== ========================================================
 
-Below about 34 nA (308 fC over the 9.2 us that the half frame leaves after the release and t0) the comparator does not trip, and pw ends with the fall of fclk, 9.4 us after the release, the reading of a dark input. Above 500 nA PW keeps falling, to 0.13 us at 10 uA, which is below the fitted t0 because the comparator and the OTA's lag respond faster to a steeper ramp. In every case the next frame is normal, because the fall of fclk clears the trip latch and closes the reset switch.
+Below about 34 nA (313 fC over the 9.2 us that the half frame leaves after the release and t0) the comparator does not trip, and pw ends with the fall of fclk, 9.4 us after the release, the reading of a dark input. Above 500 nA PW keeps falling, to 0.13 us at 10 uA, which is below the fitted t0 because the comparator and the OTA's lag respond faster to a steeper ramp. In every case the next frame is normal, because the fall of fclk clears the trip latch and closes the reset switch.
 
 Power-up run in co-simulation
 -----------------------------
 
-``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA, with the logic's release, steering and trim outputs driving the channel through bridges (doc/notes/cosim.rst). The run at commit c72ccd3 used 211 s of CPU for ngspice on one thread and 7.6 s for the Verilator build, and ended as follows.
+``make cosim`` simulates the power-up calibration with biglum_cal in Verilator through d_cosim, on the schematic at typ, from the supply ramp and the release of rst_n at 250 us to done and three frames at 250 nA, with the logic's release, steering and trim outputs driving the channel through bridges (doc/notes/cosim.rst). The run at commit 1ab0ebc used 229 s of CPU for ngspice on one thread and 10.6 s for the Verilator build, and ended as follows.
 
 ==================== ==========================
 figure               result
 ==================== ==========================
-kept code            17
+kept code            15
 frames to done       13
 Q at the kept code   299.02 fC
 t0_count             22
 failed               0
-PW at 250 nA         1.4200 us in three frames
+PW at 250 nA         1.4203 us in three frames
 pw after release     0.22 ns
 ==================== ==========================
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. A fifth review, of the fitted-line calibration, gave W1 to W4 and X1 to X5, and a last one, of the release timed by the logic, Y1 to Y3. The rows below hold those that are built. U8, V1, V2, W1, W2 and X1 to X5 belong to the power-down mode, the start-up and noise checks and the read-back of the calibration, which are not built yet, and are not listed. Each case below was run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T and at typ, slow_cold, slow_hot and fast_hot for the U to Y rows (commit 47764cc for U1, U7, V4, V5, W3, W4 and Y1 to Y3, commit f971ea3 for the rows before them). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so. T7 describes the analog release delay that Y2 replaced.
+The plan was reviewed twice by reading and hand calculation before circuit work. The first review gave R1 to R9, the second S1 to S4. A third review, of the first cut's results and of the change that followed for the noise at the decision, gave T1 to T10. A fourth review, of the built specification and of the changes that followed, gave U1 to U8 and V1 to V5. A fifth review, of the fitted-line calibration, gave W1 to W4 and X1 to X5, and a last one, of the release timed by the logic, Y1 to Y3. The rows below hold those that are built. U8, V1, V2, W1, W2 and X1 to X5 belong to the power-down mode, the start-up and noise checks and the read-back of the calibration, which are not built yet, and are not listed. Each case below was run where its part exists. Figures name the bench that printed them in the signoff run of ``make test`` on a clean clone, at typ, slow_cold and fast_hot in that order for R to T and at typ, slow_cold, slow_hot and fast_hot for the U to Y rows (commit 47764cc for U1, U7, V4, V5, W3, W4 and Y1 to Y3, commit f971ea3 for the rows before them). Benches that hold the integrator core simulate its extraction from the layout, and the other blocks are schematics with estimated wire loads. Figures from scratch copies or from earlier cells say so. T7 describes the analog release delay that Y2 replaced. Z1 came from a later run of the core's schematic, and its figure from the clean-clone run at commit 1ab0ebc.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
    * - R8
      - 103 units of 11.5 fF leave code 31 at bcs only 1 fC above 315 fC.
      - minor
-     - 70 fixed and 31 trim units of 12 fF in the first cut. The drawn core put 60 fF across Cf, later cut to 37 fF, and the fixed part is now 66 units (doc/notes/layout.rst).
+     - 70 fixed and 31 trim units of 12 fF in the first cut. The drawn core put 60 fF across Cf, later cut to 29 fF, and the fixed part is now 68 units (doc/notes/layout.rst, doc/notes/cf_array.rst).
      - Rows q_lowest_code and q_highest_code (trim, extracted core): 249.7 and 364.4 fC at typ, 271.9 and 397.9 fC at slow_cold, 228.2 and 331.6 fC at fast_hot. Over 10 draws at each corner, 274.7 fC at worst at code 0 and 330.3 fC at code 31.
    * - R9
      - Release samples the OTA noise in reset onto the photodiode, and the integrator multiplies it by Cpd/Cf = 28, which misses the stretch row.
@@ -202,3 +202,8 @@ The plan was reviewed twice by reading and hand calculation before circuit work.
      - serious
      - fclk divided from clk, and release timed by the logic a fixed count after its synchronised rise of fclk, so pw starts on the clk grid at one phase. The datasheet says so.
      - Logic bench: release at its count after every rise of fclk, across clk phases, rst_n releases and fclk glitches (logic_failures 0 over 332 cases and 4999 release rises, logic_frames 14). make cosim at typ (commit c72ccd3): every pw pulse rises 0.22 ns after the logic's release, code 17 in 13 frames, Q 299.02 fC.
+   * - Z1
+     - Code 31 on the core's schematic, which cannot carry the wiring across Cf, read 315.08 fC at ff, -20 C, 1.32 V, bcs.
+     - minor
+     - Fixed part of Cf at 68 units.
+     - Rows q_*_code_schematic (trim_schematic): 321.6 fC there.

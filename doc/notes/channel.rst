@@ -92,6 +92,21 @@ cal ambient_limit_na            1.4       1.2        1.5        1.4          1.5
 
 Power is a row at typical only. The highest figure, 675 uW with fast transistors at -20 C and 1.32 V, is still under the 770 uW of that row. The boosted loop gain at 10 MHz reads 0.334 at fast_cold and 0.319 with slow transistors against bcs passives, above the 0.3 that the plan gives the boosted loop, with 69 and 90 degrees of phase margin, and the reset term of the noise estimate was not run at these crossings. The ambient current for which calibration holds 3 % falls to 1.2 nA with slow transistors at -20 C and 1.32 V, which the datasheet gives as the limit.
 
+The table is of the cells of commit bff5a39, with 66 fixed Cf units. With 68 units (commit 1ab0ebc) the two runs that bound the trim range and the ambient limit were repeated, one bench at one crossing each (``signoff sim crossings/crossings.toml trim --corner C`` and ``cal``). The other crossings were not run again.
+
+=============================== ================ =====================
+figure, 68 fixed units          slow_cold at     fast_hot, wcs
+                                1.32 V           passives
+=============================== ================ =====================
+trim q_code0_fc (at most 285)   277.4            278.0
+trim q_code16_fc                341.4            341.4
+trim q_code31_fc (at least 315) 402.4            402.2
+cal q_min_fc, q_max_fc          295.7, 304.3     not run
+cal model code                  6                not run
+cal core_q_fc                   301.5            not run
+cal ambient_limit_na            1.3              not run
+=============================== ================ =====================
+
 The crossings before release moved to the logic were run at four of these corners on the analog release, at commit f971ea3 and earlier. Their t0 was 0.687 us to 0.791 us, and every other figure lay inside its row, as here.
 
 Extracted core in the channel benches
@@ -130,7 +145,7 @@ ota_bandwidth_mismatch (MHz)        21.70 to 21.96 21.55 to 21.82 not run  21.71
 ota_phase_margin_mismatch (deg)     72.6 to 72.9   90.7 to 93.8   not run  67.7 to 67.9
 =================================== ============== ============== ======== ==============
 
-At the new corners, on the schematic with the logic-timed release at commit fa44d4b, 10 draws of trim_code0 at slow_hot all simulated and read 260.70 fC to 264.27 fC, and 10 draws of the ota bench at slow_hot read 17.05 MHz to 17.25 MHz. 10 draws of trim_code31 at fast_hot all simulated and read 313.06 fC to 317.51 fC, seven of them under 315 fC, and the nominal trim deck reads 314.85 fC there. The schematic core lacks the 36.9 fF of wiring across Cf that the extracted core has, and the fixed units were counted with that wiring (doc/notes/cf_array.rst), so the schematic is no stand-in for this row. On the extracted core the same draws read 330.3 fC to 335.1 fC at f971ea3. The row can be judged again once the redrawn core with its release pin is extracted.
+At the new corners, on the schematic with the logic-timed release at commit fa44d4b, 10 draws of trim_code0 at slow_hot all simulated and read 260.70 fC to 264.27 fC, and 10 draws of the ota bench at slow_hot read 17.05 MHz to 17.25 MHz. 10 draws of trim_code31 at fast_hot all simulated and read 313.06 fC to 317.51 fC, seven of them under 315 fC, and the nominal trim deck reads 314.85 fC there. The schematic core lacks the 36.9 fF of wiring across Cf that the extracted core had, and the 66 fixed units were counted with that wiring. On the extracted core the same draws read 330.3 fC to 335.1 fC at f971ea3. The fixed part is now 68 units, and the trim_schematic rows hold the schematic core to the range at every corner (doc/notes/cf_array.rst).
 
 CPU time
 ~~~~~~~~

@@ -50,29 +50,29 @@ cpu_s               CPU time of ngspice
 Result
 ------
 
-``make cosim`` at commit c72ccd3, with the logic's release driving the channel and the 11 um cancelling PMOS in the reset switch, reached its end in 211 s of ngspice CPU and 7.6 s for the Verilator build. ``make cosim RESET_RELEASE=1e-3`` at the same commit released rst_n at 1 ms and ended with the same code, widths and t0_count, 760 us later.
+``make cosim`` at commit 1ab0ebc, with the logic's release driving the channel, the 11 um cancelling PMOS in the reset switch and 68 fixed Cf units, reached its end in 229 s of ngspice CPU and 10.6 s for the Verilator build. ``make cosim RESET_RELEASE=1e-3`` at the same commit released rst_n at 1 ms and ended with the same code, widths and t0_count, 760 us later.
 
 ===================== ========== =============================
 figure                make cosim make cosim RESET_RELEASE=1e-3
 ===================== ========== =============================
 reset_release (us)    250        1000
-cal_code              17         17
+cal_code              15         15
 cal_frames            13         13
 t0_count              22         22
 failed                0          0
-done_us               502.39     1262.4
-pw1_us                3.2139     3.2139
-pw4_us                0.97126    0.97126
+done_us               502.35     1262.3
+pw1_us                3.2142     3.2142
+pw4_us                0.97153    0.97153
 q_fc                  299.02     299.02
-t0_us                 0.2237     0.2237
-pw250_1_us            1.4200     1.4200
-pw250_2_us            1.4200     1.4200
-pw250_3_us            1.4200     1.4200
+t0_us                 0.2240     0.2240
+pw250_1_us            1.4203     1.4203
+pw250_2_us            1.4203     1.4203
+pw250_3_us            1.4203     1.4203
 pw_after_release_ns   0.22       0.22
-cpu_s                 211        426
+cpu_s                 229        393
 ===================== ========== =============================
 
-The SAR pairs were measured at codes 16, 24, 20, 18 and 17, the fitted line gave 17, and the sixth pair at 17 was kept, as in the runs before release moved to the logic. Every pw pulse started 0.22 ns after the rise of release at the logic. t0 fell from 0.720 us to 0.224 us, because PW no longer holds the analog release delay, and the 250 nA width fell by about the same 0.50 us.
+Every pw pulse started 0.22 ns after the rise of release at the logic. The kept code fell from 17 to 15 with the two fixed units added, about 2 LSB of 3.6 fC each. At commit c72ccd3, with 66 fixed units, the same runs kept code 17 with Q 299.02 fC, t0_count 22 and 250 nA widths of 1.4200 us, and the SAR pairs were measured at codes 16, 24, 20, 18 and 17. The SAR codes of the run at 1ab0ebc were not printed. t0 fell from 0.720 us to 0.224 us when release moved to the logic, because PW no longer holds the analog release delay, and the 250 nA width fell by about the same 0.50 us.
 
 Stop on a steering edge
 -----------------------

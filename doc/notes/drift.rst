@@ -51,23 +51,23 @@ The project rows are t0_drift_temp, at most 1.0 ns/C, and t0_drift_supply, at mo
 Results
 -------
 
-The figures below come from the signoff run of ``make test`` on a clean clone at commit 47764cc, on the extracted core.
+The figures below come from the signoff run of ``make test`` on a clean clone at commit 1ab0ebc, on the extracted core.
 
 ======================= ========= ========= ========= ========= ============
 figure                  typ       slow_cold slow_hot  fast_hot  limit
 ======================= ========= ========= ========= ========= ============
-t0_corner_us            0.22323   0.20630   0.26093   0.24061
-t0_temperature_point_us 0.22792   0.21155   0.25564   0.23601
-t0_supply_point_us      0.22386   0.20570   0.25900   0.24099
-t0_drift_temp_ns_c      0.469     0.524     0.529     0.460     at most 1.0
-t0_drift_supply_ns_mv   0.0210    0.0200    0.0646    0.0125    at most 0.1
-t0_slope_temp_ns_c      0.469     0.524     0.529     0.460
-t0_slope_supply_ns_mv   -0.0210   -0.0200   -0.0646   -0.0125
-q_corner_fc             305.26    333.90    333.75    276.94
-q_drift_temp_pct_c      0.0009    -0.0002   -0.0012   0.0024
-q_drift_supply_pct_mv   -0.0007   -0.0011   0.0012    -0.0011
+t0_corner_us            0.21888   0.20215   0.25601   0.23620
+t0_temperature_point_us 0.22350   0.20730   0.25078   0.23164
+t0_supply_point_us      0.21950   0.20154   0.25408   0.23657
+t0_drift_temp_ns_c      0.463     0.516     0.523     0.456     at most 1.0
+t0_drift_supply_ns_mv   0.0207    0.0202    0.0642    0.0122    at most 0.1
+t0_slope_temp_ns_c      0.463     0.516     0.523     0.456
+t0_slope_supply_ns_mv   -0.0207   -0.0202   -0.0642   -0.0122
+q_corner_fc             312.56    341.91    341.71    283.50
+q_drift_temp_pct_c      0.0007    -0.0003   -0.0013   0.0021
+q_drift_supply_pct_mv   -0.0007   -0.0010   0.0012    -0.0011
 ======================= ========= ========= ========= ========= ============
 
-t0 rises with temperature and falls with supply at every corner. The drift with temperature, 0.46 ns/C to 0.53 ns/C, is near the 0.58 ns/C that the OTA's lag alone was expected to give at typ, and it is 0.9 % of the current read back at 500 nA for 10 C at slow_hot. The drift with supply is largest at slow_hot and uses 65 % of its row there. Q moves by less than 0.003 %/C and 0.002 %/mV.
+t0 rises with temperature and falls with supply at every corner. The drift with temperature, 0.46 ns/C to 0.52 ns/C, is near the 0.58 ns/C that the OTA's lag alone was expected to give at typ, and it is 0.9 % of the current read back at 500 nA for 10 C at slow_hot. The drift with supply is largest at slow_hot and uses 64 % of its row there. Q moves by less than 0.003 %/C and 0.002 %/mV.
 
 On the schematic core at commit fa44d4b (``signoff sim signoff/biglum.toml drift --corner CORNER --schematic --samples 0``) the bench read 0.468 ns/C and 0.0231 ns/mV at typ and 0.524 ns/C and 0.0678 ns/mV at slow_hot, and its command took 64 s to 82 s of CPU at one corner (user and system time of ``/usr/bin/time -v`` around signoff sim, on a machine that other jobs shared). Each of the three ngspice runs takes about a third of that.
