@@ -15,17 +15,21 @@ def codes_given(words):
     return codes
 
 
+def code_figures(codes, widths, unit):
+    """Q (fC) and t0 (us) of each code from its (PW at unit, PW at 4 unit) pair, the currents taken as nominal."""
+    figures = {}
+    for code, (width_1x, width_4x) in zip(codes, widths, strict=True):
+        q, t0 = q_from_pair(unit, width_1x, 4 * unit, width_4x)
+        figures[f"q_code{code}_fc"] = q * 1e15
+        figures[f"t0_code{code}_us"] = t0 * 1e6
+    return figures
+
+
 def main():
     codes = codes_given(sys.argv[1:])
     found, _, _ = frame_pulses(run_folder() / "pw.txt", ["pw", "trip"], 2 * len(codes), parameter("vdd"))
-    unit = parameter("iref")
-    figures = {}
-    for k, code in enumerate(codes):
-        single, quadruple = found[2 * k], found[2 * k + 1]
-        q, t0 = q_from_pair(unit, single.width, 4 * unit, quadruple.width)
-        figures[f"q_code{code}_fc"] = q * 1e15
-        figures[f"t0_code{code}_us"] = t0 * 1e6
-    report(figures)
+    widths = [(found[2 * k].width, found[2 * k + 1].width) for k in range(len(codes))]
+    report(code_figures(codes, widths, parameter("iref")))
 
 
 if __name__ == "__main__":

@@ -2,8 +2,8 @@
 import re
 
 from biglum.bench import main_guard, parameter, report, run_folder
-from biglum.fit import q_from_pair
 from biglum.pairs import ROOT, environment_file, pair_stop_us, pair_widths
+from biglum.trim import code_figures
 
 CODES = (0, 31)
 CORE_SCHEMATIC = ROOT / "cells/core.spice"
@@ -28,13 +28,7 @@ def main():
     netlist = schematic_netlist(environment_file("SIGNOFF_NETLIST"), run_folder())
     stop_us = pair_stop_us(2 * len(CODES), 1e6 / parameter("f_frame"))
     widths = pair_widths(header, netlist, "pairs", list(CODES), stop_us=stop_us, step_ns=STEP_NS)
-    unit = parameter("iref")
-    figures = {}
-    for code, (width_1x, width_4x) in zip(CODES, widths):
-        q, t0 = q_from_pair(unit, width_1x, 4 * unit, width_4x)
-        figures[f"q_code{code}_fc"] = q * 1e15
-        figures[f"t0_code{code}_us"] = t0 * 1e6
-    report(figures)
+    report(code_figures(CODES, widths, parameter("iref")))
 
 
 if __name__ == "__main__":
